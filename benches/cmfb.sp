@@ -1,0 +1,58 @@
+* akipipe cmfb bench
+* Common-mode loop gain of the residue amplifier during its window, loaded by stage two. The
+* loop is opened between the sense-cap plates (CMSENSE) and the sink gates (CMC); 1 GH
+* inductors hold the operating point, and a voltage and a current injection are combined
+* (Tian's method) because the sense caps and the gate load form a divider.
+.param va=1 ia=0
+
+* supplies, reference and bias
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vrefp VREFP_SOURCE 0 {vref}
+Rrefp VREFP_SOURCE VREFP 5
+Vrefn VREFN 0 0
+Iref VDD IREF 10u
+Vhold HOLD 0 {vdd}
+Vpd PD 0 0
+Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
+
+* amplifier in its window, inputs at VCM1
+Vwin WIN 0 {vdd}
+Vphi PHI 0 0
+Xamp VCM1 VCM1 TOP2N TOP2P WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS residue_amp cmfb_break=1
+
+* stage two as the load, out of reset, every half split
+Vrst RST2 0 0
+Vzero ZERO 0 0
+Xcdac2 TOP2P TOP2N ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO
++ RST2 VCM2 VREFP VREFN VDD VSS cdac2
+Xcomp2 TOP2N TOP2P ZERO CMP2 CMP2_B RDY2 VDD VSS comparator
+Cwtop2p TOP2P VSS 8f
+Cwtop2n TOP2N VSS 8f
+
+* operating point keepers
+Lkeep_p TOP2P VCM2 1G
+Lkeep_n TOP2N VCM2 1G
+Lkeep_c xamp.cmc VBN 1G
+
+* injection at the break
+Vprobe INJECT xamp.cmsense 0
+Vinject INJECT xamp.cmc dc 0 ac {va}
+Iinject 0 INJECT dc 0 ac {ia}
+
+.control
+set num_threads=1
+op
+ac dec 20 1e4 1e11
+let voltage_ratio = -v(xamp.cmsense)/v(xamp.cmc)
+alterparam va=0
+alterparam ia=1
+reset
+ac dec 20 1e4 1e11
+let current_ratio = i(Vprobe)/i(Vinject)
+let loop = (ac1.voltage_ratio*current_ratio - 1)/(ac1.voltage_ratio + current_ratio + 2)
+let loop_real = real(loop)
+let loop_imag = imag(loop)
+wrdata loop.txt loop_real loop_imag
+.endc
+.end

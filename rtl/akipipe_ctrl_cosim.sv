@@ -1,0 +1,66 @@
+// Co-simulation shell for d_cosim: ports are listed MSB first, one after the other.
+// Icarus through d_cosim passes at most 32 bits a port (a wider port sticks or hangs the run),
+// so the outputs leave as two halves of one vector.
+`timescale 1ns/1ps
+
+module akipipe_ctrl_cosim (
+    input  logic [6:0]  in,
+    output logic [18:0] out_high,
+    output logic [18:0] out_low
+);
+
+    logic [37:0] out;
+    logic        hold;
+
+    // d_cosim drives every output low until the logic first runs, so HOLD leaves inverted
+    // and the operating point starts with the holds on the mirror.
+    assign {out_high, out_low} = {out[37:13], !hold, out[11:0]};
+
+    akipipe_ctrl control (
+        .clk   (in[6]),
+        .en    (in[5]),
+        .rdy1  (in[4]),
+        .cmp1  (in[3]),
+        .rdy2  (in[2]),
+        .cmp2  (in[1]),
+        .done  (in[0]),
+        .arm   (out[37]),
+        .clkc1 (out[36]),
+        .up1   (out[35:32]),
+        .dn1   (out[31:28]),
+        .go    (out[27]),
+        .rst2  (out[26]),
+        .clkc2 (out[25]),
+        .up2   (out[24:19]),
+        .dn2   (out[18:13]),
+        .hold  (hold),
+        .pd    (out[11]),
+        .dout  (out[10:1]),
+        .dvalid(out[0])
+    );
+
+    // Start settled and running, as a long burst leaves the control, so that a bench need not
+    // simulate the clocks that resolve a power-up state with EN low.
+    initial begin
+        control.en_meta   = 1'b1;
+        control.en_sync   = 1'b1;
+        control.gate_open = 1'b1;
+        control.awake     = 1'b1;
+        control.settle    = '1;
+        control.s         = 1'b0;
+        control.p1        = 1'b0;
+        control.t1        = 1'b0;
+        control.p2        = 1'b0;
+        control.t2        = 1'b0;
+        control.d1_hold   = '0;
+        control.dout      = '0;
+    end
+
+    // +vcd records the control's activity for the power estimate
+    initial
+        if ($test$plusargs("vcd")) begin
+            $dumpfile("akipipe_ctrl.vcd");
+            $dumpvars(0, control);
+        end
+
+endmodule

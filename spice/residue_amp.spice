@@ -1,0 +1,105 @@
+* residue_amp
+
+.subckt residue_amp_inv in out vdd vss wn=0.5u wp=1u
+XMP out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends residue_amp_inv
+
+.subckt residue_amp_slow in out vdd vss
+XMP out in vdd vdd sg13_lv_pmos w=0.6u l=0.5u
+XMN out in vss vss sg13_lv_nmos w=0.3u l=0.5u
+.ends residue_amp_slow
+
+.subckt residue_amp_nor a b out vdd vss
+XMPA mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMPB out b mid vdd sg13_lv_pmos w=2u l=0.13u
+XMNA out a vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMNB out b vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends residue_amp_nor
+
+.subckt residue_amp INP INN OUTP OUTN WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS cmfb_break=0
+
+* output connect delay
+* The core turns on with WIN, but the outputs connect about 1 ns later and are released
+* the same delay after WIN falls, so the integration starts on a settled core and still
+* lasts exactly the width of WIN.
+XIWIN WIN WINB VDD VSS residue_amp_inv wn=0.5u wp=1u
+XDLY1 WINB DELAY1 VDD VSS residue_amp_slow
+XDLY2 DELAY1 DELAY2 VDD VSS residue_amp_slow
+XDLY3 DELAY2 DELAY3 VDD VSS residue_amp_slow
+XDLY4 DELAY3 DELAY4 VDD VSS residue_amp_slow
+XCDLY1 DELAY1 VSS cap_cmim w=1.5u l=1.5u ; four stages give 1.05 ns at typical, 1.3 ns at slow
+XCDLY2 DELAY2 VSS cap_cmim w=1.5u l=1.5u
+XCDLY3 DELAY3 VSS cap_cmim w=1.5u l=1.5u
+XCDLY4 DELAY4 VSS cap_cmim w=1.5u l=1.5u
+XICON1 DELAY4 CONNECT VDD VSS residue_amp_inv wn=1u wp=2u
+XICON2 CONNECT CONNECTB VDD VSS residue_amp_inv wn=1u wp=2u
+
+* core enable
+XNOR WIN CONNECT COREB VDD VSS residue_amp_nor
+XION COREB ON VDD VSS residue_amp_inv wn=2u wp=4u
+XIONB ON ONB VDD VSS residue_amp_inv wn=2u wp=4u
+
+* refresh driver
+XIPHI1 PHI PHIB VDD VSS residue_amp_inv wn=0.3u wp=0.6u
+XIPHI2 PHIB REFRESH VDD VSS residue_amp_inv wn=0.3u wp=0.6u
+
+* input pair, split tails
+XMINP FOLDN INP SOURCEP VSS sg13_lv_nmos w=12u l=0.3u ng=12 ; 2 uA/um, gm/ID 19, Cgg 10 fF
+XMINN FOLDP INN SOURCEN VSS sg13_lv_nmos w=12u l=0.3u ng=12
+XRDEG SOURCEP SOURCEN VSS rppd w=1u l=7u b=0 ; 1.9 kohm, gm*R/2 = 0.4, Gm 290 uS
+XSTAILP SOURCEP ON TAILP VSS sg13_lv_nmos w=6u l=0.13u ng=6 ; 3 mV at 24 uA, in the drain so VBN sees no drop
+XSTAILN SOURCEN ON TAILN VSS sg13_lv_nmos w=6u l=0.13u ng=6
+XMTAILP TAILP VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12 ; 24 uA at 2 uA/um
+XMTAILN TAILN VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12
+
+* fold sources and cascodes
+XMSRCP SOURCEFP VBP VDD VDD sg13_lv_pmos w=42u l=1u ng=42 ; 42 uA at 1 uA/um, tail plus sink
+XMSRCN SOURCEFN VBP VDD VDD sg13_lv_pmos w=42u l=1u ng=42
+XSSRCP FOLDP ONB SOURCEFP VDD sg13_lv_pmos w=12u l=0.13u ng=2 ; 5 mV at 42 uA
+XSSRCN FOLDN ONB SOURCEFN VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XSFOLD FOLDP ON FOLDN VDD sg13_lv_pmos w=1u l=0.13u ; ties the fold nodes while off, no residue carried over
+XMPCP INNERP VBPC FOLDP VDD sg13_lv_pmos w=24u l=0.5u ng=24 ; 0.75 uA/um, lowers the fold node below the VBPC point
+XMPCN INNERN VBPC FOLDN VDD sg13_lv_pmos w=24u l=0.5u ng=24
+
+* output sinks
+XMNCP INNERP VBNC CASCODEP VSS sg13_lv_nmos w=8u l=0.5u ng=8 ; 16 uA at 2 uA/um
+XMNCN INNERN VBNC CASCODEN VSS sg13_lv_nmos w=8u l=0.5u ng=8
+XSSINKP CASCODEP ON SINKP VSS sg13_lv_nmos w=4u l=0.13u ; 3 mV at 16 uA
+XSSINKN CASCODEN ON SINKN VSS sg13_lv_nmos w=4u l=0.13u
+XMSINKP SINKP VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=2 ; 4 uA fixed share of the sink
+XMSINKN SINKN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+XMCMP SINKP CMC VSS VSS sg13_lv_nmos w=6u l=1u ng=6 ; 12 uA, gm 170 uS, common-mode control
+XMCMN SINKN CMC VSS VSS sg13_lv_nmos w=6u l=1u ng=6
+
+* output switches and inner reset
+XSOUTPN INNERP CONNECT OUTP VSS sg13_lv_nmos w=3u l=0.3u ; L=0.3u passes 0.55 V at ss, -40 C
+XSOUTPP INNERP CONNECTB OUTP VDD sg13_lv_pmos w=3u l=0.13u
+XSOUTNN INNERN CONNECT OUTN VSS sg13_lv_nmos w=3u l=0.3u
+XSOUTNP INNERN CONNECTB OUTN VDD sg13_lv_pmos w=3u l=0.13u
+* The inner nodes sit on VCM2 only while the core runs unconnected, so the amplifier
+* leaks nothing into VCM2 in power-down.
+XNINNER CONNECT COREB HOLDINNER VDD VSS residue_amp_nor
+XSINNERP INNERP HOLDINNER VCM2 VSS sg13_lv_nmos w=3u l=0.5u ; 6 kohm at 0.55 V, ss -40 C
+XSINNERN INNERN HOLDINNER VCM2 VSS sg13_lv_nmos w=3u l=0.5u
+
+* turn-on charge balance
+* Each switched current source takes gate charge from its line when it turns on. These
+* MOS capacitors give back the same charge on the same edge, so VBN, VBP and CMC stay
+* within 1 mV during the window.
+XMDVBN ONB VBN ONB VSS sg13_lv_nmos w=5.5u l=1u
+XMDVBP ON VBP ON VDD sg13_lv_pmos w=19u l=1u
+XMDCMC ONB CMC ONB VSS sg13_lv_nmos w=2.2u l=1u
+
+* common-mode feedback
+* The cmfb testbench sets cmfb_break=1, which opens the loop between CMSENSE and CMC.
+.if (cmfb_break == 1)
+XCCMP OUTP CMSENSE cap_cmim w=6.3u l=6.3u
+XCCMN OUTN CMSENSE cap_cmim w=6.3u l=6.3u
+.else
+XCCMP OUTP CMC cap_cmim w=6.3u l=6.3u ; 60 fF each, CMC follows 0.6 of the output common mode
+XCCMN OUTN CMC cap_cmim w=6.3u l=6.3u
+.endif
+XSCMC CMC REFRESH VBN VSS sg13_lv_nmos w=1u l=0.3u ; settles CMC in 2 ns at ss, -40 C
+
+.ends residue_amp

@@ -1,0 +1,214 @@
+* window_gen
+
+.subckt window_gen_inv in out vdd vss wn=0.5u wp=1u
+XMP out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends window_gen_inv
+
+.subckt window_gen_detect in out vdd vss
+XMP out in vdd vdd sg13_lv_pmos w=2u l=0.3u
+XMN out in vss vss sg13_lv_nmos w=1u l=0.3u
+.ends window_gen_detect
+
+.subckt window_gen_nand a b out vdd vss
+XMPA out a vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPB out b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNA out a mid vss sg13_lv_nmos w=1u l=0.13u
+XMNB mid b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends window_gen_nand
+
+.subckt window_gen_nor a b out vdd vss
+XMPA mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMPB out b mid vdd sg13_lv_pmos w=2u l=0.13u
+XMNA out a vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMNB out b vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends window_gen_nor
+
+.subckt window_gen GO WIN DONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS
+
+* start delay
+* The ramps start with GO and WIN opens only after this delay. It is built from the same
+* minimum inverters as the detection path, so it cancels the 0.9 to 1.5 ns of detection
+* and logic delay inside the window at every corner.
+XIGO GO GOB VDD VSS window_gen_inv
+XIGOBUF GOB START VDD VSS window_gen_inv wn=1u wp=2u
+XDLY1 GOB DELAY1 VDD VSS window_gen_inv wn=0.15u wp=0.3u
+XDLY2 DELAY1 DELAY2 VDD VSS window_gen_inv wn=0.15u wp=0.3u
+XDLY3 DELAY2 DELAY3 VDD VSS window_gen_inv wn=0.15u wp=0.3u
+XDLY4 DELAY3 DELAY4 VDD VSS window_gen_inv wn=0.15u wp=0.3u
+XCDLY1 DELAY1 VSS cap_cmim w=2.9u l=2.9u ; 12.6 fF, GO to WIN 1.17 ns at typical
+XCDLY2 DELAY2 VSS cap_cmim w=2.9u l=2.9u
+XCDLY3 DELAY3 VSS cap_cmim w=2.9u l=2.9u
+XCDLY4 DELAY4 VSS cap_cmim w=2.9u l=2.9u
+XIDLY DELAY4 DELAYED VDD VSS window_gen_inv
+XNSTART START DELAYED STARTB VDD VSS window_gen_nand
+
+* divider, V_X = VDD/20 around 0.6 VDD
+XRD1 VDD DIVIDER1 VSS rppd w=0.5u l=48u b=0
+XRD2 DIVIDER1 DIVIDER2 VSS rppd w=0.5u l=48u b=0
+XRD3 DIVIDER2 DIVIDER3 VSS rppd w=0.5u l=48u b=0
+XRD4 DIVIDER3 DIVIDER4 VSS rppd w=0.5u l=48u b=0
+XRD5 DIVIDER4 DIVIDER5 VSS rppd w=0.5u l=48u b=0
+XRD6 DIVIDER5 DIVIDER6 VSS rppd w=0.5u l=48u b=0
+XRD7 DIVIDER6 DIVIDER7 VSS rppd w=0.5u l=48u b=0
+XRD8 DIVIDER7 DIVIDER8 VSS rppd w=0.5u l=48u b=0
+XRD9 DIVIDER8 DIVIDER9 VSS rppd w=0.5u l=48u b=0
+XRD10 DIVIDER9 DIVIDER10 VSS rppd w=0.5u l=48u b=0
+XRD11 DIVIDER10 DIVIDER11 VSS rppd w=0.5u l=48u b=0
+XRD12 DIVIDER11 DIVIDER12 VSS rppd w=0.5u l=48u b=0
+XRD13 DIVIDER12 DIVIDER13 VSS rppd w=0.5u l=48u b=0
+XRD14 DIVIDER13 DIVIDER14 VSS rppd w=0.5u l=48u b=0
+XRD15 DIVIDER14 TAPP VSS rppd w=0.5u l=48u b=0
+XRD16 TAPP DIVIDER16 VSS rppd w=0.5u l=48u b=0
+XRD17 DIVIDER16 TAPN VSS rppd w=0.5u l=48u b=0
+XRD18 TAPN DIVIDER18 VSS rppd w=0.5u l=48u b=0
+XRD19 DIVIDER18 DIVIDER19 VSS rppd w=0.5u l=48u b=0
+XRD20 DIVIDER19 DIVIDER20 VSS rppd w=0.5u l=48u b=0
+XRD21 DIVIDER20 DIVIDER21 VSS rppd w=0.5u l=48u b=0
+XRD22 DIVIDER21 DIVIDER22 VSS rppd w=0.5u l=48u b=0
+XRD23 DIVIDER22 DIVIDER23 VSS rppd w=0.5u l=48u b=0
+XRD24 DIVIDER23 DIVIDER24 VSS rppd w=0.5u l=48u b=0
+XRD25 DIVIDER24 DIVIDER25 VSS rppd w=0.5u l=48u b=0
+XRD26 DIVIDER25 DIVIDER26 VSS rppd w=0.5u l=48u b=0
+XRD27 DIVIDER26 DIVIDER27 VSS rppd w=0.5u l=48u b=0
+XRD28 DIVIDER27 DIVIDER28 VSS rppd w=0.5u l=48u b=0
+XRD29 DIVIDER28 DIVIDER29 VSS rppd w=0.5u l=48u b=0
+XRD30 DIVIDER29 DIVIDER30 VSS rppd w=0.5u l=48u b=0
+XRD31 DIVIDER30 DIVIDER31 VSS rppd w=0.5u l=48u b=0
+XRD32 DIVIDER31 DIVIDER32 VSS rppd w=0.5u l=48u b=0
+XRD33 DIVIDER32 DIVIDER33 VSS rppd w=0.5u l=48u b=0
+XRD34 DIVIDER33 DIVIDER34 VSS rppd w=0.5u l=48u b=0
+XRD35 DIVIDER34 DIVIDER35 VSS rppd w=0.5u l=48u b=0
+XRD36 DIVIDER35 DIVIDER36 VSS rppd w=0.5u l=48u b=0
+XRD37 DIVIDER36 DIVIDER37 VSS rppd w=0.5u l=48u b=0
+XRD38 DIVIDER37 DIVIDER38 VSS rppd w=0.5u l=48u b=0
+XRD39 DIVIDER38 DIVIDER39 VSS rppd w=0.5u l=48u b=0
+XRD40 DIVIDER39 VSS VSS rppd w=0.5u l=48u b=0
+
+* Gm replica, one twelfth of the amplifier input stage
+XMRP REPD1 TAPP REPSP VSS sg13_lv_nmos w=1u l=0.3u ; one finger of the amplifier pair, 2 uA/um
+XMRN REPD2 TAPN REPSN VSS sg13_lv_nmos w=1u l=0.3u
+XRR1 REPSP REPR1 VSS rppd w=1u l=7u b=0 ; twelve amplifier units in series
+XRR2 REPR1 REPR2 VSS rppd w=1u l=7u b=0
+XRR3 REPR2 REPR3 VSS rppd w=1u l=7u b=0
+XRR4 REPR3 REPR4 VSS rppd w=1u l=7u b=0
+XRR5 REPR4 REPR5 VSS rppd w=1u l=7u b=0
+XRR6 REPR5 REPR6 VSS rppd w=1u l=7u b=0
+XRR7 REPR6 REPR7 VSS rppd w=1u l=7u b=0
+XRR8 REPR7 REPR8 VSS rppd w=1u l=7u b=0
+XRR9 REPR8 REPR9 VSS rppd w=1u l=7u b=0
+XRR10 REPR9 REPR10 VSS rppd w=1u l=7u b=0
+XRR11 REPR10 REPR11 VSS rppd w=1u l=7u b=0
+XRR12 REPR11 REPSN VSS rppd w=1u l=7u b=0
+XSRP REPSP VDD REPTP VSS sg13_lv_nmos w=0.5u l=0.13u ; copy of the amplifier tail switch
+XSRN REPSN VDD REPTN VSS sg13_lv_nmos w=0.5u l=0.13u
+XMRTP REPTP VBW VSS VSS sg13_lv_nmos w=1u l=1u ; 2 uA at 2 uA/um
+XMRTN REPTN VBW VSS VSS sg13_lv_nmos w=1u l=1u
+
+* difference current
+XMPD2 REPD2 REPD2 VDD VDD sg13_lv_pmos w=24u l=1u ng=12 ; weak inversion keeps the replica drains high
+XMPM2 REPD1 REPD2 VDD VDD sg13_lv_pmos w=24u l=1u ng=12
+XMPD3 REPD1 REPD1 VDD VDD sg13_lv_pmos w=16u l=2u ng=8 m=5 ; difference current, 1.5 uA at typical
+XMPM3 STARVEN REPD1 VDD VDD sg13_lv_pmos w=16u l=2u ng=8 m=12 ; 2.4 times into the starving reference
+XMPM4 CASCODEN REPD1 VDD VDD sg13_lv_pmos w=16u l=2u ng=8 m=4 ; cascode bias branch
+
+* starving bias, wide-swing NMOS cascode
+XMNB CASCODEN CASCODEN VSS VSS sg13_lv_nmos w=0.3u l=8u ; puts 0.2 V on the mirror drains
+XMNCR STARVEN CASCODEN REFN VSS sg13_lv_nmos w=1u l=1u
+XMNR REFN STARVEN VSS VSS sg13_lv_nmos w=1u l=1u ; 3.6 uA reference unit
+XMNCM STARVEP CASCODEN MIRRORN VSS sg13_lv_nmos w=1u l=1u
+XMNM MIRRORN STARVEN VSS VSS sg13_lv_nmos w=1u l=1u
+XMPD STARVEP STARVEP VDD VDD sg13_lv_pmos w=2u l=2u ng=2 ; PMOS reference unit, L=2u for a flat output
+XCBN STARVEN VSS cap_cmim w=26u l=26u ; 1 pF on each mirror gate
+XCBC CASCODEN VSS cap_cmim w=26u l=26u
+XCBP VDD STARVEP cap_cmim w=26u l=26u
+
+* timed fall
+* The falling ramp runs from VDD to the detector trip point and the rising ramp from VSS
+* to the same trip point, so the two swings add to VDD whatever the trip point is.
+XMPRE1 TIMED1 START VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMSW1 TIMED1 START SWITCH1 VSS sg13_lv_nmos w=4u l=0.13u
+XMCA1 SWITCH1 CASCODEN DRAIN1 VSS sg13_lv_nmos w=1u l=1u m=3 ; holds the starving drain at the reference Vds
+XMST1 DRAIN1 STARVEN VSS VSS sg13_lv_nmos w=1u l=1u m=3 ; three units, 11 uA
+XIKN1 START KICKNB VDD VSS window_gen_inv wn=1u wp=2u
+XMKN KICKNB STARVEN KICKNB VSS sg13_lv_nmos w=0.41u l=1u ; returns the gate charge the starving units take
+XCD1 TIMED1 VSS cap_cmim w=1.2u l=1.2u m=34 ; C_D in array units u2, 38 units at code 16
+XDET1A TIMED1 SENSE1 VDD VSS window_gen_detect ; trips at 0.44 VDD, same cell on both ramps
+XDET1B SENSE1 SENSE1B VDD VSS window_gen_inv wn=1u wp=2u
+XDET1C SENSE1B ARM2 VDD VSS window_gen_inv wn=1u wp=2u
+XDET1D ARM2 ARM2B VDD VSS window_gen_inv wn=2u wp=4u
+
+* timed rise
+XMRST2 TIMED2 ARM2B VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMSW2 TIMED2 ARM2B DRAIN2 VDD sg13_lv_pmos w=4u l=0.13u
+XMST2 DRAIN2 STARVEP VDD VDD sg13_lv_pmos w=2u l=2u ng=2 m=3 ; three units, 11 uA
+XIKP1 ARM2 KICKPA VDD VSS window_gen_inv wn=1u wp=2u
+XIKP2 KICKPA KICKPB VDD VSS window_gen_inv wn=1u wp=2u
+XMKP KICKPB STARVEP KICKPB VDD sg13_lv_pmos w=2.2u l=2u ; returns the gate charge the starving units take
+XCD2 TIMED2 VSS cap_cmim w=1.2u l=1.2u m=34
+XDET2A TIMED2 SENSE2 VDD VSS window_gen_detect
+XDET2B SENSE2 FINISH VDD VSS window_gen_inv wn=1u wp=2u
+
+* trim drivers
+XIT0 TRIM0 TRIMB0 VDD VSS window_gen_inv
+XIT1 TRIM1 TRIMB1 VDD VSS window_gen_inv
+XIT2 TRIM2 TRIMB2 VDD VSS window_gen_inv
+XIT3 TRIM3 TRIMB3 VDD VSS window_gen_inv
+XIT4 TRIM4 TRIMB4 VDD VSS window_gen_inv
+XIT0B TRIMB0 TRIMA0 VDD VSS window_gen_inv
+XIT1B TRIMB1 TRIMA1 VDD VSS window_gen_inv
+XIT2B TRIMB2 TRIMA2 VDD VSS window_gen_inv
+XIT3B TRIMB3 TRIMA3 VDD VSS window_gen_inv
+XIT4B TRIMB4 TRIMA4 VDD VSS window_gen_inv
+
+* trim switch gates
+* Open plates are tied to their rail between conversions, so each one starts a timed edge
+* from the same voltage.
+XIRST2 ARM2B RELEASE2 VDD VSS window_gen_inv
+XNG1_0 TRIMA0 KICKNB GATE1_0 VDD VSS window_gen_nor
+XNG1_1 TRIMA1 KICKNB GATE1_1 VDD VSS window_gen_nor
+XNG1_2 TRIMA2 KICKNB GATE1_2 VDD VSS window_gen_nor
+XNG1_3 TRIMA3 KICKNB GATE1_3 VDD VSS window_gen_nor
+XNG1_4 TRIMA4 KICKNB GATE1_4 VDD VSS window_gen_nor
+XNG2_1 TRIMB1 RELEASE2 GATE2_1 VDD VSS window_gen_nand
+XNG2_2 TRIMB2 RELEASE2 GATE2_2 VDD VSS window_gen_nand
+XNG2_3 TRIMB3 RELEASE2 GATE2_3 VDD VSS window_gen_nand
+XNG2_4 TRIMB4 RELEASE2 GATE2_4 VDD VSS window_gen_nand
+
+* Trim plates on the falling node go to VDD through PMOS, on the rising node to VSS
+* through NMOS, so an open plate is never pushed past a rail by its timed edge.
+* A half step shorts the outer unit of a series pair.
+XCT1_0 TIMED1 HALF1_0 cap_cmim w=1.2u l=1.2u
+XCT1_0S HALF1_0 VDD cap_cmim w=1.2u l=1.2u
+XST1_0 HALF1_0 GATE1_0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XCT1_1 TIMED1 HALF1_1 cap_cmim w=1.2u l=1.2u
+XCT1_1S HALF1_1 VDD cap_cmim w=1.2u l=1.2u
+XST1_1 HALF1_1 GATE1_1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XCT1_2 TIMED1 PLATE1_2 cap_cmim w=1.2u l=1.2u m=1
+XST1_2 PLATE1_2 GATE1_2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u m=1
+XCT1_3 TIMED1 PLATE1_3 cap_cmim w=1.2u l=1.2u m=2
+XST1_3 PLATE1_3 GATE1_3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u m=2
+XCT1_4 TIMED1 PLATE1_4 cap_cmim w=1.2u l=1.2u m=4
+XST1_4 PLATE1_4 GATE1_4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u m=4
+XCT2_1 TIMED2 HALF2_1 cap_cmim w=1.2u l=1.2u
+XCT2_1S HALF2_1 VSS cap_cmim w=1.2u l=1.2u
+XST2_1 HALF2_1 GATE2_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XCT2_2 TIMED2 PLATE2_2 cap_cmim w=1.2u l=1.2u m=1
+XST2_2 PLATE2_2 GATE2_2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=1
+XCT2_3 TIMED2 PLATE2_3 cap_cmim w=1.2u l=1.2u m=2
+XST2_3 PLATE2_3 GATE2_3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=2
+XCT2_4 TIMED2 PLATE2_4 cap_cmim w=1.2u l=1.2u m=4
+XST2_4 PLATE2_4 GATE2_4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=4
+
+* window and done
+XNWIN STARTB FINISH OPEN VDD VSS window_gen_nor
+XIWIN1 OPEN OPENB VDD VSS window_gen_inv wn=1u wp=2u
+XIWIN2 OPENB WIN VDD VSS window_gen_inv wn=2u wp=4u
+XIDONE1 FINISH DONE1 VDD VSS window_gen_inv
+XIDONE2 DONE1 DONE2 VDD VSS window_gen_inv
+XIDONE3 DONE2 DONE3 VDD VSS window_gen_inv
+XIDONE4 DONE3 DONE4 VDD VSS window_gen_inv
+XIDONE5 DONE4 DONE5 VDD VSS window_gen_inv
+XIDONE6 DONE5 DONE VDD VSS window_gen_inv wn=1u wp=2u
+
+.ends window_gen

@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+"""Figures of the akipipe benches from ngspice wrdata files.
+
+  measure.py convert DATA [--skip N]     error_lsb and margin_ns of a conversion run
+  measure.py ramp DATA [--skip N]        error_lsb of the 64-step ramp
+  measure.py residue DATA                gain and deviation_mv in stage-two units
+  measure.py loop DATA                   phase_margin_deg of an AC loop gain
+  measure.py wake DATA                   first_valid_ns after the last enable edge
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+FULL_SCALE = 2.0              # V differential
+BITS = 10
+LSB = FULL_SCALE / 2 ** BITS  # V
+STAGE_TWO_MSB = 0.5           # stage-two units moved by bit 6
+DOUT_BITS = [f"dout{bit}" for bit in range(BITS - 1, -1, -1)]
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# wrdata files
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file as {name: array}, with 'time' (or the sweep) first.
+
+    wrdata writes a scale column before every vector; the scales must agree.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from error
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    if data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)} for "
+                           f"{', '.join(names)}")
+    scale = data[:, 0]
+    for index in range(1, len(names)):
+        if not np.array_equal(data[:, 2 * index], scale):
+            raise MeasureError(f"{path}: scale of column {names[index]} differs from the first")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    columns = {"time": scale}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
+
+
+# waveforms
+
+def rising_edges(time, value, threshold):
+    """Times at which value crosses threshold upward, linearly interpolated."""
+    above = value >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def falling_edges(time, value, threshold):
+    return rising_edges(time, -np.asarray(value), -threshold)
+
+
+def sample(time, value, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("a sampling instant lies outside the simulated time")
+    return np.interp(instants, time, value)
+
+
+def output_codes(columns, vdd, settle=0.5e-9):
+    """Codes on DOUT, read settle after each rising DVALID edge: [(t_valid, code)]."""
+    missing = [name for name in DOUT_BITS + ["dvalid"] if name not in columns]
+    if missing:
+        raise MeasureError(f"missing columns: {', '.join(missing)}")
+    time = columns["time"]
+    valid = rising_edges(time, columns["dvalid"], vdd / 2)
+    valid = valid[valid + settle <= time[-1]]
+    codes = np.zeros(len(valid), dtype=int)
+    for weight, name in zip(range(BITS - 1, -1, -1), DOUT_BITS):
+        level = sample(time, columns[name], valid + settle)
+        codes += (level > vdd / 2).astype(int) << weight
+    return list(zip(valid, codes))
+
+
+def conversions(columns, vdd):
+    """Each code with its sampling edge and the input there: [(t_sample, vin, t_valid, code)].
+
+    A code belongs to the last sampling edge before it; the input is the differential source
+    voltage at that edge.
+    """
+    time = columns["time"]
+    edges = rising_edges(time, columns["clk"], vdd / 2)
+    if edges.size == 0:
+        raise MeasureError("no sampling edge in the data")
+    result = []
+    for t_valid, code in output_codes(columns, vdd):
+        before = edges[edges < t_valid]
+        if before.size == 0:
+            raise MeasureError(f"a code at {t_valid * 1e9:.2f} ns comes before any sampling edge")
+        t_sample = before[-1]
+        vin = float(sample(time, columns["vin"], [t_sample])[0])
+        result.append((t_sample, vin, t_valid, int(code)))
+    return result, edges
+
+
+def code_error_lsb(vin, code):
+    """Distance of a code from the ideal transfer, in LSB (0.5 for a perfect quantiser)."""
+    return abs(code + 0.5 - (vin + FULL_SCALE / 2) / LSB)
+
+
+# figures
+
+def convert_figures(columns, vdd, skip):
+    rows, edges = conversions(columns, vdd)
+    rows = rows[skip:]
+    if not rows:
+        raise MeasureError("no conversion left after the warm-up")
+    errors = [code_error_lsb(vin, code) for _, vin, _, code in rows]
+    margins = []
+    for t_sample, _, t_valid, _ in rows:
+        later = edges[edges > t_valid]
+        if later.size:
+            margins.append(later[0] - t_valid)
+    if not margins:
+        raise MeasureError("no sampling edge follows the last code")
+    return {"error_lsb": max(errors), "margin_ns": min(margins) * 1e9}, rows
+
+
+def residue_figures(residues, outputs):
+    """End-point gain and largest deviation from the end-point line, stage-two units.
+
+    residues: ideal stage-one residues Vin - V_DAC in V; outputs: stage-two values in V.
+    """
+    residues = np.asarray(residues, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if residues.size < 3 or residues.size != outputs.size:
+        raise MeasureError("residue needs three or more points with one output each")
+    order = np.argsort(residues)
+    residues, outputs = residues[order], outputs[order]
+    span = residues[-1] - residues[0]
+    if span <= 0:
+        raise MeasureError("residues do not span a range")
+    gain = (outputs[-1] - outputs[0]) / span
+    line = outputs[0] + gain * (residues - residues[0])
+    deviation = np.max(np.abs(outputs - line))
+    return {"gain": gain, "deviation_mv": deviation * 1e3}
+
+
+def residue_samples(columns, vdd):
+    """Stage-two value of each integration, from the bench's strobe.
+
+    The strobe rises at the end of the window and falls after stage two's bit 6 has moved by
+    0.5 stage-two units, so the step measures stage two's scale on the same netlist.
+    Returns [(residue, common mode, stage-two value, step in V)].
+    """
+    time = columns["time"]
+    reads = rising_edges(time, columns["strobe"], vdd / 2)
+    steps = falling_edges(time, columns["strobe"], vdd / 2)
+    if reads.size == 0 or reads.size != steps.size or np.any(steps <= reads):
+        raise MeasureError("strobe edges do not pair up")
+    before = sample(time, columns["output"], reads)
+    after = sample(time, columns["output"], steps)
+    step = after - before
+    if np.any(step <= 0):
+        raise MeasureError("stage two's bit 6 did not move the output up")
+    values = -STAGE_TWO_MSB * before / step
+    residue = sample(time, columns["residue"], reads)
+    common = sample(time, columns["common"], reads)
+    return list(zip(residue, common, values, step))
+
+
+def residue_bench_figures(rows, common_mode=0.5):
+    """Gain and deviation over the common-mode line, and the gain at each other common mode."""
+    line = [(res, value) for res, common, value, _ in rows if abs(common - common_mode) < 1e-3]
+    if len(line) < 3:
+        raise MeasureError("fewer than three integrations at the nominal common mode")
+    figures = residue_figures([res for res, _ in line], [value for _, value in line])
+    others = sorted({round(common, 3) for _, common, _, _ in rows} - {round(common_mode, 3)})
+    for common in others:
+        ends = sorted((res, value) for res, c, value, _ in rows if abs(c - common) < 1e-3)
+        if len(ends) < 2 or ends[-1][0] <= ends[0][0]:
+            raise MeasureError(f"common mode {common} V needs two residues")
+        name = "gain_cm_low" if common < common_mode else "gain_cm_high"
+        figures[name] = (ends[-1][1] - ends[0][1]) / (ends[-1][0] - ends[0][0])
+    figures["stage_two_step_mv"] = float(np.mean([step for *_, step in rows])) * 1e3
+    return figures
+
+
+def phase_margin(frequency, gain_real, gain_imag):
+    """Phase margin and unity-gain frequency of a loop gain T, degrees and Hz.
+
+    T is taken as minus the returned over the injected signal, so a negative-feedback loop
+    starts near 0 degrees at low frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(gain_real) + 1j * np.asarray(gain_imag)
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is under 1 at the lowest frequency")
+    phase = np.unwrap(np.angle(loop))
+    if abs(math.degrees(phase[0])) > 90:
+        raise MeasureError(f"loop gain phase is {math.degrees(phase[0]):.0f} degrees at the "
+                           "lowest frequency, so the loop is not negative feedback as taken")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls under 1")
+    k = below[0]
+    f0, f1 = math.log(frequency[k - 1]), math.log(frequency[k])
+    m0, m1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = -m0 / (m1 - m0)
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + math.degrees(crossing_phase), math.exp(f0 + share * (f1 - f0))
+
+
+def first_valid_ns(codes, enable_time, settled_count=4, tolerance_lsb=2):
+    """Time from enable to the first code within tolerance of the settled value.
+
+    codes: [(t_valid, code)] in time order; the settled value is the median of the last
+    settled_count codes after enable.
+    """
+    after = [(t, c) for t, c in codes if t > enable_time]
+    if len(after) < settled_count + 1:
+        raise MeasureError(f"only {len(after)} codes after enable")
+    settled = float(np.median([c for _, c in after[-settled_count:]]))
+    for t, code in after:
+        if abs(code - settled) <= tolerance_lsb:
+            return (t - enable_time) * 1e9
+    raise MeasureError("no code came within tolerance")
+
+
+# command line
+
+CONVERSION_COLUMNS = ["clk", "vin", "dvalid"] + DOUT_BITS
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = parser.add_subparsers(dest="command", required=True)
+    for name in ("convert", "ramp"):
+        command = sub.add_parser(name)
+        command.add_argument("data")
+        command.add_argument("--skip", type=int, default=0, help="warm-up conversions")
+        command.add_argument("--vdd", type=float, required=True)
+    command = sub.add_parser("residue")
+    command.add_argument("data")
+    command.add_argument("--vdd", type=float, required=True)
+    command = sub.add_parser("loop")
+    command.add_argument("data")
+    command = sub.add_parser("wake")
+    command.add_argument("data")
+    command.add_argument("--vdd", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.command in ("convert", "ramp"):
+            columns = read_wrdata(args.data, CONVERSION_COLUMNS)
+            figures, rows = convert_figures(columns, args.vdd, args.skip)
+            for t_sample, vin, t_valid, code in rows:
+                print(f"* sample {t_sample * 1e9:8.2f} ns  vin {vin:+.5f} V  code {code:4d}  "
+                      f"error {code_error_lsb(vin, code):.2f} LSB  ready {t_valid * 1e9:8.2f} ns")
+            if args.command == "ramp":
+                figures = {"error_lsb": figures["error_lsb"]}
+            print_figures(figures)
+        elif args.command == "residue":
+            columns = read_wrdata(args.data, ["strobe", "residue", "common", "output"])
+            rows = residue_samples(columns, args.vdd)
+            for res, common, value, step in rows:
+                print(f"* residue {res * 1e3:+7.2f} mV  common {common:.3f} V  stage two "
+                      f"{value:+.5f}  gain {value / res if res else float('nan'):.4f}  "
+                      f"step {step * 1e3:.3f} mV")
+            print_figures(residue_bench_figures(rows))
+        elif args.command == "loop":
+            columns = read_wrdata(args.data, ["real", "imag"])
+            margin, crossing = phase_margin(columns["time"], columns["real"], columns["imag"])
+            print(f"* unity loop gain at {crossing:.4g} Hz")
+            print_figures({"phase_margin_deg": margin})
+        elif args.command == "wake":
+            columns = read_wrdata(args.data, ["en", "dvalid"] + DOUT_BITS)
+            enables = rising_edges(columns["time"], columns["en"], args.vdd / 2)
+            if enables.size == 0:
+                raise MeasureError("EN never rises")
+            codes = output_codes(columns, args.vdd)
+            for t_valid, code in codes:
+                print(f"* code {code:4d} ready {t_valid * 1e9:9.2f} ns")
+            print_figures({"first_valid_ns": first_valid_ns(codes, enables[-1])})
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
