@@ -19,7 +19,7 @@ Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 * amplifier in its window, inputs at VCM1
 Vwin WIN 0 {vdd}
 Vphi PHI 0 0
-Xamp VCM1 VCM1 TOP2N TOP2P WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS residue_amp cmfb_break=1
+Xamp VCM1 VCM1 TOP2N TOP2P WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS CMSENSE CMC residue_amp_core
 
 * stage two as the load, out of reset, every half split
 Vrst RST2 0 0
@@ -30,21 +30,29 @@ Xcomp2 TOP2N TOP2P ZERO CMP2 CMP2_B RDY2 VDD VSS comparator
 Cwtop2p TOP2P VSS 8f
 Cwtop2n TOP2N VSS 8f
 
+* the same amplifier with its loop closed; signoff brings a block's netlist only for blocks
+* that a deck instantiates, and residue_amp_core comes with it
+Xclosed VCM1 VCM1 CLOSEDN CLOSEDP WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS residue_amp
+Xload_p CLOSEDP VSS cap_cmim w=14u l=14u
+Xload_n CLOSEDN VSS cap_cmim w=14u l=14u
+Lclosed_p CLOSEDP VCM2 1G
+Lclosed_n CLOSEDN VCM2 1G
+
 * operating point keepers
 Lkeep_p TOP2P VCM2 1G
 Lkeep_n TOP2N VCM2 1G
-Lkeep_c xamp.cmc VBN 1G
+Lkeep_c CMC VBN 1G
 
 * injection at the break
-Vprobe INJECT xamp.cmsense 0
-Vinject INJECT xamp.cmc dc 0 ac {va}
+Vprobe INJECT CMSENSE 0
+Vinject INJECT CMC dc 0 ac {va}
 Iinject 0 INJECT dc 0 ac {ia}
 
 .control
 set num_threads=1
 op
 ac dec 20 1e4 1e11
-let voltage_ratio = -v(xamp.cmsense)/v(xamp.cmc)
+let voltage_ratio = -v(CMSENSE)/v(CMC)
 alterparam va=0
 alterparam ia=1
 reset

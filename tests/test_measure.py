@@ -246,9 +246,17 @@ def test_residue_bench_scale_and_gain():
     figures = measure.residue_bench_figures(rows)
     assert figures["gain"] == pytest.approx(8.0, rel=1e-6)
     assert figures["deviation_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["stage_two_step_mv"] == pytest.approx(210.0, rel=1e-6)
+    figures = measure.common_mode_figures(rows)
     assert figures["gain_cm_low"] == pytest.approx(7.5, rel=1e-6)
     assert figures["gain_cm_high"] == pytest.approx(8.3, rel=1e-6)
-    assert figures["stage_two_step_mv"] == pytest.approx(210.0, rel=1e-6)
+
+
+def test_common_mode_needs_both_sides():
+    points = [(-0.0625, 0.45, 7.5), (0.0625, 0.45, 7.5), (-0.0625, 0.5, 8.0), (0.0625, 0.5, 8.0)]
+    rows = measure.residue_samples(residue_bench_columns(points), VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_figures(rows)
 
 
 def test_residue_bench_step_scale_cancels():

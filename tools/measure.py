@@ -4,6 +4,7 @@
   measure.py convert DATA [--skip N]     error_lsb and margin_ns of a conversion run
   measure.py ramp DATA [--skip N]        error_lsb of the 64-step ramp
   measure.py residue DATA                gain and deviation_mv in stage-two units
+  measure.py residue-cm DATA             gain_cm_low and gain_cm_high
   measure.py loop DATA                   phase_margin_deg of an AC loop gain
   measure.py wake DATA                   first_valid_ns after the last enable edge
 """
@@ -178,19 +179,30 @@ def residue_samples(columns, vdd):
 
 
 def residue_bench_figures(rows, common_mode=0.5):
-    """Gain and deviation over the common-mode line, and the gain at each other common mode."""
+    """Gain and deviation over the integrations at the nominal common mode."""
     line = [(res, value) for res, common, value, _ in rows if abs(common - common_mode) < 1e-3]
     if len(line) < 3:
         raise MeasureError("fewer than three integrations at the nominal common mode")
     figures = residue_figures([res for res, _ in line], [value for _, value in line])
-    others = sorted({round(common, 3) for _, common, _, _ in rows} - {round(common_mode, 3)})
-    for common in others:
+    figures["stage_two_step_mv"] = float(np.mean([step for *_, step in rows])) * 1e3
+    return figures
+
+
+def common_mode_figures(rows, common_mode=0.5):
+    """End-point gain at each common mode below and above the nominal one."""
+    figures = {}
+    for common in sorted({round(c, 3) for _, c, _, _ in rows}):
+        if abs(common - common_mode) < 1e-3:
+            continue
         ends = sorted((res, value) for res, c, value, _ in rows if abs(c - common) < 1e-3)
         if len(ends) < 2 or ends[-1][0] <= ends[0][0]:
             raise MeasureError(f"common mode {common} V needs two residues")
         name = "gain_cm_low" if common < common_mode else "gain_cm_high"
+        if name in figures:
+            raise MeasureError(f"more than one common mode on the {name[8:]} side")
         figures[name] = (ends[-1][1] - ends[0][1]) / (ends[-1][0] - ends[0][0])
-    figures["stage_two_step_mv"] = float(np.mean([step for *_, step in rows])) * 1e3
+    if set(figures) != {"gain_cm_low", "gain_cm_high"}:
+        raise MeasureError("the common-mode run needs one common mode on each side")
     return figures
 
 
@@ -254,9 +266,10 @@ def main(argv=None):
         command.add_argument("data")
         command.add_argument("--skip", type=int, default=0, help="warm-up conversions")
         command.add_argument("--vdd", type=float, required=True)
-    command = sub.add_parser("residue")
-    command.add_argument("data")
-    command.add_argument("--vdd", type=float, required=True)
+    for name in ("residue", "residue-cm"):
+        command = sub.add_parser(name)
+        command.add_argument("data")
+        command.add_argument("--vdd", type=float, required=True)
     command = sub.add_parser("loop")
     command.add_argument("data")
     command = sub.add_parser("wake")
@@ -273,14 +286,15 @@ def main(argv=None):
             if args.command == "ramp":
                 figures = {"error_lsb": figures["error_lsb"]}
             print_figures(figures)
-        elif args.command == "residue":
+        elif args.command in ("residue", "residue-cm"):
             columns = read_wrdata(args.data, ["strobe", "residue", "common", "output"])
             rows = residue_samples(columns, args.vdd)
             for res, common, value, step in rows:
                 print(f"* residue {res * 1e3:+7.2f} mV  common {common:.3f} V  stage two "
                       f"{value:+.5f}  gain {value / res if res else float('nan'):.4f}  "
                       f"step {step * 1e3:.3f} mV")
-            print_figures(residue_bench_figures(rows))
+            print_figures(residue_bench_figures(rows) if args.command == "residue"
+                          else common_mode_figures(rows))
         elif args.command == "loop":
             columns = read_wrdata(args.data, ["real", "imag"])
             margin, crossing = phase_margin(columns["time"], columns["real"], columns["imag"])

@@ -17,7 +17,7 @@ import measure  # noqa: E402
 
 TARGET_GAIN = 8.0
 CODES = 32
-ENDS = [(-0.0625, 0.5), (0.0625, 0.5)]
+ENDS = [(-0.0625, 0.5), (0.0, 0.5), (0.0625, 0.5)]
 COMMITTED = pathlib.Path(__file__).resolve().parents[1] / "benches" / "trim_code.inc"
 
 

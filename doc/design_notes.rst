@@ -1,0 +1,146 @@
+Design notes
+============
+
+These notes keep what the first transistor cut of the channel taught us: each failure met on the
+way, its cause and the fix. Figures come from scratch runs of single blocks at the named corner
+(schematic, no layout), unless a note names a sign-off run.
+
+Channel and control
+-------------------
+
+Comparator handshake and the decision timeout
+   The control has only the 62.5 ns clock, so a 2 ns forced decision written as a delayed
+   assignment would synthesise to an immediate force. The timeout is a starved NMOS charging
+   10 fF inside the comparator, started by its own latch clock, and the control holds no timed
+   path. Each edge of CLKC asks for one decision; the comparator times its DAC settling with two
+   long inverters and pulses RDY once it has decided. One bit cycle is 3.1 to 3.2 ns at typical
+   and 3.9 to 4.0 ns at slow in a seven-decision block run, against the 3.5 ns budget.
+
+ARM before CLK falls
+   DONE comes before CLK falls, and ARM then put the bottom plates back on the input while the
+   top plates still floated. A full-scale input flip pushed the stage-one top plates to 1.47 V
+   on a 1.08 V supply at slow. ARM now also waits for CLK low, which still leaves the bottom
+   plates about 31 ns to track.
+
+d_cosim ports over 32 bits
+   With a 38-bit output port the Icarus co-simulation either hung at the first input event or
+   left every output at 0 (a 33-bit port already failed, 32 bits worked). The shell now hands
+   the outputs over as two 19-bit halves of one vector.
+
+Outputs before the control first runs
+   d_cosim drives every output low until Icarus first evaluates, which is after the operating
+   point. With HOLD low there the holds floated and the operating point found VCM1 at 0.12 V,
+   and the 108 pF of holds would have needed 13 us to charge. HOLD leaves the shell inverted,
+   so the operating point starts with the holds on the mirror, and the shell starts the control
+   in the settled running state that a long burst leaves, instead of simulating the clocks that
+   resolve a power-up state with EN low.
+
+Floating nodes at the operating point
+   With ARM and RST2 low at the operating point, stage one's and stage two's top plates have no
+   DC path, and the channel's operating point failed with every stepping method. The channel
+   decks set ``rshunt=1e10``, which moves a 5 pF hold by 0.1 mV in 20 us. Block decks need no
+   shunt.
+
+Simulation time
+   ngspice cuts trtol to 1 whenever XSPICE devices are present. ``set xtrtol=7`` restores the
+   default step control and took a 45 ns channel run from 103 s to 75 s; reltol=1e-3 would
+   have taken it to 52 s, but we keep 1e-4 for the sampled charges. The channel has about 650
+   transistors and runs at about 27 CPU-minutes per microsecond of converting, so the 64-step
+   ramp (4.2 us) cannot finish inside its 45-minute limit. The first sign-off convert run prints
+   its own CPU time in its log.
+
+Short bursts and the holds
+   A burst shorter than the settle count would never refresh the holds. When EN falls before
+   the holds are fresh, the control stays up, finishes the count and keeps HOLD closed for two
+   clocks before it powers down. The count is a thermometer code, so a few clocks with EN low
+   resolve any power-up state, and no asynchronous path runs from the count back into the
+   synchroniser.
+
+Loop break for the cmfb bench
+   signoff drops ``.if`` blocks from a cell's netlist, so a parameter that opened the
+   common-mode loop gave two copies of the sense capacitors. The amplifier is now
+   residue_amp_core, with the loop brought out as CMSENSE and CMC, wrapped by residue_amp,
+   which ties them.
+
+Control's sleep current
+   The synthesised control on the kit's cells draws 3.0 uA at fast, 85 C with EN low and CLK
+   running (tools/sleep.py), against 2.5 uA for logic and synchroniser together. A transistor
+   run of the 225 cells costs about 1.4 s per nanosecond, so the step averages over four clock
+   periods once the count has put the control down.
+
+Sampling and arrays
+-------------------
+
+VREFP dip
+   A bit-3 step draws about 50 fC in 0.2 ns, so the dip is set by the 5 ohm feed. 9.5 pF of
+   decoupling only reached 1.22 mV. Minimum control buffers slow the step's edge; with 5.4 pF the
+   dip is 0.80 mV at typical and 1.16 mV at fast, and the step still settles to 0.25 mV in
+   0.44 to 0.90 ns.
+
+cdac2 reset gate
+   Minimum-length devices at 0.55 V give 183 kohm for a 1 um pair at ss, -40 C. A 0.3 um NMOS
+   has the lower threshold (7.8 kohm), with a PMOS of equal width to cancel part of the kick.
+
+Boost losses and the sampling instant
+   The top-plate switch lost 9.0% of its boost with 0.22 pF and the input switch 7.9% with
+   1.2 pF at fast; they now have 0.34 pF and 1.45 pF (loss 7.4% and 6.5%). The larger top cap
+   slowed the opening to 137 ps at slow; stronger CLK devices bring it to 115 ps.
+
+Driver enable
+   With 1 um delay inverters the drivers came on 0.86 ns after ARM fell, too late for the move
+   to split. 0.5 um devices give 0.43 ns, 0.26 to 0.32 ns after the input switches are off.
+
+Comparator and bias
+-------------------
+
+Finger width and current density
+   A single 5 um reference finger gave 1.52 uA/um in a 1 um test sink. Every mirror device and
+   every device on a bias line now uses 1 um fingers, which is how the bias lines' densities
+   are defined.
+
+Bias operating point and start-up
+   The operating point failed at slow with the power-down switches above the sinks; they now
+   sit between cascode and sink, the divider is three long rppd, and the replica resistors are
+   1 um wide. The cascode gate needed the VBP branch, which needed the cascode gate: a diode from
+   IREF to the cascode node breaks the deadlock and sits at Vgs = 0 in operation.
+
+Case-insensitive node names
+   Internal nodes named hold and pd were the HOLD and PD ports, so the block's buffers drove its
+   own input pins. They are now track, run and down.
+
+Comparator detection
+   A low-threshold sense inverter tripped at 0.50 V at slow while a balanced latch sits at
+   0.53 V. Differential detectors now fire only when one latch node is a threshold below the
+   other, and they set OUTP and OUTN directly, so RDY trails the outputs by 44 ps or more. The
+   settling delay differed by 130 ps between CLKC edges until the delay inverters got a PMOS to
+   NMOS width ratio of 4.
+
+Residue amplifier and window
+----------------------------
+
+Output drift and lost integration
+   The fold and cascode nodes kept discharging into the outputs after the window (40 mV
+   differential). The outputs now connect through transmission gates about 1 ns after the core
+   turns on and are released the same delay after WIN falls, so the integration still lasts
+   exactly the width of WIN on a settled core.
+
+Turn-on kicks on the bias lines
+   Switched current sources took gate charge from VBP (-7.7 mV), VBN and CMC. MOS capacitors
+   switched on the same edge give it back, and the lines stay within 1 mV.
+
+Trim plates outside the rails
+   Floating half-step nodes reached -1.2 V. The half step is a series pair whose outer unit is
+   shorted to the rail, and off plates are tied to their rail between conversions; every trim
+   node stays within -0.093 V and VDD + 0.061 V at codes 0, 16 and 31.
+
+Gain tracking over corners
+   The window's replica follows the amplifier's Gm only in part: the amplifier's input-stage Gm
+   moves +6.4% and -4.5% at slow and fast, the replica's +4.1% and -2.5%, because the replica's
+   drains sit at VDD - Vsg instead of the fold's VDD - 0.2 V and its common mode follows VDD.
+   Gm*T/C_A2 moves +6.9% at slow and -4.4% at fast, outside the 3% row. The fix is a replica
+   biased like the fold (window_gen needs the fold's bias), and is open.
+
+Window generator in power-down
+   window_gen has no power-down input, so its replica, divider and mirrors draw 14.5 to 16 uA
+   in power-down against the 5 uA row. A PD input with series switches, VBW still held, is the
+   fix, and is open.
