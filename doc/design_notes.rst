@@ -42,12 +42,28 @@ Floating nodes at the operating point
    shunt.
 
 Simulation time
-   ngspice cuts trtol to 1 whenever XSPICE devices are present. ``set xtrtol=7`` restores the
+   The first sign-off convert run at typical (18 conversions, 1.07 us) took 1531 s of one core
+   with seven other runs sharing the machine, about 24 CPU-minutes per microsecond; the same run
+   at -40 C and 85 C took 1587 s and 1524 s. ngspice cuts trtol to 1 whenever XSPICE devices
+   are present. ``set xtrtol=7`` restores the
    default step control and took a 45 ns channel run from 103 s to 75 s; reltol=1e-3 would
    have taken it to 52 s, but we keep 1e-4 for the sampled charges. The channel has about 650
    transistors and runs at about 27 CPU-minutes per microsecond of converting, so the 64-step
    ramp (4.2 us) cannot finish inside its 45-minute limit. The first sign-off convert run prints
    its own CPU time in its log.
+
+Static stage-one code in the residue bench
+   The first residue bench held the stage-one code during tracking as well. cdac1's moving
+   drivers are off during tracking only because UP and DN are low then, so they fought the
+   input switches: the bottom-plate bus sat 8 to 89 mV below the input, and the bench read a
+   gain of 5.8 with 52 mV of bow. The bench now applies the code after ARM falls, as the control
+   does, and reads 7.51 with 0.42 mV of deviation at code 16 (scratch run, typical).
+
+Gain at the channel's own alpha
+   With the arrays' real alpha1 and alpha2 the gain at code 16 was 7.51, 6% low, which left
+   the trim at the top of its range. C_D went from 34 to 36 units; the trim search at typical
+   then reads 7.36 at code 0, 8.37 at code 31 and picks code 20 (sign-off run of the trim bench
+   at typical, schematic).
 
 Short bursts and the holds
    A burst shorter than the settle count would never refresh the holds. When EN falls before

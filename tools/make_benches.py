@@ -99,7 +99,8 @@ Cdvalid DVALID 0 5f
 
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 for XSPICE devices; the default of 7 keeps the analog step control
+* ngspice cuts trtol to 1 for XSPICE devices; the default of 7 keeps the analog step control.
+* The tran step is also ngspice's largest step, so it stays well above the edges.
 set xtrtol=7
 {control}
 .endc
@@ -111,7 +112,7 @@ def conversion_deck(title, inputs):
     positive, negative, edge = input_pwl(inputs)
     stop = edge[-1] + PERIOD_NS + 2
     control = f"""save v(CLK_SOURCE) v(VINP_SOURCE) v(VINN_SOURCE) {OUTPUTS}
-tran 20p {stop:.1f}n
+tran 100p {stop:.1f}n
 let vin = v(VINP_SOURCE) - v(VINN_SOURCE)
 wrdata conversions.txt v(CLK_SOURCE) vin {OUTPUTS}
 * CPU time of this run, for the sign-off budget
@@ -150,7 +151,7 @@ def wake_deck():
                          ("after", stop - 1))
         for node in held)
     control = f"""save v(EN_SOURCE) {OUTPUTS} {probes}
-tran 20p {stop:.1f}n uic
+tran 100p {stop:.1f}n uic
 wrdata wake.txt v(EN_SOURCE) {OUTPUTS}
 * held bias voltages once charged, before sleep, at the end of sleep and at the end
 {logs}
@@ -173,7 +174,7 @@ def power_deck():
     positive, negative, edge = input_pwl(inputs)
     start, stop = edge[1], edge[1] + PERIOD_NS * POWER_CONVERSIONS
     control = f"""save i(Vdd) i(Vrefp) {OUTPUTS}
-tran 20p {stop + 1:.1f}n
+tran 100p {stop + 1:.1f}n
 * Iref is drawn from VDD, so i(Vdd) carries the bias pin too
 meas tran charge_vdd integ i(Vdd) from={start}n to={stop}n
 meas tran charge_vrefp integ i(Vrefp) from={start}n to={stop}n
@@ -193,7 +194,7 @@ def sleep_deck():
     positive, negative, _ = input_pwl([(0.3, 0.5)])
     reference = f"pwl(0 10u {SLEEP_IREF_OFF_NS}n 10u {SLEEP_IREF_OFF_NS + 1}n 0)"
     control = f"""save i(Vdd) i(Vrefp) v(xdut.pd)
-tran 50p {SLEEP_TO_NS}n
+tran 500p {SLEEP_TO_NS}n
 meas tran pd_level find v(xdut.pd) at={SLEEP_FROM_NS}n
 meas tran charge_vdd integ i(Vdd) from={SLEEP_FROM_NS}n to={SLEEP_TO_NS}n
 meas tran charge_vrefp integ i(Vrefp) from={SLEEP_FROM_NS}n to={SLEEP_TO_NS}n
@@ -318,7 +319,7 @@ Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 .control
 set num_threads=1
 save v(STROBE) v(RESIDUE) v(COMMON) v(TOP2P) v(TOP2N)
-tran 20p {stop:.1f}n
+tran 200p {stop:.1f}n
 let output = v(TOP2P) - v(TOP2N)
 wrdata residue.txt v(STROBE) v(RESIDUE) v(COMMON) output
 .endc

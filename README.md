@@ -22,7 +22,12 @@ The code is D = 64·D1 + D2 − 32, clamped to 0 to 1023 (offset binary, 1.953 m
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (kit devices, estimated wire loads, no layout) and was
+made by the sign-off run named in its row. Rows that are not met yet stand in signoff/pending
+with their reasons; nothing has been drawn or extracted yet, and the model, the logic bench and
+the flow come later.
+
+RESULTS_ROWS
 
 ## Use
 
