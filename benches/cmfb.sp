@@ -48,6 +48,10 @@ Vprobe INJECT CMSENSE 0
 Vinject INJECT CMC dc 0 ac {va}
 Iinject 0 INJECT dc 0 ac {ia}
 
+* the held loop and the sink gates leave nodes with no DC path; at slow the operating point
+* needs this 10 Gohm shunt to converge
+.option rshunt=1e10
+
 .control
 set num_threads=1
 op

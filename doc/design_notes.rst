@@ -41,11 +41,26 @@ Floating nodes at the operating point
    decks set ``rshunt=1e10``, which moves a 5 pF hold by 0.1 mV in 20 us. Block decks need no
    shunt.
 
+Operating points at slow
+   The residue and cmfb decks had no shunt at first, and at slow (-40 C and 27 C) their
+   operating point failed: stage two's top plates and the amplifier's inner nodes have no DC
+   path while the switches are off. They carry the same 10 Gohm shunt as the channel decks now;
+   the cmfb bench at slow then gives 107.5, 114.4 and 121.2 degrees at -40, 27 and 85 C
+   (``signoff sim`` of the cmfb bench at slow, schematic).
+
+A late code and its sample
+   At slow and 85 C a conversion ends 0.66 ns after the next sampling edge. The convert
+   measurement first gave such a code to that edge and reported a margin of 62 ns and errors of
+   hundreds of LSB. A code now belongs to the last edge at least 20 ns before it, and the margin
+   is taken to the edge after its own sample, so it goes negative.
+
 Simulation time
    The first sign-off convert run at typical (18 conversions, 1.07 us) took 1531 s of one core
    with seven other runs sharing the machine, about 24 CPU-minutes per microsecond; the same run
    at -40 C and 85 C took 1587 s and 1524 s. ngspice cuts trtol to 1 whenever XSPICE devices
-   are present. ``set xtrtol=7`` restores the
+   are present, and it takes the tran step as its largest step: a 20 ps step gave 8787 points
+   for a four-integration residue run and 200 ps gives 3033, with the gain within 0.01 and the
+   deviation within 0.04 mV (scratch runs, typical). ``set xtrtol=7`` restores the
    default step control and took a 45 ns channel run from 103 s to 75 s; reltol=1e-3 would
    have taken it to 52 s, but we keep 1e-4 for the sampled charges. The channel has about 650
    transistors and runs at about 27 CPU-minutes per microsecond of converting, so the 64-step

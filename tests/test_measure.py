@@ -272,3 +272,16 @@ def test_residue_bench_unpaired_strobe_fails():
     columns["strobe"][-200:] = VDD
     with pytest.raises(measure.MeasureError):
         measure.residue_samples(columns, VDD)
+
+
+def test_late_code_keeps_its_sample_and_margin_goes_negative():
+    samples = [10e-9 + 62.5e-9 * k for k in range(3)]
+    ideal = [563, 614, 665]
+    inputs = centred(ideal)
+    ready = [samples[0] + 50e-9, samples[1] + 63e-9, samples[2] + 50e-9]
+    columns = with_inputs(conversion_columns(samples + [samples[-1] + 62.5e-9], ideal, ready,
+                                             time_end=270e-9), samples, inputs)
+    figures, rows = measure.convert_figures(columns, VDD, skip=0)
+    assert [row[0] for row in rows] == pytest.approx(samples, abs=0.1e-9)
+    assert figures["error_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert figures["margin_ns"] == pytest.approx(-0.5, abs=0.05)

@@ -316,6 +316,10 @@ Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 * wire loads as at the channel top
 {WIRE_LOADS}
 
+* Stage two's top plates and the amplifier's inner nodes have no DC path at the operating
+* point; at slow the operating point needs this 10 Gohm shunt to converge.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 save v(STROBE) v(RESIDUE) v(COMMON) v(TOP2P) v(TOP2N)

@@ -91,11 +91,15 @@ def output_codes(columns, vdd, settle=0.5e-9):
     return list(zip(valid, codes))
 
 
+MIN_CONVERSION = 20e-9  # no conversion is shorter; a code just after an edge is the one before
+
+
 def conversions(columns, vdd):
     """Each code with its sampling edge and the input there: [(t_sample, vin, t_valid, code)].
 
-    A code belongs to the last sampling edge before it; the input is the differential source
-    voltage at that edge.
+    A code belongs to the last sampling edge at least MIN_CONVERSION before it, so a late code
+    that lands just after the next edge still belongs to its own sample; the input is the
+    differential source voltage at that edge.
     """
     time = columns["time"]
     edges = rising_edges(time, columns["clk"], vdd / 2)
@@ -103,7 +107,7 @@ def conversions(columns, vdd):
         raise MeasureError("no sampling edge in the data")
     result = []
     for t_valid, code in output_codes(columns, vdd):
-        before = edges[edges < t_valid]
+        before = edges[edges < t_valid - MIN_CONVERSION]
         if before.size == 0:
             raise MeasureError(f"a code at {t_valid * 1e9:.2f} ns comes before any sampling edge")
         t_sample = before[-1]
@@ -127,7 +131,7 @@ def convert_figures(columns, vdd, skip):
     errors = [code_error_lsb(vin, code) for _, vin, _, code in rows]
     margins = []
     for t_sample, _, t_valid, _ in rows:
-        later = edges[edges > t_valid]
+        later = edges[edges > t_sample]
         if later.size:
             margins.append(later[0] - t_valid)
     if not margins:

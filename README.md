@@ -27,7 +27,26 @@ made by the sign-off run named in its row. Rows that are not met yet stand in si
 with their reasons; nothing has been drawn or extracted yet, and the model, the logic bench and
 the flow come later.
 
-RESULTS_ROWS
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
+| function_corners: code error, convert set | 2 LSB | 3.0 LSB at slow -40 C, 2.0 LSB at fast, 1.0 LSB at slow 85 C | open |
+| conversion_timing: margin to the next sampling edge | 5 ns at slow | 2.76 ns at -40 C, -0.66 ns at 85 C (11.0 ns at typical) | open |
+| residue_gain: end-point gain, trim code 20 | 7.76 to 8.24 | 8.00 at typical; 7.37 to 8.36 over the corners that ran | open |
+| residue_linearity: deviation from the end-point line | 10 mV | 2.3 mV at typical, 44 mV at slow 85 C | open |
+| residue_trim: committed code against the best at typical | 0 codes | 0 (code 20, gain 8.002) | met |
+| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 3.3 to 12.4 | open |
+| cmfb_stability: common-mode loop phase margin | 60 deg | 88.1 deg (fast) to 121.2 deg (slow 85 C) | met |
+| ramp_typical, ramp_corners: 64-step ramp | 1 and 2 LSB | the run does not finish in 45 minutes | open |
+| wake_up, power, sleep_current | 250 ns, 0.7 mW, 5 uA | WAKE_POWER_SLEEP | WPS_STATUS |
+| model, logic and flow rows | | not built yet | open |
+
+The figures come from one sign-off run (`.ci/run` on a clean clone, started 2026-12-20 01:04),
+all on the schematic. Two corrections were made after that run and are in this revision: the
+convert measurement now keeps a late code with its own sample (the slow 85 C figures above are
+that run's data measured again), and the residue and cmfb decks carry a 10 Gohm shunt because
+their operating point failed at slow, -40 C and 27 C (cmfb at slow from `signoff sim` on this
+revision). Open rows and their reasons are in signoff/pending.
 
 ## Use
 
