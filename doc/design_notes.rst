@@ -48,6 +48,13 @@ Operating points at slow
    the cmfb bench at slow then gives 107.5, 114.4 and 121.2 degrees at -40, 27 and 85 C
    (``signoff sim`` of the cmfb bench at slow, schematic).
 
+Power deck arithmetic
+   The power deck multiplied its charges by ``{vdd}``, which the control language does not
+   see, so the run printed no figure. It now reads the supply and reference levels back with
+   measures. That run's integrals give 119.8 uA from VDD (IREF included) and 22.8 uA from VREFP,
+   0.167 mW, and OpenSTA gives the control 0.281 mW on the same run's activity; most of that is
+   its default activity on internal nets that the recorded ports do not annotate.
+
 A late code and its sample
    At slow and 85 C a conversion ends 0.66 ns after the next sampling edge. The convert
    measurement first gave such a code to that edge and reported a margin of 62 ns and errors of

@@ -173,12 +173,15 @@ def power_deck():
     inputs = [(value, 0.5) for value in values]
     positive, negative, edge = input_pwl(inputs)
     start, stop = edge[1], edge[1] + PERIOD_NS * POWER_CONVERSIONS
-    control = f"""save i(Vdd) i(Vrefp) {OUTPUTS}
+    control = f"""save i(Vdd) i(Vrefp) v(VDD) v(VREFP_SOURCE) {OUTPUTS}
 tran 100p {stop + 1:.1f}n
 * Iref is drawn from VDD, so i(Vdd) carries the bias pin too
 meas tran charge_vdd integ i(Vdd) from={start}n to={stop}n
 meas tran charge_vrefp integ i(Vrefp) from={start}n to={stop}n
-let analog = -(charge_vdd * {{vdd}} + charge_vrefp * {{vref}}) / ({stop - start}e-9) * 1e3
+* parameters do not reach the control language, so the supply levels are read back
+meas tran supply find v(VDD) at={start}n
+meas tran reference find v(VREFP_SOURCE) at={start}n
+let analog = -(charge_vdd * supply + charge_vrefp * reference) / ({stop - start}e-9) * 1e3
 echo "analog_mw = $&analog"
 echo "window_ns = {stop - start}"
 rusage time"""
