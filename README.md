@@ -37,14 +37,14 @@ the flow come later.
 | residue_trim: committed code against the best at typical | 0 codes | 0 (code 20, gain 8.002) | met |
 | residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 3.3 to 12.4 | open |
 | cmfb_stability: common-mode loop phase margin | 60 deg | 88.1 deg (fast) to 121.2 deg (slow 85 C) | met |
-| ramp_typical, ramp_corners: 64-step ramp | 1 and 2 LSB | the run does not finish in 45 minutes | open |
+| ramp_typical, ramp_corners: 64-step ramp | 1 and 2 LSB | no figure: at about 20 CPU-minutes per microsecond the 4.2 us run needs over its 45 minutes | open |
 | power at 16 MS/s | 0.7 mW at typical | 0.45 mW: 0.167 mW from the pins, 0.281 mW Liberty estimate of the control | met (see below) |
 | sleep_current | 5 uA at fast 85 C | 19.8 uA (3.0 uA of it the control on the kit's cells) | open |
-| wake_up | 250 ns | the 36.6 us run does not finish in 45 minutes | open |
+| wake_up | 250 ns | no figure: the 36.6 us run at a 100 ps largest step needs over its 45 minutes | open |
 | model, logic and flow rows | | not built yet | open |
 
 The figures come from one sign-off run (`.ci/run` on a clean clone, started 2026-12-20 01:04),
-all on the schematic. Two corrections were made after that run and are in this revision: the
+all on the schematic; its ramp and wake runs had not ended when this page was written. Three corrections were made after that run and are in this revision: the
 convert measurement now keeps a late code with its own sample (the slow 85 C figures above are
 that run's data measured again), the power deck reads the supply levels back instead of using
 parameters that the control language cannot see (the power figure above is that run's charge
