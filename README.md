@@ -32,8 +32,8 @@ the flow come later.
 | function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
 | function_corners: code error, convert set | 2 LSB | 3.0 LSB at slow -40 C, 2.0 LSB at fast, 1.0 LSB at slow 85 C | open |
 | conversion_timing: margin to the next sampling edge | 5 ns at slow | 2.76 ns at -40 C, -0.66 ns at 85 C (11.0 ns at typical) | open |
-| residue_gain: end-point gain, trim code 20 | 7.76 to 8.24 | 8.00 at typical; 7.37 to 8.36 over the corners that ran | open |
-| residue_linearity: deviation from the end-point line | 10 mV | 2.3 mV at typical, 44 mV at slow 85 C | open |
+| residue_gain: end-point gain, trim code 20 | 7.76 to 8.24 | 8.00 at typical; 7.36 to 8.55 over the corners and temperatures | open |
+| residue_linearity: deviation from the end-point line | 10 mV | 2.3 mV at typical; 34 to 53 mV at slow (`signoff sim` of the residue bench at slow on this revision) | open |
 | residue_trim: committed code against the best at typical | 0 codes | 0 (code 20, gain 8.002) | met |
 | residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 3.3 to 12.4 | open |
 | cmfb_stability: common-mode loop phase margin | 60 deg | 88.1 deg (fast) to 121.2 deg (slow 85 C) | met |
