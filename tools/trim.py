@@ -17,7 +17,7 @@ import measure  # noqa: E402
 
 TARGET_GAIN = 8.0
 CODES = 32
-ENDS = [(-0.0625, 0.5), (0.0, 0.5), (0.0625, 0.5)]
+POINTS = [(-0.0625, 0.5), (0.0, 0.5), (0.0625, 0.5)]
 COMMITTED = pathlib.Path(__file__).resolve().parents[1] / "benches" / "trim_code.inc"
 
 
@@ -39,7 +39,7 @@ def environment():
 def gain_at(code, env, cache):
     if code in cache:
         return cache[code]
-    deck = make_benches.residue_deck(cycles=ENDS, trim_code=code)
+    deck = make_benches.residue_deck(cycles=POINTS, trim_code=code)
     title, body = deck.split("\n", 1)
     deck = (f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
             f"{body}")
@@ -47,7 +47,7 @@ def gain_at(code, env, cache):
     kit.run_ngspice(deck, folder, name="residue.sp")
     columns = measure.read_wrdata(folder / "residue.txt", ["strobe", "residue", "common", "output"])
     rows = measure.residue_samples(columns, float(env["SIGNOFF_VDD"]))
-    gain = measure.residue_figures([r for r, *_ in rows], [v for _, _, v, _ in rows])["gain"]
+    gain = measure.residue_bench_figures(rows)["gain"]
     cache[code] = gain
     print(f"* code {code:2d} gain {gain:.5f}")
     return gain
