@@ -7,7 +7,7 @@ RTL      := rtl/akipipe_ctrl.sv
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth tables test convert signoff clean
+.PHONY: all cosim synth tables test review convert signoff clean
 
 all: cosim synth
 
@@ -32,6 +32,10 @@ tables:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# runs for the design review that no locked row needs, results in build/review
+review: all
+	$(PYTHON) tools/review.py droop range offset
 
 # one conversion set at typical, codes printed
 convert: all

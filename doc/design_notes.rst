@@ -16,6 +16,14 @@ Comparator handshake and the decision timeout
    long inverters and pulses RDY once it has decided. One bit cycle is 3.1 to 3.2 ns at typical
    and 3.9 to 4.0 ns at slow in a seven-decision block run, against the 3.5 ns budget.
 
+Co-simulation output delay
+   d_cosim adds 1 ns to every output unless its model sets ``delay``, so each bit cycle carried
+   1 ns that no budget holds: a one-signal module measured 1.855 ns from bridge input to output
+   where the bridges give 0.856 ns. With ``delay=1p`` the channel runs stopped within 100 ns on
+   "time reversal in Icarus Shim VPI", because ngspice rejected steps back behind the time that
+   Icarus had reached. The logic's 0.8 ns is now split into 0.5 ns in the input bridges and
+   ``delay=0.3n``, which ran 200 ns of conversions at typical without that error (scratch run).
+
 ARM before CLK falls
    DONE comes before CLK falls, and ARM then put the bottom plates back on the input while the
    top plates still floated. A full-scale input flip pushed the stage-one top plates to 1.47 V
@@ -74,6 +82,15 @@ Simulation time
    ramp (4.2 us) cannot finish inside its 45-minute limit. The first sign-off convert run prints
    its own CPU time in its log.
 
+   Four conversions at typical (270 ns, scratch runs sharing the machine) took 530 s with a
+   100 ps largest step, 518 s with 500 ps and 514 s with 2 ns, with the same codes and DVALID
+   within 0.03 ns: the busy stretches set the step, about 35 accepted points per nanosecond at
+   four to five Newton iterations each, and loading the 650 PSP devices takes 450 of the 527 s.
+   reltol=1e-3 ran the same four conversions in 219 s with the same codes, but DVALID came
+   2.5 ns earlier, so 1e-4 stays. The ramp therefore needs about 100 CPU-minutes at each corner.
+   Split into segments that run side by side it would need the whole machine for 40 minutes
+   for its three corners alone, so the ramp rows stay open until the channel simulates faster.
+
 Static stage-one code in the residue bench
    The first residue bench held the stage-one code during tracking as well. cdac1's moving
    drivers are off during tracking only because UP and DN are low then, so they fought the
@@ -84,8 +101,10 @@ Static stage-one code in the residue bench
 Gain at the channel's own alpha
    With the arrays' real alpha1 and alpha2 the gain at code 16 was 7.51, 6% low, which left
    the trim at the top of its range. C_D went from 34 to 36 units; the trim search at typical
-   then reads 7.36 at code 0, 8.37 at code 31 and picks code 20 (sign-off run of the trim bench
-   at typical, schematic).
+   then reads 7.36 at code 0, 8.37 at code 31 and picked code 20 (sign-off run of the trim bench
+   at typical, schematic). With the 10 Gohm shunt in the residue deck the same search reads
+   7.997 at code 19 and 8.020 at code 20 and picks 19, which is now the committed code
+   (`signoff sim` of the trim bench at typical, schematic, 2026-12-20).
 
 Short bursts and the holds
    A burst shorter than the settle count would never refresh the holds. When EN falls before
@@ -145,6 +164,23 @@ Bias operating point and start-up
 Case-insensitive node names
    Internal nodes named hold and pd were the HOLD and PD ports, so the block's buffers drove its
    own input pins. They are now track, run and down.
+
+Comparator speed at slow
+   The settling delay took 1.25 to 1.32 ns at ss, -40 C and 1.49 to 1.55 ns at ss, 85 C, and the
+   timeout took 2.82 and 3.55 ns there. Delay inverters of 0.7 um instead of 0.88 um bring the
+   latch clock to 1.04 and 1.20 ns, still after cdac2's largest step has settled to 0.5 mV
+   (0.92 and 0.95 ns, without the amplifier's load), and a 1.5 um timer device gives a timeout
+   of 1.64 and 1.93 ns at slow and 0.87 ns at fast. CLKC to RDY with 1 mV in is 1.97 to 2.09 ns
+   at slow, and a bit cycle with the bridges 2.82 to 2.94 ns. A timeout inside 1.5 to 2 ns at
+   every corner would need a spread under 1.33; a starved MOS timer spreads 1.98 and an rppd
+   with MIM timer 1.97, so the 2 ns bound is held at slow.
+
+Comparator offset
+   Twenty seeds at typical with the kit's mismatch models give an input offset sigma of 5.3 mV
+   against the 2 mV that the redundancy budget allows; the input pair alone gives 3.5 mV and
+   the latch and reset devices about 4 mV. Reaching 2 mV needs about nine times the pair area
+   and larger latch devices, which adds MOS capacitance to stage one's top plates and moves
+   alpha1. This is open, with the 30-seed run of ``make review``.
 
 Comparator detection
    A low-threshold sense inverter tripped at 0.50 V at slow while a balanced latch sits at

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below
+The plan was reviewed before design work. Each finding below
 keeps its failing case, its severity, the fix that went into the design and the run or test that
 covers it. Findings R1 to R14 came from the first review of the architecture; C1 to C4 from a
 second reading of the plan and the specification. Where the covering part is not built yet, the
@@ -30,17 +30,17 @@ case stands in signoff/pending.
      - At ss 1.08 V only about 8 mV of stage-one error is redundant, so a 20 mV comparator offset costs 5 LSB.
      - serious
      - Amplifier linear to +-0.65 V in stage-two units at slow; stage-one errors budgeted within 10 mV with comparator sigma under 2 mV.
-     - residue bench at slow; the residue run to +-80 mV and the 30-seed comparator offset run are make targets still to be added (pending).
+     - residue bench at slow; ``make review`` runs the residue out to +-80 mV at slow and the 30-seed comparator offset. The offset sigma is 4.8 mV against 2 mV (30 seeds at typical, schematic), so the finding is still open (pending).
    * - R4
      - IREF off with EN while HOLD waits 94 ns for the synchroniser drains a hold by 48 mV.
      - serious
-     - EN falling clears the synchroniser at once, which opens HOLD and asserts PD; only the release is synchronised. IREF stays on 20 ns after EN falls.
+     - EN falling clears the synchroniser at once, which opens HOLD and asserts PD; only the release is synchronised. IREF stays on 500 ns after EN falls (the short-burst refresh of C1 needs it).
      - wake bench at every corner with EN falling 1 ns after a CLK rise; the deck logs every held line before, during and after sleep.
    * - R5
      - A long NMOS hold switch leaks 4 to 7 times more than a short one, so holds need 50 pF.
      - serious
      - Hold switches are T-switches of minimum-length NMOS and long PMOS; hold capacitors sized from the off-current table that make tables builds.
-     - make tables (off current against L at fast 85 C); 20 us droop deck of the bias block (scratch run, to become a make target); sleep bench.
+     - make tables (off current against L at fast 85 C); the 20 us droop deck of the bias block in ``make review``: every held line moves under 0.1 mV in 20 us at fast 85 C after a step of -0.32 to +0.50 mV as HOLD opens (bias block with wire loads, schematic); sleep bench.
    * - R6
      - Ungated flops clocked at 16 MHz in power-down draw 7.6 to 9.2 uA against 5 uA.
      - serious
@@ -65,7 +65,7 @@ case stands in signoff/pending.
      - Every row, corner, sample and fault costs 225 to 340 CPU-minutes.
      - serious
      - Residue bench with a static stage-one code and back-to-back integrations; minutes = 45 on ramp and wake.
-     - CPU time printed by every channel run; the first convert run's rate is in the design notes.
+     - CPU time printed by every channel run; the first convert run's rate is in the design notes. The ramp needs about 100 CPU-minutes at each corner and does not end inside its 45 minutes (pending).
    * - R11
      - Stage one's comparator sat at the input common mode with a 0.13 um pair and no overdrive at slow.
      - minor
@@ -89,8 +89,8 @@ case stands in signoff/pending.
    * - C1
      - Bursts shorter than the settle count never refresh the held bias voltages, so after 50 short bursts the holds may be 100 mV off.
      - serious
-     - When EN falls before the holds are fresh, the control stays up, finishes the settle count and closes HOLD for two clocks before it powers down. IREF must then stay on for the settle count after EN falls.
-     - RTL in the control; a repeated shortest burst in the wake bench is not built yet (pending).
+     - When EN falls before the holds are fresh, the control stays up, finishes the settle count and closes HOLD for two clocks before it powers down. IREF must then stay on for eight CLK periods (500 ns) after EN falls, which the ports table of the README gives.
+     - RTL in the control; the wake bench puts a two-period burst between two 20 us sleeps, with IREF off from 500 ns after each fall, and measures the wake after it, logging the held lines around the burst.
    * - C2
      - The 2 ns decision timeout had no hardware to time it; synthesis would turn a delayed assignment into an immediate force.
      - serious

@@ -1,6 +1,6 @@
 * akipipe channel top
 * The deck that includes this file must define the model akipipe_ctrl_model (d_cosim of
-* build/rtl/akipipe_ctrl_cosim.vvp), because only a deck's own lines get the project root.
+* build/rtl/akipipe_ctrl_cosim with delay=0.3n), because only a deck's own lines get the project root.
 
 .subckt akipipe VINP VINN VREFP VREFN IREF CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID VDD VSS
@@ -16,7 +16,7 @@ Xcomp1 TOPN TOPP CLKC1 CMP1 CMP1_B RDY1 VDD VSS comparator
 
 * residue amplifier and window
 Xamp TOPN TOPP TOP2N TOP2P WIN RST2 VBN VBNC VBP VBPC VCM2 VDD VSS residue_amp
-Xwindow GO WIN DONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS window_gen
+Xwindow GO WIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS window_gen
 
 * stage two
 Xcdac2 TOP2P TOP2N UP2_6 UP2_5 UP2_4 UP2_3 UP2_2 UP2_1 DN2_6 DN2_5 DN2_4 DN2_3 DN2_2 DN2_1
@@ -27,7 +27,8 @@ Xcomp2 TOP2N TOP2P CLKC2 CMP2 CMP2_B RDY2 VDD VSS comparator
 Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 
 * conversion control
-* Bridges carry the logic's slow-corner delay, so DAC settling is never left to them.
+* Input bridges and d_cosim together carry the logic's slow-corner delay of 0.8 ns, so DAC
+* settling is never left to them.
 Alogic_in [CLK EN RDY1 CMP1 RDY2 CMP2 DONE] [d_clk d_en d_rdy1 d_cmp1 d_rdy2 d_cmp2 d_done]
 + akipipe_logic_in
 Alogic [d_clk d_en d_rdy1 d_cmp1 d_rdy2 d_cmp2 d_done]
@@ -46,7 +47,7 @@ Alogic_out [d_arm d_clkc1 d_up1_3 d_up1_2 d_up1_1 d_up1_0 d_dn1_3 d_dn1_2 d_dn1_
 +  DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID] akipipe_logic_out
 * HOLD leaves the co-simulation inverted (see rtl/akipipe_ctrl_cosim.sv).
 Alogic_hold [d_hold_b] [HOLD] akipipe_logic_inverted
-.model akipipe_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.8n fall_delay=0.8n
+.model akipipe_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
 .model akipipe_logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 + input_load=0
 .model akipipe_logic_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd} t_rise=100p t_fall=100p

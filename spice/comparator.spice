@@ -47,9 +47,11 @@ XMN1 push A VSS VSS sg13_lv_nmos w={wn} l={l}
 .subckt comparator INP INN CLKC OUTP OUTN RDY VDD VSS
 
 * clock input and settling delay
+* The latch clock must trail CLKC by more than the slower array needs to settle within 0.5 mV
+* after its largest step: cdac2 takes 0.92 ns at ss -40 C, 0.95 ns at ss 85 C and 0.40 ns at ff.
 Xclock_in CLKC clock_in_b VDD VSS comparator_inverter
-Xdelay1 clock_in_b delay1 VDD VSS comparator_inverter wn=0.15u wp=0.6u l=0.88u $ 0.4 ns a stage, rise equals fall
-Xdelay2 delay1 delay2 VDD VSS comparator_inverter wn=0.15u wp=0.6u l=0.88u $ 0.99 ns CLKC to latch clock, typical
+Xdelay1 clock_in_b delay1 VDD VSS comparator_inverter wn=0.15u wp=0.6u l=0.7u $ 1.04 ns CLKC to latch clock at ss -40 C, 1.20 ns at ss 85 C
+Xdelay2 delay1 delay2 VDD VSS comparator_inverter wn=0.15u wp=0.6u l=0.7u $ 0.79 ns typical, 0.67 ns at ff
 Xdelay3 delay2 clock_delayed VDD VSS comparator_inverter
 Xdelay4 clock_delayed clock_delayed_b VDD VSS comparator_inverter
 
@@ -84,8 +86,8 @@ XMdet_pre_p detect_p latch_clock VDD VDD sg13_lv_pmos w=1u l=0.13u $ reset withi
 XMdet_pre_n detect_n latch_clock VDD VDD sg13_lv_pmos w=1u l=0.13u $ reset within the RDY pulse
 Xdet_inv_p detect_p detect_p_b VDD VSS comparator_inverter
 Xdet_inv_n detect_n detect_n_b VDD VSS comparator_inverter
-XMdet_keep_p detect_p detect_p_b VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ weak keeper, holds through a 2.8 ns timeout
-XMdet_keep_n detect_n detect_n_b VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ weak keeper, holds through a 2.8 ns timeout
+XMdet_keep_p detect_p detect_p_b VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ weak keeper, holds through a 2 ns timeout
+XMdet_keep_n detect_n detect_n_b VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ weak keeper, holds through a 2 ns timeout
 
 * output latch, set and reset straight from the detectors
 XMoutp_up OUTP detect_p VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ OUTP settles 40 ps or more before RDY
@@ -99,7 +101,7 @@ Xkeep_n OUTP OUTN VDD VSS comparator_inverter wn=0.15u wp=0.3u l=0.5u
 
 * timeout, slow to rise and quick to reset
 XMtp1 timer1 latch_clock VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMts timer1 VDD starve VSS sg13_lv_nmos w=0.15u l=3.4u $ 2.07 ns latch clock to RDY, typical
+XMts timer1 VDD starve VSS sg13_lv_nmos w=0.15u l=1.5u $ 1.93 ns latch clock to RDY at ss 85 C, 0.87 ns at ff
 XMtn1 starve latch_clock VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCtimer timer1 VSS cap_cmim w=2.6u l=2.6u $ 10 fF, linear over corners unlike a MOS load
 Xtimer2 timer1 timer2 VDD VSS comparator_inverter

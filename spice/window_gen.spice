@@ -24,7 +24,44 @@ XMNA out a vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMNB out b vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends window_gen_nor
 
-.subckt window_gen GO WIN DONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS
+* Series switch from a bias node to its held line. The outer half follows RUN and
+* the inner half TRACK, so the middle nodes sit at the bias voltage before the line
+* is joined and dump no rail charge on it. While off, the middle nodes are pulled so
+* the inner devices see a negative gate drive.
+.subckt window_gen_hold bias line run down track trackb vdd vss
+XMNA bias run middle_n vss sg13_lv_nmos w=1u l=0.13u ; no DC current, sized to follow the loop node within a few ns
+XMNB middle_n track line vss sg13_lv_nmos w=0.3u l=0.13u ; small, its channel charge lands on the line
+XMNP middle_n run vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; pull only
+XMPA bias down middle_p vdd sg13_lv_pmos w=2u l=0.13u ; PMOS half for the lines near VDD
+XMPB middle_p trackb line vdd sg13_lv_pmos w=0.6u l=0.13u ; small, as XMNB
+XMPN middle_p down vss vss sg13_lv_nmos w=0.3u l=0.13u ; pull only
+.ends window_gen_hold
+
+.subckt window_gen GO WIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS
+
+* power-down control
+* The held lines open on PD itself and the bias loop is cut at least 1 ns later,
+* so its collapse never reaches them.
+XIPD PD AWAKE VDD VSS window_gen_inv ; minimum, one NOR and the delay chain
+XPDD1 AWAKE AWAKED1 VDD VSS window_gen_inv wn=0.15u wp=0.3u ; start delay cell
+XPDD2 AWAKED1 AWAKED2 VDD VSS window_gen_inv wn=0.15u wp=0.3u
+XPDD3 AWAKED2 AWAKED3 VDD VSS window_gen_inv wn=0.15u wp=0.3u
+XPDD4 AWAKED3 RUN VDD VSS window_gen_inv wn=0.15u wp=0.3u ; a slow edge on RUN is harmless, the lines are open
+XCPDD1 AWAKED1 VSS cap_cmim w=2.9u l=2.9u ; 12.6 fF a stage, the lines open at least 1 ns before the loop is cut
+XCPDD2 AWAKED2 VSS cap_cmim w=2.9u l=2.9u
+XCPDD3 AWAKED3 VSS cap_cmim w=2.9u l=2.9u
+XIRUN RUN DOWN VDD VSS window_gen_inv ; minimum, drives the PMOS switch gates
+
+* tracking timer
+* After a wake the loop takes about 1 us to recover, the cascode bias longest, so the
+* held lines stay open until this timer runs out: 1.1 us at fast, 1.6 us at slow.
+XMTS TIMERS DOWN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; switch only, carries 0.1 uA
+XMTC TIMER STARVEPH TIMERS VDD sg13_lv_pmos w=0.15u l=8u ; 60 to 110 nA from the held PMOS bias
+XMTR TIMER DOWN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; empties the timer within a few ns
+XCTIMER TIMER VSS cap_cmim w=11.5u l=11.5u ; 0.2 pF, sets the timer with XMTC
+XITIMER TIMER WAITING VDD VSS window_gen_detect ; detector cell, the slow ramp costs only a short crowbar current
+XNTRACK WAITING PD TRACK VDD VSS window_gen_nor ; takes PD directly, so the lines open first
+XITRACK TRACK TRACKB VDD VSS window_gen_inv ; minimum, three small switch gates
 
 * start delay
 * The ramps start with GO and WIN opens only after this delay. It is built from the same
@@ -83,7 +120,9 @@ XRD36 DIVIDER35 DIVIDER36 VSS rppd w=0.5u l=48u b=0
 XRD37 DIVIDER36 DIVIDER37 VSS rppd w=0.5u l=48u b=0
 XRD38 DIVIDER37 DIVIDER38 VSS rppd w=0.5u l=48u b=0
 XRD39 DIVIDER38 DIVIDER39 VSS rppd w=0.5u l=48u b=0
-XRD40 DIVIDER39 VSS VSS rppd w=0.5u l=48u b=0
+XRD40 DIVIDER39 DIVIDERLOW VSS rppd w=0.5u l=48u b=0
+XMDS1 DIVIDERLOW RUN DIVIDERSTACK VSS sg13_lv_nmos w=10u l=0.13u ; stacked, 0.01 % of the divider
+XMDS2 DIVIDERSTACK RUN VSS VSS sg13_lv_nmos w=10u l=0.13u ; second of the stack, for the sleep leakage
 
 * Gm replica, one twelfth of the amplifier input stage
 XMRP REPD1 TAPP REPSP VSS sg13_lv_nmos w=1u l=0.3u ; one finger of the amplifier pair, 2 uA/um
@@ -100,8 +139,8 @@ XRR9 REPR8 REPR9 VSS rppd w=1u l=7u b=0
 XRR10 REPR9 REPR10 VSS rppd w=1u l=7u b=0
 XRR11 REPR10 REPR11 VSS rppd w=1u l=7u b=0
 XRR12 REPR11 REPSN VSS rppd w=1u l=7u b=0
-XSRP REPSP VDD REPTP VSS sg13_lv_nmos w=0.5u l=0.13u ; copy of the amplifier tail switch
-XSRN REPSN VDD REPTN VSS sg13_lv_nmos w=0.5u l=0.13u
+XSRP REPSP RUN REPTP VSS sg13_lv_nmos w=0.5u l=0.13u ; copy of the amplifier tail switch
+XSRN REPSN RUN REPTN VSS sg13_lv_nmos w=0.5u l=0.13u
 XMRTP REPTP VBW VSS VSS sg13_lv_nmos w=1u l=1u ; 2 uA at 2 uA/um
 XMRTN REPTN VBW VSS VSS sg13_lv_nmos w=1u l=1u
 
@@ -113,25 +152,38 @@ XMPM3 STARVEN REPD1 VDD VDD sg13_lv_pmos w=16u l=2u ng=8 m=12 ; 2.4 times into t
 XMPM4 CASCODEN REPD1 VDD VDD sg13_lv_pmos w=16u l=2u ng=8 m=4 ; cascode bias branch
 
 * starving bias, wide-swing NMOS cascode
-XMNB CASCODEN CASCODEN VSS VSS sg13_lv_nmos w=0.3u l=8u ; puts 0.2 V on the mirror drains
-XMNCR STARVEN CASCODEN REFN VSS sg13_lv_nmos w=1u l=1u
+XMNB CASCODEN CASCODEN CASCODES VSS sg13_lv_nmos w=0.3u l=8u ; puts 0.2 V on the mirror drains
+XMSB CASCODES RUN VSS VSS sg13_lv_nmos w=1u l=0.13u ; 1.2 uA, 2 mV on a cascode bias only
+XMNCR STARVEN CASCODEN REFNC VSS sg13_lv_nmos w=1u l=1u
+XMSR REFNC RUN REFN VSS sg13_lv_nmos w=2u l=0.13u ; inside the cascode, a few mV off Vds only
 XMNR REFN STARVEN VSS VSS sg13_lv_nmos w=1u l=1u ; 3.6 uA reference unit
-XMNCM STARVEP CASCODEN MIRRORN VSS sg13_lv_nmos w=1u l=1u
+XMNCM STARVEP CASCODEN MIRRORNC VSS sg13_lv_nmos w=1u l=1u
+XMSM MIRRORNC RUN MIRRORN VSS sg13_lv_nmos w=2u l=0.13u ; as XMSR
 XMNM MIRRORN STARVEN VSS VSS sg13_lv_nmos w=1u l=1u
 XMPD STARVEP STARVEP VDD VDD sg13_lv_pmos w=2u l=2u ng=2 ; PMOS reference unit, L=2u for a flat output
 XCBN STARVEN VSS cap_cmim w=26u l=26u ; 1 pF on each mirror gate
 XCBC CASCODEN VSS cap_cmim w=26u l=26u
 XCBP VDD STARVEP cap_cmim w=26u l=26u
 
+* held lines
+* The starving units run from these lines while the loop is down or recovering.
+* They are sized for gate leakage at ff 85 C over 20 us.
+Xholdn STARVEN STARVENH RUN DOWN TRACK TRACKB VDD VSS window_gen_hold
+Xholdc CASCODEN CASCODENH RUN DOWN TRACK TRACKB VDD VSS window_gen_hold
+Xholdp STARVEP STARVEPH RUN DOWN TRACK TRACKB VDD VSS window_gen_hold
+XCHN STARVENH VSS cap_cmim w=26u l=26u m=8 ; 8 pF, 0.14 nA of gate leakage at ff 85 C
+XCHC CASCODENH VSS cap_cmim w=26u l=26u m=8 ; 8 pF, 0.53 nA of gate leakage at ff 85 C
+XCHP VDD STARVEPH cap_cmim w=26u l=26u m=8 ; 8 pF, 0.08 nA of gate leakage at ff 85 C
+
 * timed fall
 * The falling ramp runs from VDD to the detector trip point and the rising ramp from VSS
 * to the same trip point, so the two swings add to VDD whatever the trip point is.
 XMPRE1 TIMED1 START VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMSW1 TIMED1 START SWITCH1 VSS sg13_lv_nmos w=4u l=0.13u
-XMCA1 SWITCH1 CASCODEN DRAIN1 VSS sg13_lv_nmos w=1u l=1u m=3 ; holds the starving drain at the reference Vds
-XMST1 DRAIN1 STARVEN VSS VSS sg13_lv_nmos w=1u l=1u m=3 ; three units, 11 uA
+XMCA1 SWITCH1 CASCODENH DRAIN1 VSS sg13_lv_nmos w=1u l=1u m=3 ; holds the starving drain at the reference Vds
+XMST1 DRAIN1 STARVENH VSS VSS sg13_lv_nmos w=1u l=1u m=3 ; three units, 11 uA
 XIKN1 START KICKNB VDD VSS window_gen_inv wn=1u wp=2u
-XMKN KICKNB STARVEN KICKNB VSS sg13_lv_nmos w=0.41u l=1u ; returns the gate charge the starving units take
+XMKN KICKNB STARVENH KICKNB VSS sg13_lv_nmos w=0.41u l=1u ; returns the gate charge the starving units take
 XCD1 TIMED1 VSS cap_cmim w=1.2u l=1.2u m=36 ; C_D in array units u2, 40 at code 16, gain 8 with the channel alpha1 and alpha2
 XDET1A TIMED1 SENSE1 VDD VSS window_gen_detect ; trips at 0.44 VDD, same cell on both ramps
 XDET1B SENSE1 SENSE1B VDD VSS window_gen_inv wn=1u wp=2u
@@ -141,10 +193,10 @@ XDET1D ARM2 ARM2B VDD VSS window_gen_inv wn=2u wp=4u
 * timed rise
 XMRST2 TIMED2 ARM2B VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMSW2 TIMED2 ARM2B DRAIN2 VDD sg13_lv_pmos w=4u l=0.13u
-XMST2 DRAIN2 STARVEP VDD VDD sg13_lv_pmos w=2u l=2u ng=2 m=3 ; three units, 11 uA
+XMST2 DRAIN2 STARVEPH VDD VDD sg13_lv_pmos w=2u l=2u ng=2 m=3 ; three units, 11 uA
 XIKP1 ARM2 KICKPA VDD VSS window_gen_inv wn=1u wp=2u
 XIKP2 KICKPA KICKPB VDD VSS window_gen_inv wn=1u wp=2u
-XMKP KICKPB STARVEP KICKPB VDD sg13_lv_pmos w=2.2u l=2u ; returns the gate charge the starving units take
+XMKP KICKPB STARVEPH KICKPB VDD sg13_lv_pmos w=2.2u l=2u ; returns the gate charge the starving units take
 XCD2 TIMED2 VSS cap_cmim w=1.2u l=1.2u m=36
 XDET2A TIMED2 SENSE2 VDD VSS window_gen_detect
 XDET2B SENSE2 FINISH VDD VSS window_gen_inv wn=1u wp=2u

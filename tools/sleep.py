@@ -5,28 +5,17 @@ running, at the same corner."""
 
 import os
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit  # noqa: E402
 import netlist_spice  # noqa: E402
+from post import PostError, log_figure, run  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "synth" / "akipipe_ctrl.v"
 FROM_NS, TO_NS = 450, 700   # four clock periods once the count has put the control down
 INPUTS = ["clk", "en", "rdy1", "cmp1", "rdy2", "cmp2", "done"]
-
-
-class SleepError(RuntimeError):
-    pass
-
-
-def figure(log, name):
-    values = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-    if len(values) != 1:
-        raise SleepError(f"expected one '{name} = ...' line in the deck's log, found {len(values)}")
-    return float(values[0])
 
 
 def logic_deck(corner, temp, vdd, subcircuit, ports):
@@ -55,9 +44,9 @@ def logic_ua(folder):
     names = ["SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise SleepError(f"not set: {', '.join(missing)}")
+        raise PostError(f"not set: {', '.join(missing)}")
     if not NETLIST.is_file():
-        raise SleepError(f"missing {NETLIST}; run make first")
+        raise PostError(f"missing {NETLIST}; run make first")
     text = NETLIST.read_text()
     subcircuit = netlist_spice.convert(
         text, netlist_spice.cell_ports(kit.kit_root() / netlist_spice.CELL_SPICE))
@@ -65,29 +54,10 @@ def logic_ua(folder):
     deck = logic_deck(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]),
                       float(os.environ["SIGNOFF_VDD"]), subcircuit, ports)
     log = kit.run_ngspice(deck, folder / "logic", name="logic.sp")
-    return figure(log, "logic_ua")
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: sleep.py RUN_FOLDER", file=sys.stderr)
-        return 2
-    folder = pathlib.Path(argv[0])
-    try:
-        log_path = folder / "run.log"
-        if not log_path.is_file():
-            raise SleepError(f"missing {log_path}")
-        analog = figure(log_path.read_text(), "analog_ua")
-        logic = logic_ua(folder)
-    except (SleepError, kit.KitError, netlist_spice.NetlistError) as error:
-        print(f"sleep: {error}", file=sys.stderr)
-        return 1
-    print("* logic_ua is the synthesised control on the kit's transistor cells")
-    print(f"logic_ua = {logic:.6g}")
-    print(f"current_ua = {analog + logic:.6g}")
-    return 0
+    return log_figure(log, "logic_ua")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run("sleep", None, ("analog_ua", "logic_ua", "current_ua"), logic_ua,
+                 "logic_ua is the synthesised control on the kit's transistor cells",
+                 (kit.KitError, netlist_spice.NetlistError)))

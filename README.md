@@ -20,6 +20,22 @@ CLK, EN ─► akipipe_ctrl (SystemVerilog, d_cosim in every bench) ─► DOUT[
 The code is D = 64·D1 + D2 − 32, clamped to 0 to 1023 (offset binary, 1.953 mV per LSB over
 2.0 V peak-to-peak differential).
 
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| VINP, VINN | in | input, 2.0 Vpp differential full scale, common mode 0.5 V ± 50 mV |
+| VREFP, VREFN | in | 1.0 V reference, decoupled on chip |
+| IREF | in | 10 uA bias reference into an NMOS diode; on at least 100 ns before EN rises and for at least eight CLK periods (500 ns) after EN falls |
+| CLK | in | 16 MHz sample clock, sampling on the rising edge; may run or stop in power-down |
+| EN | in | high runs, low powers down; asynchronous |
+| TRIM[4:0] | in | gain trim code; 19 is the code picked at typical |
+| DOUT[9:0], DVALID | out | code of the last sample; DVALID pulses once per conversion |
+| VDD, VSS | supply | 1.2 V ± 10% |
+
+IREF must outlast EN because a burst shorter than the settle count keeps the channel up until
+its held bias voltages have been refreshed, for up to six CLK periods after EN falls.
+
 ## Results
 
 Every figure below is from the schematic (kit devices, estimated wire loads, no layout) and was
