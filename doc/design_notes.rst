@@ -91,6 +91,15 @@ Simulation time
    Split into segments that run side by side it would need the whole machine for 40 minutes
    for its three corners alone, so the ramp rows stay open until the channel simulates faster.
 
+Residue read at slow
+   The residue bench read stage two 15 ns after GO, but at slow, 27 and 85 C the window is 12.5
+   to 13.5 ns and the amplifier releases its outputs 1.3 ns after WIN falls, so the read came
+   during the integration, and the first integration after the operating point carried a
+   start-up charge (158 fC with no residue at slow, -40 C). The bench reported 34 to 53 mV of
+   deviation at slow. It now reads 18 ns after GO and starts with a warm-up cycle that is not
+   read; the deviation at slow is 3.0 to 4.7 mV (`signoff sim` of the residue bench at slow,
+   2026-12-20, schematic).
+
 Static stage-one code in the residue bench
    The first residue bench held the stage-one code during tracking as well. cdac1's moving
    drivers are off during tracking only because UP and DN are low then, so they fought the
@@ -118,6 +127,15 @@ Loop break for the cmfb bench
    common-mode loop gave two copies of the sense capacitors. The amplifier is now
    residue_amp_core, with the loop brought out as CMSENSE and CMC, wrapped by residue_amp,
    which ties them.
+
+Wake bench from a cold start
+   The first wake deck held CLK low for the 16 us cold charge. Under ``uic`` the control sees EN
+   low at the start, and its release needs clock edges, so PD stayed high and the holds never
+   charged (VBN 3.9 mV after 16 us, scratch run). Eight clock edges now wake the control
+   before CLK stops for the charge. CLK also stops while the channel sleeps and restarts four
+   edges before EN rises, because a 20 us sleep with CLK running cost about 15 minutes of CPU
+   in edges alone; the sleep bench keeps CLK running. The deck's largest step is 10 ns; with
+   2 ns the quiet charge and sleep took 27,000 of 49,500 points.
 
 Control's sleep current
    The synthesised control on the kit's cells draws 3.0 uA at fast, 85 C with EN low and CLK
@@ -211,10 +229,40 @@ Gain tracking over corners
    The window's replica follows the amplifier's Gm only in part: the amplifier's input-stage Gm
    moves +6.4% and -4.5% at slow and fast, the replica's +4.1% and -2.5%, because the replica's
    drains sit at VDD - Vsg instead of the fold's VDD - 0.2 V and its common mode follows VDD.
-   Gm*T/C_A2 moves +6.9% at slow and -4.4% at fast, outside the 3% row. The fix is a replica
-   biased like the fold (window_gen needs the fold's bias), and is open.
+   Gm*T/C_A2 moves +6.9% at slow and -4.4% at fast, outside the 3% row.
+
+   Over temperature at typical the gain moves +4.9% at -40 C and -5.4% at 85 C, and five
+   small effects add up to it within 0.4% (block runs at typical, schematic): the window's
+   current times T (+1.7%, -2.0%), mostly the step that the switch above the falling ramp's
+   cascode leaves on TIMED1 (41, 56 and 68 mV at -40, 27 and 85 C); the replica's diode loads,
+   whose high-current drain sits 12 to 28 mV above the other (+1.0%, -1.3%); the fold nodes,
+   which move the amplifier's pair 29 mV each way (+0.9%, -0.7%); the fold's current transfer
+   (+0.6%, -1.0%); and the output conductance during integration (+0.4%, -0.4%). The mirror
+   chain, V_X and the fixed delays track. A long, narrow difference diode that puts the
+   replica's drains 60 mV apart as the fold does, and the ramp switch moved under the
+   cascode, held typical within +0.8% and -1.3% over -40 to 85 C in block runs, but left fast
+   85 C at -3.2% and slow -40 C at +6.7%. That change is not in the design yet; the gain rows
+   stay open.
 
 Window generator in power-down
-   window_gen has no power-down input, so its replica, divider and mirrors draw 14.5 to 16 uA
-   in power-down against the 5 uA row. A PD input with series switches, VBW still held, is the
-   fix, and is open.
+   window_gen had no power-down input, so its replica, divider and mirrors drew 14.5 to 16 uA
+   in power-down against the 5 uA row. With PD the divider, replica tails and reference
+   branches are switched off, and the starving units run from three lines held on 8 pF each
+   (STARVENH, CASCODENH, STARVEPH). The replica's own nodes are not held: 40 uV on REPD1 is
+   0.1% of the window, and gate leakage at fast 85 C would move it by millivolts in 20 us.
+   After a wake the held lines drive the window while the loop recovers, and a timer joins
+   them to the loop again after 1.1 to 1.6 us. window_gen then draws 47 nA at typical and
+   298 nA at fast 85 C asleep, 209 nA of it in its logic cells; the held lines droop 0.2 to
+   1.4 mV in 20 us, and the first window after a wake is within 0.15% of the settled one (block
+   runs at typical, slow -40 C and fast 85 C). The settled window grew by 0.15 to 0.49%, since
+   the stiff held lines no longer carry the bias bounce of each cycle; the trim search still
+   picks code 19.
+
+Window generator from a cold start
+   The timer first ran from the held PMOS line. From a cold start that line's capacitor to VDD
+   lifts it to VDD, so the timer never ran, the lines never joined the loop, the first window
+   never closed and the control waited for DONE until EN fell: the wake bench gave no code at
+   any corner. The timer now runs from the loop's own PMOS bias, which also drifts towards VDD
+   in sleep, so after a wake the timer waits for the loop as well. From a cold start at
+   typical the lines join at 1.39 us and the first code comes at 2.2 us (scratch run of the
+   wake deck).

@@ -90,7 +90,7 @@ case stands in signoff/pending.
      - Bursts shorter than the settle count never refresh the held bias voltages, so after 50 short bursts the holds may be 100 mV off.
      - serious
      - When EN falls before the holds are fresh, the control stays up, finishes the settle count and closes HOLD for two clocks before it powers down. IREF must then stay on for eight CLK periods (500 ns) after EN falls, which the ports table of the README gives.
-     - RTL in the control; the wake bench puts a two-period burst between two 20 us sleeps, with IREF off from 500 ns after each fall, and measures the wake after it, logging the held lines around the burst.
+     - RTL in the control; the wake bench puts a two-period burst between two 20 us sleeps, with IREF off from 500 ns after each fall, and measures the wake after it, logging the held lines around the burst. At typical VBN fell 1.07 mV in the first sleep and the burst's refresh brought back 0.62 mV of it, so repeated bursts settle about 0.8 mV low instead of drifting; the wake after the burst gave its first valid code at 156 to 168 ns at every corner (signoff sim, schematic).
    * - C2
      - The 2 ns decision timeout had no hardware to time it; synthesis would turn a delayed assignment into an immediate force.
      - serious

@@ -55,8 +55,10 @@ XIRUN RUN DOWN VDD VSS window_gen_inv ; minimum, drives the PMOS switch gates
 * tracking timer
 * After a wake the loop takes about 1 us to recover, the cascode bias longest, so the
 * held lines stay open until this timer runs out: 1.1 us at fast, 1.6 us at slow.
+* The timer runs from the loop's own PMOS bias, not the held one: from a cold start the
+* held line sits at VDD, and a timer fed from it would never connect it.
 XMTS TIMERS DOWN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; switch only, carries 0.1 uA
-XMTC TIMER STARVEPH TIMERS VDD sg13_lv_pmos w=0.15u l=8u ; 60 to 110 nA from the held PMOS bias
+XMTC TIMER STARVEP TIMERS VDD sg13_lv_pmos w=0.15u l=8u ; 60 to 110 nA from the loop's PMOS bias
 XMTR TIMER DOWN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; empties the timer within a few ns
 XCTIMER TIMER VSS cap_cmim w=11.5u l=11.5u ; 0.2 pF, sets the timer with XMTC
 XITIMER TIMER WAITING VDD VSS window_gen_detect ; detector cell, the slow ramp costs only a short crowbar current

@@ -38,35 +38,33 @@ its held bias voltages have been refreshed, for up to six CLK periods after EN f
 
 ## Results
 
-Every figure below is from the schematic (kit devices, estimated wire loads, no layout) and was
-made by the sign-off run named in its row. Rows that are not met yet stand in signoff/pending
-with their reasons; nothing has been drawn or extracted yet, and the model, the logic bench and
-the flow come later.
+Every figure below is from the schematic (kit devices, estimated wire loads, no layout). They
+come from `signoff sim` runs of the benches on 2026-12-20 with the netlists of this revision,
+one run folder each; the convert runs were started before the last window_gen change (its
+timer's gate), the wake runs after it. Rows that are not met yet stand in signoff/pending with
+their reasons; nothing has been drawn or extracted yet, and the model, the logic bench and the
+flow come later.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
-| function_corners: code error, convert set | 2 LSB | 3.0 LSB at slow -40 C, 2.0 LSB at fast, 1.0 LSB at slow 85 C | open |
-| conversion_timing: margin to the next sampling edge | 5 ns at slow | 2.76 ns at -40 C, -0.66 ns at 85 C (11.0 ns at typical) | open |
-| residue_gain: end-point gain, trim code 20 | 7.76 to 8.24 | 8.00 at typical; 7.36 to 8.55 over the corners and temperatures | open |
-| residue_linearity: deviation from the end-point line | 10 mV | 2.3 mV at typical; 34 to 53 mV at slow (`signoff sim` of the residue bench at slow on this revision) | open |
-| residue_trim: committed code against the best at typical | 0 codes | 0 (code 20, gain 8.002) | met |
-| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 3.3 to 12.4 | open |
-| cmfb_stability: common-mode loop phase margin | 60 deg | 88.1 deg (fast) to 121.2 deg (slow 85 C) | met |
-| ramp_typical, ramp_corners: 64-step ramp | 1 and 2 LSB | no figure: at about 20 CPU-minutes per microsecond the 4.2 us run needs over its 45 minutes | open |
-| power at 16 MS/s | 0.7 mW at typical | 0.45 mW: 0.167 mW from the pins, 0.281 mW Liberty estimate of the control | met (see below) |
-| sleep_current | 5 uA at fast 85 C | 19.8 uA (3.0 uA of it the control on the kit's cells) | open |
-| wake_up | 250 ns | no figure: the 36.6 us run at a 100 ps largest step needs over its 45 minutes | open |
+| function_corners: code error, convert set | 2 LSB | 3.3 LSB at slow -40 C, 2.0 LSB at fast 85 C and at slow 85 C | open |
+| conversion_timing: margin to the next sampling edge | 5 ns at slow | 18.1 ns at -40 C, 15.6 ns at 85 C (26.2 ns at typical) | met |
+| residue_gain: end-point gain, trim code 19 | 7.76 to 8.24 | 8.00 at typical; 7.41 (fast 85 C) to 8.93 (slow -40 C) over the corners and temperatures | open |
+| residue_linearity: deviation from the end-point line | 10 mV | 1.8 to 4.7 mV at every corner and temperature | met |
+| residue_trim: committed code against the best at typical | 0 codes | 0 (code 19, gain 8.005 in the search) | met |
+| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 3.3 to 12.4 (whole run of 2026-12-20 01:04, before the window's power-down) | open |
+| cmfb_stability: common-mode loop phase margin | 60 deg | 88.1 deg (fast) to 121.2 deg (slow 85 C), whole run of 2026-12-20 01:04; the amplifier has not changed since | met |
+| ramp_typical, ramp_corners: 64-step ramp | 1 and 2 LSB | no figure: about 100 CPU-minutes a corner against the 45-minute limit | open |
+| power at 16 MS/s | 0.7 mW at typical | 0.465 mW: 0.166 mW from the pins, 0.299 mW Liberty estimate of the control | met |
+| sleep_current | 5 uA at fast 85 C | 3.97 uA: 0.94 uA analog, 3.02 uA the control on the kit's cells | met |
+| wake_up: enable to the first code within 2 LSB, after a short burst and 20 us down | 250 ns | 160.2 ns at typical, 167.6 ns at slow, 156.4 ns at fast (stretch 125 ns missed) | met |
 | model, logic and flow rows | | not built yet | open |
 
-The figures come from one sign-off run (`.ci/run` on a clean clone, started 2026-12-20 01:04),
-all on the schematic; its ramp and wake runs had not ended when this page was written. Three corrections were made after that run and are in this revision: the
-convert measurement now keeps a late code with its own sample (the slow 85 C figures above are
-that run's data measured again), the power deck reads the supply levels back instead of using
-parameters that the control language cannot see (the power figure above is that run's charge
-integrals and its recorded activity, combined by hand the same way), and the residue and cmfb decks carry a 10 Gohm shunt because
-their operating point failed at slow, -40 C and 27 C (cmfb at slow from `signoff sim` on this
-revision). Open rows and their reasons are in signoff/pending.
+Runs for the design review that no row needs are `make review` (results in build/review):
+every held bias line moves under 0.1 mV in 20 us at fast 85 C; the residue out to +-80 mV at
+slow deviates 10.5 to 15.9 mV from its end-point line; the comparator's offset sigma is 4.8 mV
+over 30 seeds at typical, against the 2 mV of the redundancy budget.
 
 ## Use
 
@@ -79,7 +77,8 @@ make convert
 make test
 ```
 
-`make signoff` runs the whole sign-off; `make tables` builds the sizing tables into build/tables.
+`make signoff` runs the whole sign-off; `make tables` builds the sizing tables into build/tables;
+`make review` runs the design-review runs that no row needs.
 
 ## Required tools
 
@@ -100,7 +99,7 @@ make test
 | spice/ | one block a file, and the channel top akipipe.spice |
 | rtl/ | the conversion control and its co-simulation shell |
 | benches/ | ngspice decks; the channel decks are written by tools/make_benches.py |
-| tools/ | sizing tables, measurements, trim search, power and sleep steps |
+| tools/ | sizing tables, bench generator, measurements, trim search, power and sleep steps, review runs |
 | signoff/ | the configuration, the locked rows and the pending list |
 | doc/ | design notes and the design review |
 | tests/ | tests of the measurement code; tests/cases holds the inputs we wrote |
