@@ -53,13 +53,17 @@ flow come later.
 | residue_gain: end-point gain, trim code 19 | 7.76 to 8.24 | 8.00 at typical; 7.41 (fast 85 C) to 8.93 (slow -40 C) over the corners and temperatures | open |
 | residue_linearity: deviation from the end-point line | 10 mV | 1.8 to 4.7 mV at every corner and temperature | met |
 | residue_trim: committed code against the best at typical | 0 codes | 0 (code 19, gain 8.005 in the search) | met |
-| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 3.3 to 12.4 (whole run of 2026-12-20 01:04, before the window's power-down) | open |
-| cmfb_stability: common-mode loop phase margin | 60 deg | 88.1 deg (fast) to 121.2 deg (slow 85 C), whole run of 2026-12-20 01:04; the amplifier has not changed since | met |
+| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 6.0 to 13.8 (whole `.ci/run` of commit 315374d) | open |
+| cmfb_stability: common-mode loop phase margin | 60 deg | 87.9 deg (fast -40 C) to 121.2 deg (slow 85 C), whole `.ci/run` of commit 315374d | met |
 | ramp_typical, ramp_corners: 64-step ramp | 1 and 2 LSB | no figure: about 100 CPU-minutes a corner against the 45-minute limit | open |
 | power at 16 MS/s | 0.7 mW at typical | 0.465 mW: 0.166 mW from the pins, 0.299 mW Liberty estimate of the control | met |
 | sleep_current | 5 uA at fast 85 C | 3.97 uA: 0.94 uA analog, 3.02 uA the control on the kit's cells | met |
 | wake_up: enable to the first code within 2 LSB, after a short burst and 20 us down | 250 ns | 160.2 ns at typical, 167.6 ns at slow, 156.4 ns at fast (stretch 125 ns missed) | met |
 | model, logic and flow rows | | not built yet | open |
+
+A whole `.ci/run` of commit 315374d on a clean clone with an empty HOME (2026-12-20) gave the
+same figures to the digits shown, except residue_linearity at 1.8 to 4.6 mV, and ended
+SIGNOFF OPEN in 104 minutes on 8 cores; its ramp runs stopped at their 45-minute limit.
 
 Runs for the design review that no row needs are `make review` (results in build/review):
 every held bias line moves under 0.1 mV in 20 us at fast 85 C; the residue out to +-80 mV at
