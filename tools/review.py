@@ -5,13 +5,13 @@ writes them to build/review/NAME.txt."""
 import argparse
 import concurrent.futures
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit  # noqa: E402
 import make_benches  # noqa: E402
 import measure  # noqa: E402
+import post  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ["sample_switch", "cdac1", "comparator", "residue_amp", "window_gen", "cdac2", "bias"]
@@ -37,13 +37,10 @@ def localise(deck, corner, temp, mismatch=False):
 
 
 def log_values(log, names):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-        if len(found) != 1:
-            raise ReviewError(f"expected one '{name} = ...' line in the log, found {len(found)}")
-        values[name] = float(found[0])
-    return values
+    try:
+        return {name: post.log_figure(log, name) for name in names}
+    except post.PostError as error:
+        raise ReviewError(str(error)) from error
 
 
 # hold droop: the bias block settles, then powers down with IREF off for 20 us; the step
