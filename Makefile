@@ -7,7 +7,7 @@ RTL      := rtl/akipipe_ctrl.sv
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth tables test review convert signoff clean
+.PHONY: all cosim synth tables test review blocks crossed convert reltol signoff clean
 
 all: cosim synth
 
@@ -31,15 +31,41 @@ tables:
 	$(PYTHON) tools/mos_tables.py --out build/tables
 
 test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 # runs for the design review that no locked row needs, results in build/review
 review: all
-	$(PYTHON) tools/review.py droop range offset
+	$(PYTHON) tools/review.py droop range offset last_step trim_rails tracking
 
-# one conversion set at typical, codes printed
-convert: all
-	signoff sim signoff/akipipe.toml convert --corner typical
+# block runs at the nine points: the gain's shares, the window over 30 samples, the comparator
+blocks: all
+	$(PYTHON) tools/blocks.py gm --out build/blocks/gm
+	$(PYTHON) tools/blocks.py window --out build/blocks/window
+	$(PYTHON) tools/blocks.py cap --out build/blocks/cap
+	$(PYTHON) tools/blocks.py window --seeds 30 --out build/blocks/window_mismatch
+	$(PYTHON) tools/blocks.py comparator_input --out build/blocks/comparator_input
+	$(PYTHON) tools/blocks.py comparator_timeout --out build/blocks/comparator_timeout
+	$(PYTHON) tools/blocks.py comparator_decision --out build/blocks/comparator_decision
+
+# each block's shortest bench at the crossed corners, results in build/review
+crossed: all
+	$(PYTHON) tools/review.py crossed_residue crossed_cmfb crossed_droop
+
+# one conversion set at typical 27 C, codes printed and plotted
+CONVERT_OUT ?= build/convert
+
+convert: cosim
+	signoff sim signoff/akipipe.toml convert --corner typical --at temp=27 --out $(CONVERT_OUT) -j 1
+	$(PYTHON) tools/measure.py convert $(CONVERT_OUT)/spec/convert/typical_temp_27*/conversions.txt \
+		--skip 2 --vdd 1.2 --plot $(CONVERT_OUT)/codes.png
+
+# one ramp segment at reltol 1e-5 and 1e-3 at each corner, codes side by side
+RELTOL_OUT  ?= build/reltol
+RELTOL_JOBS ?= 3
+
+reltol: cosim
+	$(PYTHON) tools/ramp.py --jobs $(RELTOL_JOBS) compare --out $(RELTOL_OUT)
 
 signoff: all
 	signoff run signoff/akipipe.toml

@@ -91,6 +91,75 @@ Simulation time
    Split into segments that run side by side it would need the whole machine for 40 minutes
    for its three corners alone, so the ramp rows stay open until the channel simulates faster.
 
+CPU per run
+   Every figure is schematic at reltol = 1e-4 and counts user plus system time of the ngspice
+   process. The channel now costs about 44 s a conversion at typical (11.6 CPU-minutes per
+   microsecond), against 22 to 27 for the first cut, which ran eight to a machine.
+
+   ============  =====================  ============================  ==========  ===================================
+   Bench         Corner                 Conversions or integrations   CPU s       Run
+   ============  =====================  ============================  ==========  ===================================
+   convert       typical 27 C           21 conversions                917         make convert, clean clone
+   convert       slow -40 C             21 conversions                1013        signoff sim convert at slow
+   ramp          typical                8 segments of 10              3568, 4104  signoff sim ramp (two netlists)
+   ramp segment  typical, slow, fast    10, reltol 1e-5               940 to 983  make reltol
+   ramp segment  typical, slow, fast    10, reltol 1e-3               182 to 207  make reltol
+   residue       typical 27 C           7 integrations                112         scratch run through tools/kit.py
+   residue       typical 27 C           12 integrations               192         same netlist
+   cmfb          typical 27 C           AC                            5           signoff sim cmfb
+   wake          each corner            44 clock periods, 57 us       2000        estimated at 44 s a period
+   power         typical                18 conversions                800         estimated
+   ============  =====================  ============================  ==========  ===================================
+
+   A whole sign-off holds 72 runs (convert 4, ramp 3 of eight segments, wake 3, power 1, sleep
+   1, residue 39, residue_cm 9, trim 1, cmfb 9), about 448 CPU-minutes by this table: converts
+   61, ramps 178, wake 100, power 13, residue 73, residue_cm 12, trim 12, the rest 3. On 8
+   cores that is at least 56 minutes. The longest single runs are the wake decks (about 33
+   minutes each) and a ramp corner, two rounds of four segments.
+
+Ramp in segments
+   The ramp now runs as eight segments of eight steps side by side (tools/ramp.py, four ngspice
+   runs at a time), each led by two warm-up conversions. The clock's first edge converts the
+   first input before the input list begins, so a segment repeats its first step once, not
+   twice, or it carries three warm-up conversions. ngspice resolves a relative include from the
+   run's own folder, so the segment decks name the header, the cells and the channel top by
+   absolute path. At typical the 80 conversions took 3568 CPU-s (425 to 459 s a segment), about
+   44 s a conversion or 11.6 CPU-minutes per microsecond, and all 64 codes were within 0.50 LSB
+   (signoff sim of the ramp at typical 27 C, schematic, while the amplifier was being rebuilt).
+
+Tolerance of the code-only benches
+   One ramp segment at reltol = 1e-3 took 182 to 207 CPU-s against 940 to 983 s at 1e-5 (make
+   reltol, typical, slow and fast). Typical and slow gave the reference's codes, but at fast the
+   1e-3 run gave no code for four of the ten samples, so the ramp keeps 1e-4 like every other
+   bench. An earlier comparison on another netlist had also moved one code at typical and one
+   at slow. The ramp's steps lie exactly on code transitions, so such a comparison can flip a
+   code with no change in the error figure.
+
+Missing codes near stage-one thresholds
+   The convert measurement read only the codes that came, so a conversion that never raised
+   DVALID went unseen. On the first cut at typical the inputs half an LSB above 0 V and below
+   0.5 V gave no code at all, and the bench still reported 0.3 LSB. The measurement now wants
+   one code for every sampling edge after the warm-up and names the samples without one. With
+   the resized comparator both inputs convert exactly (codes 512 and 767, a five-conversion
+   scratch run at typical 27 C, schematic), but the cause in the first cut's comparator or
+   handshake was not traced.
+
+Memory between integrations
+   On one netlist the residue bench read a gain of 7.604 and 6.22 mV of deviation with eleven
+   residues, and 7.641 and 3.94 mV with six (scratch runs at typical 27 C, schematic). Only the
+   order and size of the steps between integrations changed, so consecutive integrations are
+   not independent. The cause is not known yet and stands in the pending list.
+
+Series rppd in one element
+   LVS merges series resistors, so a string of equal rppd units may be one element in the
+   schematic. The kit's model carries a head resistance at each end of an element, though, so
+   twelve 1u x 7u units give 22.42 kohm and one 1u x 84u element 21.65 kohm (3.4% less). With
+   the first cut's window, merging the replica's string moved the gain at code 19 from 7.98 to
+   7.89 (typical 27 C, schematic). The heads are about 70 ohm each on a 0.5 um unit and 35 ohm
+   on a 1 um unit (ngspice operating points at typical). A ratio that the gain depends on
+   therefore keeps one element for each drawn unit, or the merged element's heads are counted
+   in its ratio.
+
 Residue read at slow
    The residue bench read stage two 15 ns after GO, but at slow, 27 and 85 C the window is 12.5
    to 13.5 ns and the amplifier releases its outputs 1.3 ns after WIN falls, so the read came
@@ -114,6 +183,14 @@ Gain at the channel's own alpha
    at typical, schematic). With the 10 Gohm shunt in the residue deck the same search reads
    7.997 at code 19 and 8.020 at code 20 and picks 19, which is now the committed code
    (`signoff sim` of the trim bench at typical, schematic, 2026-12-20).
+
+Trim search on the bench's own integrations
+   The trim search integrated only three residues (-62.5, 0 and +62.5 mV) to save time. On the
+   rebuilt amplifier those read 8.043 at code 19 and 8.008 at code 18, so the search picked 18,
+   while the residue bench's seven integrations read 8.017 at code 19 (signoff sim of the trim
+   and residue benches at typical 27 C, schematic). Consecutive integrations are not
+   independent (see Memory between integrations), so the search now runs the residue bench's
+   own integrations, and the code it picks is the one that centres the row's own figure.
 
 Short bursts and the holds
    A burst shorter than the settle count would never refresh the holds. When EN falls before
@@ -194,11 +271,48 @@ Comparator speed at slow
    with MIM timer 1.97, so the 2 ns bound is held at slow.
 
 Comparator offset
-   Twenty seeds at typical with the kit's mismatch models give an input offset sigma of 5.3 mV
-   against the 2 mV that the redundancy budget allows; the input pair alone gives 3.5 mV and
-   the latch and reset devices about 4 mV. Reaching 2 mV needs about nine times the pair area
-   and larger latch devices, which adds MOS capacitance to stage one's top plates and moves
-   alpha1. This is open, with the 30-seed run of ``make review``.
+   The first cut's comparator gave an input offset sigma of 4.8 mV over 30 seeds at typical
+   against the 2 mV that the redundancy budget allows. Shifting one device at a time in the
+   offset deck (typical, no mismatch) gave the share that reaches the input: 0.98 of an input
+   device's threshold, 0.34 of a latch NMOS, 0.22 of a latch PMOS and 0.02 of a reset device.
+   The kit's mismatch models also draw each device's length (2 nm) and width (4 nm), which does
+   not shrink with area and is 1.5% of current factor at 0.13 um. The root sum of the shares of
+   the present sizes is 3.64 mV.
+
+   ============================  ======================  ==============  ============
+   Pair                          Size, first cut to now  Pair sigma      Share at input
+   ============================  ======================  ==============  ============
+   input NMOS (threshold)        8u/0.3u to 6u/0.6u      2.91 mV         2.86 mV
+   input NMOS (length, beta)                                             0.70, 0.37 mV
+   latch NMOS                    2u/0.2u to 4u/0.3u      5.03 mV         1.71 mV
+   latch PMOS                    2u/0.13u to 4u/0.2u     3.48 mV         0.77 mV
+   latch PMOS length (2 nm)                                              0.85 mV
+   reset PMOS                    0.4u to 0.6u                            0.22 mV
+   ============================  ======================  ==============  ============
+
+   The input capacitance sets the limit. Stage one's top plate holds 312.8 fF of MIM and 23 fF
+   of wire, so the 3% that alpha1 allows is about 10.8 fF for every MOS device on it, and the
+   comparator alone takes 9.4 fF in reset (AC run, 9.3 to 9.6 fF over the corners). A pair
+   within 1.5 mV needs 13.5 um^2 a device, about 19 fF, and pushes CLKC to RDY past 3.1 ns at
+   slow. The present sizes keep 9.4 fF and give 3.63 mV over 30 seeds (``make review``,
+   typical, schematic), so 3 sigma plus 4 mV is 14.9 mV against the 16 mV that the amplifier's
+   range leaves. CLKC to RDY with 1 mV in is now 2.12 to 2.63 ns at slow (2.56 to 2.63 ns at
+   85 C with stage two's 0.55 V common mode), and both comparators draw 60.2 uW at typical with
+   eleven decisions a period (comparator_decision deck, block runs).
+
+Comparator sizing trials
+   A PMOS that held the tail at VDD in reset cut the input capacitance only from 9.35 to
+   9.09 fF, because the reset-state capacitance is overlap and depletion, not channel, so it
+   was dropped. A 1 um tail lowered the latch's share by a quarter but cost 0.3 ns at slow. A
+   6u/3u pair (18 um^2) decided low up to +11.4 mV with no mismatch, a systematic offset that
+   looks like memory of earlier decisions, and took 3.22 ns; it was not pursued. PMOS latch
+   devices of 0.3 um and 6 um latches each reached 2.8 ns at slow 85 C.
+
+Latch resolving on its own
+   With both inputs on one node the first cut's latch gave RDY 1.18 ns after the latch clock at
+   slow 85 C, before the 1.69 ns timer, which points at an asymmetry of the output keepers. The
+   timeout deck now reports the timer's own expiry (1.39 ns at slow -40 C, 1.69 ns at slow
+   85 C after the latch clock) apart from RDY.
 
 Comparator detection
    A low-threshold sense inverter tripped at 0.50 V at slow while a balanced latch sits at
@@ -206,6 +320,66 @@ Comparator detection
    other, and they set OUTP and OUTN directly, so RDY trails the outputs by 44 ps or more. The
    settling delay differed by 130 ps between CLKC edges until the delay inverters got a PMOS to
    NMOS width ratio of 4.
+
+Gain budgets
+------------
+
+The residue gain is G = alpha1 (Gm/Gm_r) (C_D/C_A2) (VDD/V_X), so every share below is a ratio
+of like parts. The budgets come first, and the measured column names the run. The measured
+figures are block runs (tools/blocks.py, schematic) of the rebuilt amplifier and window
+described under Rebuilt amplifier and window, which is not in the design: it corrupted the
+channel's samples (see Memory of the rebuilt amplifier), so the channel still has the first
+cut's amplifier and window, whose drift is described under Gain tracking over corners.
+
+The degeneration follows gm R/2 >= drift/0.8% - 1. The sizing tables (``make tables``,
+gm_ratio_summary.csv) give a drift of -3.21% to +2.32% over the nine points for a 0.5 um
+amplifier device at 3.75 uA/um against a 2 um replica device at 0.94 uA/um, the same inversion
+level, so the rule asks for 3.0 and the amplifier has 3.2. The first cut's pairing (0.3 um
+against 1 um) drifted -5.2% to +3.7% and had gm R/2 = 0.4.
+
+Over process, voltage and temperature, after the trim at typical:
+
+=====================================  =========  ==================================================
+Share                                  Budget     Measured (schematic)
+=====================================  =========  ==================================================
+trim step                              +-0.25%    +-0.2% (steps of about 0.45%, trim search)
+Gm/Gm_r                                +-0.8%     +0.67% (typical -40 C) to -1.69% (fast 85 C),
+                                                  gm block run at nine points
+alpha1 and C_D/C_A2                    +-0.5%     C_D/C_A2 at 0.6 V from -4.7% (slow -40 C) to
+                                                  +11.6% (fast -40 C), cap block run, because
+                                                  MOS capacitance on the timed nodes is 1.4 to
+                                                  11.7% of C_D; alpha1 not measured apart
+VDD/V_X and the detector               +-0.4%     V_X/VDD 0.1750 to 0.1751 at every point
+window edges, switch steps, settling   +-0.5%     T I_diff/(VDD C_A2) +3.51% (slow -40 C) to
+                                                  -1.40% (slow 85 C), window block run
+total                                  +-2.45%    residue bench of the rebuilt attempt: +8.8%
+                                                  (slow -40 C) to -6.6% (fast 85 C), code 19
+=====================================  =========  ==================================================
+
+Over mismatch at typical, one sigma:
+
+=======================================  ======  ====================================================
+Group                                    Budget  Measured or from the kit's models
+=======================================  ======  ====================================================
+replica offset against V_X               0.4%    32u/2u pair, 0.69 mV over 0.21 V: 0.33%
+replica tail sinks (split tails)         --      15u/1u, 1.4% a device, times I_r R_r/2 / V_X = 1.1:
+                                                 2.2%
+replica loads and difference mirrors     0.25%   0.38% the loads, 0.44% the 2:1 mirror: 0.58%
+amplifier and replica degeneration       0.2%    rppd 2.5 um wide, 0.18% and 0.08%: 0.15%
+detectors' trip difference               0.15%   dynamic trip difference sigma 7.98 mV
+starving mirrors                         0.2%    about 1.2% (reference units at 1.6% a device)
+C_D/C_A2 and alpha1                      0.15%   about 0.1% (MIM)
+total                                    0.6%    2.48% in the 30-sample window run (window
+                                                 8.759 ns, 8.31 to 9.16 ns); residue bench over
+                                                 30 samples 7.556 to 8.468, sigma 2.9%
+=======================================  ======  ====================================================
+
+The kit's sigmas come from ``make tables`` (mismatch_typical.csv, 30 seeds of the kit's
+mismatch models). Two groups break the mismatch budget. The split tails turn a tail current
+mismatch dI into an input offset dI R/2, so in the replica each percent of tail mismatch is
+about 1.1% of gain. Longer tail sinks (56u/4u) brought the window's sigma to 1.82% but moved
+the replica's current 26% at slow -40 C and the gain to 7.27, so they were not kept. The
+starving reference units are the other. Both want a change of topology that is not made yet.
 
 Residue amplifier and window
 ----------------------------
@@ -226,23 +400,115 @@ Trim plates outside the rails
    node stays within -0.093 V and VDD + 0.061 V at codes 0, 16 and 31.
 
 Gain tracking over corners
-   The window's replica follows the amplifier's Gm only in part: the amplifier's input-stage Gm
-   moves +6.4% and -4.5% at slow and fast, the replica's +4.1% and -2.5%, because the replica's
-   drains sit at VDD - Vsg instead of the fold's VDD - 0.2 V and its common mode follows VDD.
-   Gm*T/C_A2 moves +6.9% at slow and -4.4% at fast, outside the 3% row.
+   The first cut's replica follows the amplifier's Gm only in part, and with gm R/2 = 0.4 each
+   difference reaches the gain at 71%. Its residue gain with code 19 spans 7.41 (fast 85 C) to
+   8.93 (slow -40 C). Five small effects add up to the drift over temperature at typical: the
+   switch step on TIMED1, the replica's diode loads, the fold nodes, the fold's current
+   transfer and the output conductance. A long difference diode and the ramp switch under the
+   cascode held typical within +0.8% and -1.3% in block runs but left fast 85 C at -3.2% and
+   slow -40 C at +6.7%. The design still has this amplifier and window, with the divider merged
+   into three elements. Each attempt below is the residue bench at the nine points with code 19
+   (signoff sim, schematic).
 
-   Over temperature at typical the gain moves +4.9% at -40 C and -5.4% at 85 C, and five
-   small effects add up to it within 0.4% (block runs at typical, schematic): the window's
-   current times T (+1.7%, -2.0%), mostly the step that the switch above the falling ramp's
-   cascode leaves on TIMED1 (41, 56 and 68 mV at -40, 27 and 85 C); the replica's diode loads,
-   whose high-current drain sits 12 to 28 mV above the other (+1.0%, -1.3%); the fold nodes,
-   which move the amplifier's pair 29 mV each way (+0.9%, -0.7%); the fold's current transfer
-   (+0.6%, -1.0%); and the output conductance during integration (+0.4%, -0.4%). The mirror
-   chain, V_X and the fixed delays track. A long, narrow difference diode that puts the
-   replica's drains 60 mV apart as the fold does, and the ramp switch moved under the
-   cascode, held typical within +0.8% and -1.3% over -40 to 85 C in block runs, but left fast
-   85 C at -3.2% and slow -40 C at +6.7%. That change is not in the design yet; the gain rows
-   stay open.
+   ==================================  ===================  ==================  ==========
+   Attempt                             Gain, nine points    Worst deviation     Points met
+   ==================================  ===================  ==================  ==========
+   first cut (in the design)           7.41 to 8.93         4.7 mV              4 of 9
+   replica diode, ramp switch moved    typical +0.8/-1.3%,  not run             block runs
+                                       slow -40 C +6.7%
+   rebuilt, 4 uA fixed sink            7.37 to 8.53         17.9 mV (slow)      5 of 9
+   rebuilt, 16 uA sink, reset fixes    7.47 to 8.70         6.5 mV              6 of 9
+   ==================================  ===================  ==================  ==========
+
+Rebuilt amplifier and window
+   The amplifier and window were rebuilt to the degeneration rule: a 40u/0.5u pair at 150 uA a
+   side with 3.06 kohm between the sources (gm R/2 = 3.2), and a replica of 32u/2u devices at
+   30 uA a side with five times the resistance (N = 5), V_X = 0.175 VDD around 0.6 VDD, loads
+   of 128u/4u and C_D of 72 units. Its last version gave typical 8.223, 8.017 and 7.767, slow
+   8.702, 8.207 and 7.880, fast 7.806, 7.732 and 7.470 at -40, 27 and 85 C, at most 6.5 mV of
+   deviation, 79 to 87 degrees of common-mode phase margin, and 7.556 to 8.468 over the 30
+   mismatch samples with at most 4.9 mV of deviation (signoff sim, schematic). The gain still
+   falls with temperature at every corner by 4 to 9% over the range. The block runs hold only
+   part of it: Gm/Gm_r moves +0.67% to -1.69%, T I_diff/(VDD C_A2) +3.51% to -1.40%, and the
+   MOS capacitance on TIMED1 and TIMED2 reaches 11.7% of C_D at fast, where the detectors add
+   Miller capacitance near their trip point. About 3% at slow is not explained yet. The notes
+   below are the failures met on the way.
+
+Memory of the rebuilt amplifier
+   The rebuilt amplifier passed the residue bench, but the channel's ramp at typical came out
+   10 to 16 LSB off at both ends (signoff sim of the ramp, 4104 CPU-s, schematic). Probing six
+   conversions showed why: stage one's residue on the top plates before the window was right
+   in the first conversion (+9.90 mV for +0.3 V) and 7 mV off in the next one with the same
+   input (+2.57 mV), so each sample carried a few millivolts of the conversion before it. The
+   first cut's amplifier gives +10.82, +10.81 and +10.81 mV in the same run. The residue bench
+   had missed it because it holds RST2 high from the end of each integration to the next GO,
+   which resets the amplifier's inner nodes before every sample, while the control raises RST2
+   only at the sampling edge. A tie between the two inner nodes while the core is off and
+   released cut the error only to 6.7 mV, so the path is elsewhere (the input pair has 5.5
+   times the first cut's gate area, and its floating source and drain nodes are the next
+   suspects). The rebuilt amplifier and window are kept out of the design until this is found,
+   and doc/attempts holds them as a patch against this revision.
+
+Residue bench timing
+   Driving the residue bench's RST2 only from the sampling edge to GO, as the control does,
+   gave the first cut 9.90 with 69 mV of deviation at slow -40 C and 8.68 with 25 mV at slow
+   27 C (signoff sim of the residue bench at the nine points, schematic), where the bench as it
+   stands reads 8.93 and under 5 mV. The bench's GO comes 4 ns after the sample, against about
+   14 ns of stage-one search in the channel at slow, so RST2 then lasts only 4 ns and that
+   version was harsher than the channel, not closer to it. The bench keeps its RST2 until its
+   stage-one time follows the channel's, which stands in the pending list.
+
+Fold loss over temperature
+   The fold sources first sat at 0.13 to 0.2 V of Vds, so 11% of the signal current was lost
+   in their output conductance, and the loss moved by 2.5% from 27 to 85 C while the replica
+   has no fold. PMOS cascodes of 96u at 0.33 uA/um lower their Vsg and put the fold sources at
+   VDD - 0.24 V, and the loss was then 5 to 7% and moved 0.6% over temperature.
+
+Starving ratio
+   A weak cascode-bias diode left the reference cascode in triode (Vds 0.04 V at 85 C), and the
+   ratio of starving to difference current rose 5%. With XMNB at 1u/8u the ratio moved about
+   0.1% over temperature at typical (window block run).
+
+Charge kick on TIMED2
+   With its switch at the source of an 80u x 4u starving device the PMOS ramp started with a
+   260 mV kick on TIMED2. At 20u x 2u its drain capacitance was 3.3% of C_D over the ramp
+   instead of 10%.
+
+Replica headroom at slow
+   With the replica's inputs at 0.575 VDD its tail sinks had only 0.125 V at 1.08 V, and the
+   ratio of amplifier to replica Gm moved -3.4%. A centre of 0.6 VDD and wider loads brought it
+   to -0.9%. The centre follows VDD, not VCM1, because window_gen has no VCM1 port.
+
+Output common mode during the window
+   With a fixed sink share of 4 uA the cascodes carried about 12 uA more than the sinks during
+   the window, so the output common mode rose 50 to 65 mV at every corner. At slow 85 C the
+   upper output reached 0.79 V under a fold node at 0.845 V, the PMOS cascode left saturation,
+   and the residue bowed by 18 mV. With 16 uA a side the slow corner gave 1.9 to 6.5 mV. The excess appears only in the window: with the amplifier held on at DC the
+   mismatch was -2.6 to +0.4 uA, and its mechanism has not been found.
+
+VCM2 creep
+   The same excess was returned to VCM2 at every stage-two reset, so VCM2 rose about 40 mV over
+   the residue bench's seven cycles at slow 85 C. With the fixes it still rises about 17 mV
+   over seven cycles at typical (scratch probes of the residue deck).
+
+Integration before CONNECT
+   The inner reset ended one delay stage before CONNECT, so the inner nodes integrated for 0.3
+   to 0.4 ns on their own and added 1 to 2% of gain, more at slow. The reset was moved to run
+   during PHI as well and to open two gate delays after CONNECT.
+
+Operating point of a mismatch sample
+   With the core off, the fold nodes, the pair's sources and the degeneration resistor formed
+   an island reached only by leakage and the 10 Gohm shunt. Mismatch sample 2 then failed its
+   operating point with gmin and source stepping. With each fold node tied to its inner node
+   while the core is off all 30 samples converged.
+
+Holds with the amplifier's gates
+   The larger tails and sinks put more gate on VBN and VBP, and with the amplifier asleep as a
+   load (amp2_droop deck) they drooped 1.93 and 1.99 mV in 20 us at fast 85 C, where the bias
+   block alone showed under 0.1 mV. Holds of 3 and 6 units brought them to 1.42 and 1.49 mV. The inner reset's PMOS half at 0.13 um leaked 5.6 mV
+   into VCM2 in 20 us, and at 0.3 um 1.04 mV. Note that the larger holds also raised the slow
+   gains by 0.7 to 1.1%, so the bias lines move during the window. VBW stepped by -3.93 mV as
+   HOLD opened, which came from the rebuilt window.
 
 Window generator in power-down
    window_gen had no power-down input, so its replica, divider and mirrors drew 14.5 to 16 uA

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work. Each finding below
 keeps its failing case, its severity, the fix that went into the design and the run or test that
 covers it. Findings R1 to R14 came from the first review of the architecture; C1 to C4 from a
-second reading of the plan and the specification. Where the covering part is not built yet, the
-case stands in signoff/pending.
+second reading of the plan and the specification; R15 to R24 from the review of the first
+transistor cut and of the revised plan. Where the covering part is not built yet, or a finding
+is still open, the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,7 @@ case stands in signoff/pending.
      - At ss 1.08 V only about 8 mV of stage-one error is redundant, so a 20 mV comparator offset costs 5 LSB.
      - serious
      - Amplifier linear to +-0.65 V in stage-two units at slow; stage-one errors budgeted within 10 mV with comparator sigma under 2 mV.
-     - residue bench at slow; ``make review`` runs the residue out to +-80 mV at slow and the 30-seed comparator offset. The offset sigma is 4.8 mV against 2 mV (30 seeds at typical, schematic), so the finding is still open (pending).
+     - residue bench at slow; ``make review`` runs the residue out to +-80 mV at slow and the 30-seed comparator offset. The offset sigma is 3.63 mV against 2 mV (30 seeds at typical, schematic, after the resize of R17), so the finding is still open (pending).
    * - R4
      - IREF off with EN while HOLD waits 94 ns for the synchroniser drains a hold by 48 mV.
      - serious
@@ -50,7 +51,7 @@ case stands in signoff/pending.
      - The last stage-one step and the window start leave the logic together, so the integrator sees the step's tail (1.1 LSB).
      - serious
      - window_gen delays WIN by about 1 ns after GO, matched to the comparator's settling delay.
-     - residue pairs reaching one residue with opposite last steps; not run yet (pending).
+     - ``make review`` last_step: codes 8 and 9 reach -50, 0 and +50 mV with bit 0 stepping with GO, at typical 27 C and slow -40 C; @R7@
    * - R8
      - The gain shares summed to exactly 3% and left out alpha1, which moves -1.4% and +1.2% over corners.
      - serious
@@ -60,7 +61,7 @@ case stands in signoff/pending.
      - An off trim plate switched to VSS is pulled below ground and loads the inverter for half the swing at fast.
      - serious
      - Each trim plate is switched to the rail that keeps it inside the supply on its timed edge.
-     - residue bench at TRIM 0, 16 and 31 at slow and fast with trim nodes logged; not run yet (pending).
+     - ``make review`` trim_rails: the residue deck at TRIM 0, 16 and 31 at slow -40 C and fast 85 C with every trim plate logged; @R9@
    * - R10
      - Every row, corner, sample and fault costs 225 to 340 CPU-minutes.
      - serious
@@ -100,9 +101,59 @@ case stands in signoff/pending.
      - Unboosted switches in cdac1 are in series with the bootstrapped input switch and barely conduct at slow.
      - serious
      - sample_switch brings out its boosted gate (GATE), and every half's input switch in cdac1 is driven by it.
-     - near-Nyquist sine tracking of sample_switch and cdac1 at slow with 0.45, 0.50 and 0.55 V common mode (block run, 0.12 mV worst); a channel-level tracking bench is pending.
+     - near-Nyquist sine tracking of sample_switch and cdac1 at slow with 0.45, 0.50 and 0.55 V common mode (block run, 0.12 mV worst); ``make review`` tracking converts a 7.75 MHz sine at slow -40 C with the whole channel; @C3@
    * - C4
      - The input common-mode range is missing from the headroom and gain budgets, and no bench varies it.
      - serious
      - The residue bench integrates the end residues at 0.45 and 0.55 V common mode and prints their gains as rows of our own; the convert bench converts +-0.4 V at both.
      - residue_gain_common_mode_low and _high rows; convert bench.
+   * - R15
+     - With one trim code the residue gain spans 7.41 (fast 85 C) to 8.93 (slow -40 C), because the replica follows the amplifier's Gm only in part and gm R/2 = 0.4 passes 71% of each difference.
+     - blocking
+     - Attempted: degeneration from the measured drift (gm R/2 = 3.2 for a 0.5 um pair against 2 um replica devices, whose gm ratio drifts -3.21% to +2.32%), a replica of pair, degeneration and tail switches at 1/5 of the current. It gave 7.47 to 8.70 (6 of 9 points) but carried each conversion into the next sample in the channel, so it is not in the design (design notes, Memory of the rebuilt amplifier).
+     - Sizing tables print the gm ratio at the nine points; ``make blocks``; residue bench at every corner and temperature (first cut 7.41 to 8.93, signoff sim, schematic). Open in signoff/pending.
+   * - R16
+     - Over 30 mismatch samples the gain spans 6.0 to 13.8, because the replica pair of one 1u/0.3u finger a side has an offset of about 10 mV against a V_X of 60 mV.
+     - blocking
+     - Attempted with the rebuilt window: 32u/2u replica devices (0.69 mV sigma) against V_X = 0.21 V and a sigma budget per device group; 30 samples gave 7.556 to 8.468 (sigma 2.9%), the split tail sinks and the starving reference being the largest shares. Not in the design, as for R15.
+     - 30-sample window block run (2.48% sigma) and residue_gain_mismatch (signoff sim, schematic). Open in signoff/pending.
+   * - R17
+     - The comparator's offset sigma is 4.8 mV against the 2 mV that stage one's redundancy allows.
+     - serious
+     - Larger input and latch devices at the same input capacitance (9.4 fF, the alpha1 budget leaves 10.8 fF for every MOS device on a top plate): sigma 3.63 mV, so 3 sigma + 4 mV is 14.9 mV against the 16 mV that the amplifier's range leaves.
+     - ``make review`` offset run (30 seeds, typical, schematic); the convert set has inputs 14.9 mV either side of 0.25 V and -0.5 V. 2 mV is out of reach inside the alpha1 budget and stays in signoff/pending.
+   * - R18
+     - The channel cost 22 to 27 CPU-minutes per microsecond, so one ramp corner needed 100 CPU-minutes and CI took 104 of its 120 minutes with 8 of 21 rows met.
+     - serious
+     - CPU counted per run in the design notes; the ramp as eight segments of ten conversions, four at a time; seven integrations in the residue bench; series rppd merged where no ratio depends on it.
+     - Every channel run and the ramp command print their CPU time; whole ``.ci/run`` @CIRUN@.
+   * - R19
+     - On a fresh machine ``make test`` stopped at a missing pytest, and ``make convert`` ran three temperatures for 23.5 minutes and printed no codes.
+     - minor
+     - ``make test`` installs requirements.txt first; ``make convert`` is one run at typical 27 C that prints input, code, ideal code and error for each conversion and writes build/convert/codes.png.
+     - Both commands in a clean clone with an empty HOME (make convert: 17 lines and the plot, 917 CPU-s).
+   * - R20
+     - Matching the replica with 0.3 um devices would take 110 um of width and 0.56 mA; 3 um devices drift -5.7% to +4.2% against the amplifier's.
+     - blocking
+     - The rebuilt replica uses 2 um devices at the amplifier's inversion level, and the degeneration rule absorbs their drift. Not in the design, as for R15.
+     - gm_ratio tables and the gm block run (Gm/Gm_r +0.67% to -1.69% over the nine points on the rebuilt attempt).
+   * - R21
+     - A chopped replica alternates the window by the replica's offset over V_X, 5 to 11% per sigma between integrations.
+     - serious
+     - Chopping dropped; the replica is matched by area.
+     - None needed.
+   * - R22
+     - Counted run by run, a whole sign-off needed about 1,070 CPU-minutes.
+     - serious
+     - Tolerance by what a bench prints: a reltol = 1e-3 ramp segment lost four codes at fast against a 1e-5 reference, so every bench keeps 1e-4; faults aimed at short benches.
+     - ``make reltol`` (one segment at 1e-5 and 1e-3 at typical, slow and fast, code by code); CPU table in the design notes.
+   * - R23
+     - TIMED1 carries 12.9 to 18.5 fF of MOS capacitance beside 84.7 fF of MIM, so C_D moves 8.4% at the capacitor corners.
+     - serious
+     - Attempted in the rebuilt window: C_D of 72 units, detectors halved to 1u/0.5u, PMOS starving device 20u/2u with its switch at the source. The MOS capacitance stayed at 1.4 to 11.7% of C_D. Not in the design.
+     - cap block run at five ramp voltages and nine points. Open.
+   * - R24
+     - Degeneration of 19 squares in 1 um rppd has 0.46% sigma, and the detectors' trip points differ by 5.4 mV.
+     - minor
+     - Attempted in the rebuilt amplifier and window: rppd 2.5 um wide in both (0.18% and 0.08% sigma). Not in the design.
+     - mismatch tables; the 30-sample window run prints the dynamic trip difference apart (7.98 mV sigma on the rebuilt window).

@@ -65,17 +65,21 @@ Xclock_xnor clock_delayed copy_b clock_delayed_b copy latch_clock_b VDD VSS comp
 Xclock_drive latch_clock_b latch_clock VDD VSS comparator_inverter wn=2u wp=4u $ 60 ps edge into tail and precharge gates
 
 * StrongARM latch
+* The input pair keeps its share of stage one's top plates (9.4 fF a side while reset, about
+* 0.8 fF per um of width plus 1.2 fF per um2 of gate) and gets its matching from length rather
+* than width. A larger pair would exceed the MOS budget of alpha1 and stretch stage two's bit
+* cycle at slow past 3.5 ns.
 XMtail tail latch_clock VSS VSS sg13_lv_nmos w=4u l=0.13u $ empties tail and drains in 60 ps, typical
-XMinp drain_p INP tail VSS sg13_lv_nmos w=8u l=0.3u ng=4 $ gm/ID 5 at 0.54 mA on the first edge, sigma dVth 3.6 mV
-XMinn drain_n INN tail VSS sg13_lv_nmos w=8u l=0.3u ng=4 $ gm/ID 5 at 0.54 mA on the first edge, sigma dVth 3.6 mV
-XMlnp latch_p latch_n drain_p VSS sg13_lv_nmos w=2u l=0.2u $ 3x the current of 0.13 um at Vgs 0.55 V, ss -40 C
-XMlnn latch_n latch_p drain_n VSS sg13_lv_nmos w=2u l=0.2u $ 3x the current of 0.13 um at Vgs 0.55 V, ss -40 C
-XMlpp latch_p latch_n VDD VDD sg13_lv_pmos w=2u l=0.13u $ regeneration tau 35 ps, typical
-XMlpn latch_n latch_p VDD VDD sg13_lv_pmos w=2u l=0.13u $ regeneration tau 35 ps, typical
-XMrp latch_p latch_clock VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ reset within the RDY pulse
-XMrn latch_n latch_clock VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ reset within the RDY pulse
-XMrdp drain_p latch_clock VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ reset within the RDY pulse
-XMrdn drain_n latch_clock VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ reset within the RDY pulse
+XMinp drain_p INP tail VSS sg13_lv_nmos w=6u l=0.6u ng=3 $ 3.6 um2, sigma dVth 2.1 mV, dL 2 nm adds 0.5 mV
+XMinn drain_n INN tail VSS sg13_lv_nmos w=6u l=0.6u ng=3 $ 3.6 um2, sigma dVth 2.1 mV, dL 2 nm adds 0.5 mV
+XMlnp latch_p latch_n drain_p VSS sg13_lv_nmos w=4u l=0.3u $ sigma dVth 3.6 mV, 0.34 of it reaches the input
+XMlnn latch_n latch_p drain_n VSS sg13_lv_nmos w=4u l=0.3u $ sigma dVth 3.6 mV, 0.34 of it reaches the input
+XMlpp latch_p latch_n VDD VDD sg13_lv_pmos w=4u l=0.2u $ sigma dVth 2.5 mV, 0.22 of it reaches the input; dL 2 nm adds 0.6 mV
+XMlpn latch_n latch_p VDD VDD sg13_lv_pmos w=4u l=0.2u $ sigma dVth 2.5 mV, 0.22 of it reaches the input; dL 2 nm adds 0.6 mV
+XMrp latch_p latch_clock VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ resets the 4 um latch within the RDY pulse
+XMrn latch_n latch_clock VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ resets the 4 um latch within the RDY pulse
+XMrdp drain_p latch_clock VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ resets the 4 um latch within the RDY pulse
+XMrdn drain_n latch_clock VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ resets the 4 um latch within the RDY pulse
 
 * Each detector conducts only when its latch node sits a threshold below the
 * other one. A balanced latch (both nodes at 0.53 to 0.67 V) therefore moves

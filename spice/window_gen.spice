@@ -83,53 +83,17 @@ XIDLY DELAY4 DELAYED VDD VSS window_gen_inv
 XNSTART START DELAYED STARTB VDD VSS window_gen_nand
 
 * divider, V_X = VDD/20 around 0.6 VDD
-XRD1 VDD DIVIDER1 VSS rppd w=0.5u l=48u b=0
-XRD2 DIVIDER1 DIVIDER2 VSS rppd w=0.5u l=48u b=0
-XRD3 DIVIDER2 DIVIDER3 VSS rppd w=0.5u l=48u b=0
-XRD4 DIVIDER3 DIVIDER4 VSS rppd w=0.5u l=48u b=0
-XRD5 DIVIDER4 DIVIDER5 VSS rppd w=0.5u l=48u b=0
-XRD6 DIVIDER5 DIVIDER6 VSS rppd w=0.5u l=48u b=0
-XRD7 DIVIDER6 DIVIDER7 VSS rppd w=0.5u l=48u b=0
-XRD8 DIVIDER7 DIVIDER8 VSS rppd w=0.5u l=48u b=0
-XRD9 DIVIDER8 DIVIDER9 VSS rppd w=0.5u l=48u b=0
-XRD10 DIVIDER9 DIVIDER10 VSS rppd w=0.5u l=48u b=0
-XRD11 DIVIDER10 DIVIDER11 VSS rppd w=0.5u l=48u b=0
-XRD12 DIVIDER11 DIVIDER12 VSS rppd w=0.5u l=48u b=0
-XRD13 DIVIDER12 DIVIDER13 VSS rppd w=0.5u l=48u b=0
-XRD14 DIVIDER13 DIVIDER14 VSS rppd w=0.5u l=48u b=0
-XRD15 DIVIDER14 TAPP VSS rppd w=0.5u l=48u b=0
-XRD16 TAPP DIVIDER16 VSS rppd w=0.5u l=48u b=0
-XRD17 DIVIDER16 TAPN VSS rppd w=0.5u l=48u b=0
-XRD18 TAPN DIVIDER18 VSS rppd w=0.5u l=48u b=0
-XRD19 DIVIDER18 DIVIDER19 VSS rppd w=0.5u l=48u b=0
-XRD20 DIVIDER19 DIVIDER20 VSS rppd w=0.5u l=48u b=0
-XRD21 DIVIDER20 DIVIDER21 VSS rppd w=0.5u l=48u b=0
-XRD22 DIVIDER21 DIVIDER22 VSS rppd w=0.5u l=48u b=0
-XRD23 DIVIDER22 DIVIDER23 VSS rppd w=0.5u l=48u b=0
-XRD24 DIVIDER23 DIVIDER24 VSS rppd w=0.5u l=48u b=0
-XRD25 DIVIDER24 DIVIDER25 VSS rppd w=0.5u l=48u b=0
-XRD26 DIVIDER25 DIVIDER26 VSS rppd w=0.5u l=48u b=0
-XRD27 DIVIDER26 DIVIDER27 VSS rppd w=0.5u l=48u b=0
-XRD28 DIVIDER27 DIVIDER28 VSS rppd w=0.5u l=48u b=0
-XRD29 DIVIDER28 DIVIDER29 VSS rppd w=0.5u l=48u b=0
-XRD30 DIVIDER29 DIVIDER30 VSS rppd w=0.5u l=48u b=0
-XRD31 DIVIDER30 DIVIDER31 VSS rppd w=0.5u l=48u b=0
-XRD32 DIVIDER31 DIVIDER32 VSS rppd w=0.5u l=48u b=0
-XRD33 DIVIDER32 DIVIDER33 VSS rppd w=0.5u l=48u b=0
-XRD34 DIVIDER33 DIVIDER34 VSS rppd w=0.5u l=48u b=0
-XRD35 DIVIDER34 DIVIDER35 VSS rppd w=0.5u l=48u b=0
-XRD36 DIVIDER35 DIVIDER36 VSS rppd w=0.5u l=48u b=0
-XRD37 DIVIDER36 DIVIDER37 VSS rppd w=0.5u l=48u b=0
-XRD38 DIVIDER37 DIVIDER38 VSS rppd w=0.5u l=48u b=0
-XRD39 DIVIDER38 DIVIDER39 VSS rppd w=0.5u l=48u b=0
-XRD40 DIVIDER39 DIVIDERLOW VSS rppd w=0.5u l=48u b=0
+* One element for each run of series units, as LVS merges them: 15, 2 and 23 units of 48 um.
+XRDTOP VDD TAPP VSS rppd w=0.5u l=720u b=0
+XRDMID TAPP TAPN VSS rppd w=0.5u l=96u b=0
+XRDBOT TAPN DIVIDERLOW VSS rppd w=0.5u l=1104u b=0
 XMDS1 DIVIDERLOW RUN DIVIDERSTACK VSS sg13_lv_nmos w=10u l=0.13u ; stacked, 0.01 % of the divider
 XMDS2 DIVIDERSTACK RUN VSS VSS sg13_lv_nmos w=10u l=0.13u ; second of the stack, for the sleep leakage
 
 * Gm replica, one twelfth of the amplifier input stage
 XMRP REPD1 TAPP REPSP VSS sg13_lv_nmos w=1u l=0.3u ; one finger of the amplifier pair, 2 uA/um
 XMRN REPD2 TAPN REPSN VSS sg13_lv_nmos w=1u l=0.3u
-XRR1 REPSP REPR1 VSS rppd w=1u l=7u b=0 ; twelve amplifier units in series
+XRR1 REPSP REPR1 VSS rppd w=1u l=7u b=0 ; twelve amplifier units in series, each with its own heads
 XRR2 REPR1 REPR2 VSS rppd w=1u l=7u b=0
 XRR3 REPR2 REPR3 VSS rppd w=1u l=7u b=0
 XRR4 REPR3 REPR4 VSS rppd w=1u l=7u b=0

@@ -285,3 +285,29 @@ def test_late_code_keeps_its_sample_and_margin_goes_negative():
     assert [row[0] for row in rows] == pytest.approx(samples, abs=0.1e-9)
     assert figures["error_lsb"] == pytest.approx(0.0, abs=0.01)
     assert figures["margin_ns"] == pytest.approx(-0.5, abs=0.05)
+
+
+def test_missing_code_fails_and_names_its_sample():
+    samples = [10e-9 + 62.5e-9 * k for k in range(5)]
+    inputs = [0.1, 0.2, 0.3, 0.4, 0.5]
+    codes = [math.floor((v + 1) / measure.LSB) for v in inputs]
+    ready = [t + 50e-9 for t in samples]
+    # the third conversion never asserts DVALID
+    columns = with_inputs(conversion_columns(samples + [samples[-1] + 62.5e-9],
+                                             codes[:2] + codes[3:], ready[:2] + ready[3:],
+                                             time_end=400e-9), samples, inputs)
+    with pytest.raises(measure.MeasureError, match=r"no code for the samples at 13[45]\.\d\d ns$"):
+        measure.convert_figures(columns, VDD, skip=1)
+    figures, rows = measure.convert_figures(columns, VDD, skip=3)
+    assert len(rows) == 2
+
+
+def test_missing_code_in_warm_up_keeps_the_rest():
+    samples = [10e-9 + 62.5e-9 * k for k in range(4)]
+    inputs = [0.1, 0.2, 0.3, 0.4]
+    codes = [math.floor((v + 1) / measure.LSB) for v in inputs]
+    ready = [t + 50e-9 for t in samples]
+    columns = with_inputs(conversion_columns(samples + [samples[-1] + 62.5e-9], codes[1:],
+                                             ready[1:], time_end=330e-9), samples, inputs)
+    _, rows = measure.convert_figures(columns, VDD, skip=2)
+    assert [row[3] for row in rows] == codes[2:]

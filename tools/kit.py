@@ -11,6 +11,15 @@ CORNERS = {
     "fast": {"process": "ff", "vdd": 1.32, "temp": 85, "res": "bcs", "cap": "bcs"},
 }
 
+# crossings inside the specification's ranges that the locked corners leave out, run outside
+# the sign-off by make crossed
+CROSSED = {
+    "slow_cold_high": {"process": "ss", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs"},
+    "fast_hot_low": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs"},
+    "slow_fast_passives": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs"},
+    "fast_slow_passives": {"process": "ff", "vdd": 1.32, "temp": 85, "res": "wcs", "cap": "wcs"},
+}
+
 
 class KitError(RuntimeError):
     pass
@@ -25,9 +34,10 @@ def kit_root():
 
 
 def corner(name):
-    if name not in CORNERS:
-        raise KitError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}")
-    return CORNERS[name]
+    known = {**CORNERS, **CROSSED}
+    if name not in known:
+        raise KitError(f"unknown corner {name!r}; known: {', '.join(known)}")
+    return known[name]
 
 
 def header(name, temp=None):

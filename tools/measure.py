@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Figures of the akipipe benches from ngspice wrdata files.
 
-  measure.py convert DATA [--skip N]     error_lsb and margin_ns of a conversion run
-  measure.py ramp DATA [--skip N]        error_lsb of the 64-step ramp
-  measure.py residue DATA                gain and deviation_mv in stage-two units
-  measure.py residue-cm DATA             gain_cm_low and gain_cm_high
-  measure.py loop DATA                   phase_margin_deg of an AC loop gain
-  measure.py wake DATA                   first_valid_ns after the last enable edge
+  measure.py convert DATA [--skip N] [--plot PNG]  error_lsb and margin_ns of a conversion run
+  measure.py ramp DATA [--skip N] [--plot PNG]     error_lsb of a ramp
+  measure.py residue DATA                          gain and deviation_mv in stage-two units
+  measure.py residue-cm DATA                       gain_cm_low and gain_cm_high
+  measure.py loop DATA                             phase_margin_deg of an AC loop gain
+  measure.py wake DATA                             first_valid_ns after the last enable edge
 """
 
 import argparse
@@ -121,13 +121,81 @@ def code_error_lsb(vin, code):
     return abs(code + 0.5 - (vin + FULL_SCALE / 2) / LSB)
 
 
+def ideal_code(vin):
+    return int(min(max(math.floor((vin + FULL_SCALE / 2) / LSB), 0), 2 ** BITS - 1))
+
+
+def conversion_line(vin, code):
+    return (f"vin {vin:+.5f} V  code {code:4d}  ideal {ideal_code(vin):4d}  "
+            f"error {code_error_lsb(vin, code):.2f} LSB")
+
+
+def plot_codes(rows, path, title):
+    """Codes against the input with the ideal transfer, as a PNG."""
+    if not rows:
+        raise MeasureError("no conversion to plot")
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    vin = np.array([row[1] for row in rows])
+    codes = np.array([row[3] for row in rows])
+    line = np.linspace(-FULL_SCALE / 2, FULL_SCALE / 2, 2 ** BITS + 1)
+    figure, (transfer, error) = pyplot.subplots(2, 1, figsize=(7, 6), sharex=True,
+                                                gridspec_kw={"height_ratios": [2, 1]})
+    transfer.step(line, [ideal_code(v) for v in line], where="post", color="0.6", label="ideal")
+    transfer.plot(vin, codes, "o", color="C0", label="channel")
+    transfer.set_ylabel("code")
+    transfer.set_title(title)
+    transfer.legend(loc="upper left")
+    error.axhline(0, color="0.6")
+    error.plot(vin, codes - np.array([ideal_code(v) for v in vin]), "o", color="C0")
+    error.set_xlabel("differential input (V)")
+    error.set_ylabel("code - ideal (LSB)")
+    figure.tight_layout()
+    try:
+        figure.savefig(path, dpi=100)
+    except OSError as exc:
+        raise MeasureError(f"{path}: cannot write the plot ({exc})") from exc
+    finally:
+        pyplot.close(figure)
+
+
 # figures
 
-def convert_figures(columns, vdd, skip):
+def sampled_rows(columns, vdd, skip):
+    """Conversions of the sampling edges after the first skip ones, with every edge."""
     rows, edges = conversions(columns, vdd)
-    rows = rows[skip:]
+    if edges.size <= skip:
+        raise MeasureError(f"only {edges.size} sampling edges, {skip} of them warm-up")
+    return [row for row in rows if row[0] >= edges[skip]], edges
+
+
+def check_every_sample(rows, edges, skip):
+    """Every sampling edge after the warm-up, except the last, must give exactly one code.
+
+    The decks stop shortly after a last edge whose conversion cannot finish. A conversion that
+    never asserts DVALID would otherwise just be missing from the rows.
+    """
+    counts = {float(edge): 0 for edge in edges[skip:-1]}
+    for t_sample, *_ in rows:
+        if float(t_sample) in counts:
+            counts[float(t_sample)] += 1
+    missing = [edge for edge, count in counts.items() if count == 0]
+    doubled = [edge for edge, count in counts.items() if count > 1]
+    if missing:
+        raise MeasureError("no code for the samples at "
+                           + ", ".join(f"{edge * 1e9:.2f}" for edge in missing) + " ns")
+    if doubled:
+        raise MeasureError("more than one code for the samples at "
+                           + ", ".join(f"{edge * 1e9:.2f}" for edge in doubled) + " ns")
+
+
+def convert_figures(columns, vdd, skip):
+    rows, edges = sampled_rows(columns, vdd, skip)
     if not rows:
         raise MeasureError("no conversion left after the warm-up")
+    check_every_sample(rows, edges, skip)
     errors = [code_error_lsb(vin, code) for _, vin, _, code in rows]
     margins = []
     for t_sample, _, t_valid, _ in rows:
@@ -270,6 +338,7 @@ def main(argv=None):
         command.add_argument("data")
         command.add_argument("--skip", type=int, default=0, help="warm-up conversions")
         command.add_argument("--vdd", type=float, required=True)
+        command.add_argument("--plot", help="PNG of the codes against the ideal transfer")
     for name in ("residue", "residue-cm"):
         command = sub.add_parser(name)
         command.add_argument("data")
@@ -283,10 +352,15 @@ def main(argv=None):
     try:
         if args.command in ("convert", "ramp"):
             columns = read_wrdata(args.data, CONVERSION_COLUMNS)
-            figures, rows = convert_figures(columns, args.vdd, args.skip)
+            rows, _ = sampled_rows(columns, args.vdd, args.skip)
             for t_sample, vin, t_valid, code in rows:
-                print(f"* sample {t_sample * 1e9:8.2f} ns  vin {vin:+.5f} V  code {code:4d}  "
-                      f"error {code_error_lsb(vin, code):.2f} LSB  ready {t_valid * 1e9:8.2f} ns")
+                print(f"* sample {t_sample * 1e9:8.2f} ns  {conversion_line(vin, code)}  "
+                      f"ready {t_valid * 1e9:8.2f} ns")
+            if args.plot:
+                plot_codes(rows, args.plot, f"akipipe {args.command}, schematic, "
+                           f"VDD {args.vdd:g} V")
+                print(f"* codes plotted in {args.plot}")
+            figures, rows = convert_figures(columns, args.vdd, args.skip)
             if args.command == "ramp":
                 figures = {"error_lsb": figures["error_lsb"]}
             print_figures(figures)

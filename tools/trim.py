@@ -17,7 +17,6 @@ import measure  # noqa: E402
 
 TARGET_GAIN = 8.0
 CODES = 32
-POINTS = [(-0.0625, 0.5), (0.0, 0.5), (0.0625, 0.5)]
 COMMITTED = pathlib.Path(__file__).resolve().parents[1] / "benches" / "trim_code.inc"
 
 
@@ -36,10 +35,10 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def gain_at(code, env, cache):
-    if code in cache:
-        return cache[code]
-    deck = make_benches.residue_deck(cycles=POINTS, trim_code=code)
+def gain_at(code, env):
+    # The residue bench's own integrations: consecutive integrations are not independent, and
+    # three points read 0.3% above the bench at typical.
+    deck = make_benches.residue_deck(trim_code=code)
     title, body = deck.split("\n", 1)
     deck = (f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
             f"{body}")
@@ -48,31 +47,36 @@ def gain_at(code, env, cache):
     columns = measure.read_wrdata(folder / "residue.txt", ["strobe", "residue", "common", "output"])
     rows = measure.residue_samples(columns, float(env["SIGNOFF_VDD"]))
     gain = measure.residue_bench_figures(rows)["gain"]
-    cache[code] = gain
     print(f"* code {code:2d} gain {gain:.5f}")
     return gain
 
 
-def search(env):
+def search(gain_of):
     """Bisection on a gain that moves one way with the code, then the nearer neighbour."""
     cache = {}
+
+    def gain(code):
+        if code not in cache:
+            cache[code] = gain_of(code)
+        return cache[code]
+
     low, high = 0, CODES - 1
-    rising = gain_at(high, env, cache) > gain_at(low, env, cache)
+    rising = gain(high) > gain(low)
     while high - low > 1:
         middle = (low + high) // 2
-        above = gain_at(middle, env, cache) > TARGET_GAIN
+        above = gain(middle) > TARGET_GAIN
         if above == rising:
             high = middle
         else:
             low = middle
-    return min((low, high), key=lambda code: abs(gain_at(code, env, cache) - TARGET_GAIN)), cache
+    return min((low, high), key=lambda code: abs(gain(code) - TARGET_GAIN)), cache
 
 
 def main():
     try:
         env = environment()
         committed = committed_code()
-        best, cache = search(env)
+        best, _ = search(lambda code: gain_at(code, env))
     except (measure.MeasureError, kit.KitError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

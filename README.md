@@ -6,8 +6,9 @@ hundred nanoseconds of waking. A 4-bit bottom-plate-sampled SAR resolves the top
 open-loop integrating residue amplifier then integrates the stage-one residue onto stage two's
 7-bit array for a window made by two current-starved inverters whose current comes from a replica
 of the amplifier's input stage, so the gain of 8 is a ratio of like devices and one trim code
-holds over process, voltage and temperature. Outside its window the amplifier draws no current,
-and its bias is held on MIM capacitors through power-down.
+is meant to hold over process, voltage and temperature (it does not yet, see Results).
+Outside its window the amplifier draws no current, and its bias is held on MIM capacitors
+through power-down.
 
 ```
 VINP,VINN ─► sample_switch ─► cdac1 (4 b) ─┬─► comparator (stage 1)
@@ -29,7 +30,7 @@ The code is D = 64·D1 + D2 − 32, clamped to 0 to 1023 (offset binary, 1.953 m
 | IREF | in | 10 uA bias reference into an NMOS diode; on at least 100 ns before EN rises and for at least eight CLK periods (500 ns) after EN falls |
 | CLK | in | 16 MHz sample clock, sampling on the rising edge; may run or stop in power-down |
 | EN | in | high runs, low powers down; asynchronous |
-| TRIM[4:0] | in | gain trim code; 19 is the code picked at typical |
+| TRIM[4:0] | in | gain trim code; 20 is the code picked at typical |
 | DOUT[9:0], DVALID | out | code of the last sample; DVALID pulses once per conversion |
 | VDD, VSS | supply | 1.2 V ± 10% |
 
@@ -73,16 +74,27 @@ over 30 seeds at typical, against the 2 mV of the redundancy budget.
 ## Use
 
 Two commands set up everything on a fresh machine with the tools listed below. The first builds
-the control and converts the test input set at the typical corner, printing each code; the second
-runs the tests.
+the control and converts the test input set once at typical 27 C, printing the input, code,
+ideal code and error of each conversion and plotting the codes against the ideal line in
+build/convert/codes.png (about 15 minutes of one core). The second installs the Python packages
+of requirements.txt and runs the tests.
 
 ```
 make convert
 make test
 ```
 
-`make signoff` runs the whole sign-off; `make tables` builds the sizing tables into build/tables;
-`make review` runs the design-review runs that no row needs.
+| Target | Runs |
+|---|---|
+| `make signoff` | the whole sign-off, every row at every corner (about an hour on 8 cores) |
+| `make tables` | gm/ID, off-current, delay, gm-ratio and mismatch tables into build/tables |
+| `make blocks` | block runs of the gain's shares at the nine points, and the window over 30 samples |
+| `make review` | the design-review runs that no row needs, results in build/review |
+| `make crossed` | each block's shortest bench at the crossed corners, results in build/review |
+| `make reltol` | one ramp segment at reltol 1e-5 and 1e-3 at three corners, code by code |
+
+The convert and ramp benches fail when a sampling edge after the warm-up gives no code, so a
+stalled conversion is never left out of the error figure.
 
 ## Required tools
 
@@ -93,7 +105,7 @@ make test
 | Icarus Verilog 13 | the control inside ngspice |
 | Yosys with read_slang | the control's gate netlist |
 | OpenSTA (sta) | the control's Liberty power estimate |
-| Python 3 with numpy and pytest | measurements and their tests (requirements.txt) |
+| Python 3 with numpy, pytest and matplotlib | measurements, their tests and the convert plot (requirements.txt) |
 | IHP SG13G2 kit under $PDK_ROOT | device models and standard cells |
 
 ## Layout of the repository
@@ -105,5 +117,5 @@ make test
 | benches/ | ngspice decks; the channel decks are written by tools/make_benches.py |
 | tools/ | sizing tables, bench generator, measurements, trim search, power and sleep steps, review runs |
 | signoff/ | the configuration, the locked rows and the pending list |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review, and doc/attempts with a design attempt kept as a patch |
 | tests/ | tests of the measurement code; tests/cases holds the inputs we wrote |
