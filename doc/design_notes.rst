@@ -407,18 +407,31 @@ Gain tracking over corners
    transfer and the output conductance. A long difference diode and the ramp switch under the
    cascode held typical within +0.8% and -1.3% in block runs but left fast 85 C at -3.2% and
    slow -40 C at +6.7%. The design still has this amplifier and window, with the divider merged
-   into three elements. Each attempt below is the residue bench at the nine points with code 19
-   (signoff sim, schematic).
+   into three elements and the resized comparator, and the trim search now picks code 20. Each
+   attempt below is the residue bench at the nine points (signoff sim, schematic; the code 20
+   row is the whole CI run of this revision).
 
    ==================================  ===================  ==================  ==========
    Attempt                             Gain, nine points    Worst deviation     Points met
    ==================================  ===================  ==================  ==========
-   first cut (in the design)           7.41 to 8.93         4.7 mV              4 of 9
+   first cut, code 19                  7.41 to 8.93         4.7 mV              4 of 9
+   first cut, code 20 (the design)     7.414 to 8.919       4.04 mV             4 of 9
    replica diode, ramp switch moved    typical +0.8/-1.3%,  not run             block runs
                                        slow -40 C +6.7%
    rebuilt, 4 uA fixed sink            7.37 to 8.53         17.9 mV (slow)      5 of 9
    rebuilt, 16 uA sink, reset fixes    7.47 to 8.70         6.5 mV              6 of 9
    ==================================  ===================  ==================  ==========
+
+Crossed corners
+   The locked corners pair slow devices with low supply and cold, and fast devices with high
+   supply and hot. ``make crossed`` runs each block's shortest bench (residue bench, cmfb
+   bench, hold droop of the bias block) at four crossings the specification's ranges allow:
+   ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with bcs passives at -40 C and ff with
+   wcs passives at 85 C. Every block works there. The residue gain with code 19 is 8.505,
+   7.153, 8.579 and 7.843, so it misses the specification's 7.76 to 8.24 at three of the four,
+   the worst at ff and 1.08 V, 3.5% below the 7.41 of the fast corner at 1.32 V. Deviation is 2.1 to 3.3 mV, the common-mode loop keeps 89 to 102
+   degrees and the held lines move under 0.07 mV in 20 us (schematic). The misses stand in the
+   pending list with the gain rows.
 
 Rebuilt amplifier and window
    The amplifier and window were rebuilt to the degeneration rule: a 40u/0.5u pair at 150 uA a

@@ -51,7 +51,7 @@ is still open, the case stands in signoff/pending.
      - The last stage-one step and the window start leave the logic together, so the integrator sees the step's tail (1.1 LSB).
      - serious
      - window_gen delays WIN by about 1 ns after GO, matched to the comparator's settling delay.
-     - ``make review`` last_step: codes 8 and 9 reach -50, 0 and +50 mV with bit 0 stepping with GO, at typical 27 C and slow -40 C; @R7@
+     - ``make review`` last_step: codes 8 and 9 reach -50, 0 and +50 mV with bit 0 stepping with GO, at typical 27 C and slow -40 C; the two codes agree within 0.006 LSB at typical and 0.15 LSB at slow against 0.25 LSB (schematic, code 19).
    * - R8
      - The gain shares summed to exactly 3% and left out alpha1, which moves -1.4% and +1.2% over corners.
      - serious
@@ -61,7 +61,7 @@ is still open, the case stands in signoff/pending.
      - An off trim plate switched to VSS is pulled below ground and loads the inverter for half the swing at fast.
      - serious
      - Each trim plate is switched to the rail that keeps it inside the supply on its timed edge.
-     - ``make review`` trim_rails: the residue deck at TRIM 0, 16 and 31 at slow -40 C and fast 85 C with every trim plate logged; @R9@
+     - ``make review`` trim_rails: the residue deck at TRIM 0, 16 and 31 at slow -40 C and fast 85 C with every trim plate logged; every plate stayed within -0.099 V (fast 85 C, code 0) and VDD + 0.069 V against -0.1 V and VDD + 0.1 V (schematic).
    * - R10
      - Every row, corner, sample and fault costs 225 to 340 CPU-minutes.
      - serious
@@ -101,7 +101,7 @@ is still open, the case stands in signoff/pending.
      - Unboosted switches in cdac1 are in series with the bootstrapped input switch and barely conduct at slow.
      - serious
      - sample_switch brings out its boosted gate (GATE), and every half's input switch in cdac1 is driven by it.
-     - near-Nyquist sine tracking of sample_switch and cdac1 at slow with 0.45, 0.50 and 0.55 V common mode (block run, 0.12 mV worst); ``make review`` tracking converts a 7.75 MHz sine at slow -40 C with the whole channel; @C3@
+     - near-Nyquist sine tracking of sample_switch and cdac1 at slow with 0.45, 0.50 and 0.55 V common mode (block run, 0.12 mV worst); ``make review`` tracking converts a 7.75 MHz sine at slow -40 C with the whole channel; 3.20 LSB at the best aperture delay (-210 ps, the bottom plates lag the input) against 3.3 LSB of static error at slow -40 C, and 8.10 LSB read at the clock edge (schematic).
    * - C4
      - The input common-mode range is missing from the headroom and gain budgets, and no bench varies it.
      - serious

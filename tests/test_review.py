@@ -142,10 +142,11 @@ def sine_rows(delay, offset_codes=0):
     return rows, time, vin
 
 
-def test_tracking_finds_the_aperture_delay():
-    rows, time, vin = sine_rows(120e-12)
+@pytest.mark.parametrize("lag", [120e-12, -210e-12])
+def test_tracking_finds_the_aperture_delay(lag):
+    rows, time, vin = sine_rows(lag)
     error, delay = review.tracking_error(rows, time=time, vin=vin)
-    assert delay == pytest.approx(120e-12, abs=15e-12)
+    assert delay == pytest.approx(lag, abs=15e-12)
     assert error <= 0.6
     at_edge = max(review.measure.code_error_lsb(level, code) for _, level, _, code in rows)
     assert at_edge > 2

@@ -285,7 +285,7 @@ TRACKING_CYCLES = 31 / 64
 TRACKING_AMPLITUDE = 0.95     # V differential
 TRACKING_WARM_UP = 2
 TRACKING_CONVERSIONS = 8
-TRACKING_DELAYS = np.arange(0, 401e-12, 5e-12)
+TRACKING_DELAYS = np.arange(-500e-12, 501e-12, 5e-12)   # the bottom plates lag the input
 
 
 def tracking_deck(variant=None):

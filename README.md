@@ -39,37 +39,49 @@ its held bias voltages have been refreshed, for up to six CLK periods after EN f
 
 ## Results
 
-Every figure below is from the schematic (kit devices, estimated wire loads, no layout). They
-come from `signoff sim` runs of the benches on 2026-12-20 with the netlists of this revision,
-one run folder each; the convert runs were started before the last window_gen change (its
-timer's gate), the wake runs after it. Rows that are not met yet stand in signoff/pending with
-their reasons; nothing has been drawn or extracted yet, and the model, the logic bench and the
-flow come later.
+Every figure below is from the schematic (kit devices, estimated wire loads, no layout), from
+the whole `.ci/run` of commit 41c62c7 on a clean clone with an empty HOME on 2026-12-20,
+unless the row names another run. Rows that are not met stand in signoff/pending with their
+reasons. Nothing has been drawn or extracted yet, and the model, the logic bench and the flow
+come later.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
-| function_corners: code error, convert set | 2 LSB | 3.3 LSB at slow -40 C, 2.0 LSB at fast 85 C and at slow 85 C | open |
-| conversion_timing: margin to the next sampling edge | 5 ns at slow | 18.1 ns at -40 C, 15.6 ns at 85 C (26.2 ns at typical) | met |
-| residue_gain: end-point gain, trim code 19 | 7.76 to 8.24 | 8.00 at typical; 7.41 (fast 85 C) to 8.93 (slow -40 C) over the corners and temperatures | open |
-| residue_linearity: deviation from the end-point line | 10 mV | 1.8 to 4.7 mV at every corner and temperature | met |
-| residue_trim: committed code against the best at typical | 0 codes | 0 (code 19, gain 8.005 in the search) | met |
-| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 6.0 to 13.8 (whole `.ci/run` of commit 315374d) | open |
-| cmfb_stability: common-mode loop phase margin | 60 deg | 87.9 deg (fast -40 C) to 121.2 deg (slow 85 C), whole `.ci/run` of commit 315374d | met |
-| ramp_typical, ramp_corners: 64-step ramp | 1 and 2 LSB | no figure: about 100 CPU-minutes a corner against the 45-minute limit | open |
-| power at 16 MS/s | 0.7 mW at typical | 0.465 mW: 0.166 mW from the pins, 0.299 mW Liberty estimate of the control | met |
-| sleep_current | 5 uA at fast 85 C | 3.97 uA: 0.94 uA analog, 3.02 uA the control on the kit's cells | met |
-| wake_up: enable to the first code within 2 LSB, after a short burst and 20 us down | 250 ns | 160.2 ns at typical, 167.6 ns at slow, 156.4 ns at fast (stretch 125 ns missed) | met |
+| function_corners: code error, convert set | 2 LSB | 3.3 LSB at slow -40 C, 2.0003 LSB at slow 85 C and at fast 85 C | open |
+| conversion_timing: margin to the next sampling edge | 5 ns at slow | 16.2 ns at -40 C, 12.6 ns at 85 C (24.0 ns at typical) | met |
+| residue_gain: end-point gain, trim code 20 | 7.76 to 8.24 | 8.005 at typical 27 C; 7.414 (fast 85 C) to 8.919 (slow -40 C), 4 of 9 points inside | open |
+| residue_linearity: deviation from the end-point line | 10 mV | 1.76 to 4.04 mV at every corner and temperature | met |
+| residue_trim: committed code against the best at typical | 0 codes | @TRIM@ | @TRIMSTATUS@ |
+| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 6.11 to 13.65 | open |
+| residue_linearity_mismatch, 30 samples | 10 mV | 1.57 to 6.58 mV but 186.7 mV in the sample with a gain of 13.65 | open |
+| residue_gain_common_mode_low and _high | 7.76 to 8.24 | @CM@ | open |
+| cmfb_stability: common-mode loop phase margin | 60 deg | 87.9 deg (fast -40 C) to 121.4 deg (slow 85 C) | met |
+| ramp_typical: 64-step ramp | 1 LSB at typical | @RAMPT@ | @RAMPTS@ |
+| ramp_corners: 64-step ramp | 2 LSB | @RAMPC@ | @RAMPCS@ |
+| power at 16 MS/s | 0.7 mW at typical | @POWER@ | @POWERS@ |
+| sleep_current | 5 uA at fast 85 C | @SLEEP@ | @SLEEPS@ |
+| wake_up: enable to the first code within 2 LSB, after a short burst and 20 us down | 250 ns | @WAKE@ | @WAKES@ |
 | model, logic and flow rows | | not built yet | open |
 
-A whole `.ci/run` of commit 315374d on a clean clone with an empty HOME (2026-12-20) gave the
-same figures to the digits shown, except residue_linearity at 1.8 to 4.6 mV, and ended
-SIGNOFF OPEN in 104 minutes on 8 cores; its ramp runs stopped at their 45-minute limit.
+@CITIME@
 
-Runs for the design review that no row needs are `make review` (results in build/review):
-every held bias line moves under 0.1 mV in 20 us at fast 85 C; the residue out to +-80 mV at
-slow deviates 10.5 to 15.9 mV from its end-point line; the comparator's offset sigma is 4.8 mV
-over 30 seeds at typical, against the 2 mV of the redundancy budget.
+A rebuilt amplifier and window that tracked better (7.47 to 8.70 over the nine points and
+7.556 to 8.468 over the 30 samples, signoff sim, schematic) carried part of each conversion
+into the next sample in the channel, so it is not in the design; doc/design_notes.rst tells
+its figures and failures, and doc/attempts keeps it as a patch.
+
+Runs for the design review that no row needs are `make review` and `make crossed` (results in
+build/review), schematic, this revision:
+
+| Run | Result |
+|---|---|
+| comparator offset, 30 seeds at typical | sigma 3.63 mV, worst -10.4 mV, against the 2 mV of the redundancy budget |
+| last stage-one step up and down to one residue (codes 8 and 9) | within 0.006 LSB at typical, 0.15 LSB at slow -40 C |
+| trim plates at TRIM 0, 16 and 31, slow -40 C and fast 85 C | -0.099 V to VDD + 0.069 V |
+| 7.75 MHz sine, whole channel at slow -40 C | 3.20 LSB at the fitted aperture delay (-210 ps), as the static error there |
+| crossed corners, residue bench with code 19 | 8.505 (ss 1.32 V -40 C), 7.153 (ff 1.08 V 85 C), 8.579 (ss, bcs passives), 7.843 (ff, wcs passives) |
+| crossed corners, cmfb and hold droop | 89 to 102 deg, under 0.07 mV in 20 us |
 
 ## Use
 
