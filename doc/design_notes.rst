@@ -127,6 +127,13 @@ Ramp in segments
    44 s a conversion or 11.6 CPU-minutes per microsecond, and all 64 codes were within 0.50 LSB
    (signoff sim of the ramp at typical 27 C, schematic, while the amplifier was being rebuilt).
 
+Stale codes at fast
+   In the first whole run of the segmented ramp, at fast the steps at -0.922, -0.891 and
+   -0.859 V all gave code 24, the code of the step before, and the next step converted right
+   again (ramp segment 0 at fast, schematic). The convert set at fast, whose lowest input is
+   -0.95 V, gave no such code. The cause is not traced yet; it stands in the pending list under
+   ramp_corners.
+
 Tolerance of the code-only benches
    One ramp segment at reltol = 1e-3 took 182 to 207 CPU-s against 940 to 983 s at 1e-5 (make
    reltol, typical, slow and fast). Typical and slow gave the reference's codes, but at fast the
