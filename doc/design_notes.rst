@@ -115,7 +115,10 @@ CPU per run
    1, residue 39, residue_cm 9, trim 1, cmfb 9), about 448 CPU-minutes by this table: converts
    61, ramps 178, wake 100, power 13, residue 73, residue_cm 12, trim 12, the rest 3. On 8
    cores that is at least 56 minutes. The longest single runs are the wake decks (about 33
-   minutes each) and a ramp corner, two rounds of four segments.
+   minutes each) and a ramp corner, two rounds of four segments. The whole ``.ci/run`` of
+   commit 41c62c7 took 81 minutes on 8 cores; its ramps took 5487 to 5550 CPU-s a corner, and
+   its trim search, seven runs of seven integrations with the machine loaded, passed the
+   30-minute default of a bench, so the trim bench now has 60 minutes.
 
 Ramp in segments
    The ramp now runs as eight segments of eight steps side by side (tools/ramp.py, four ngspice

@@ -52,19 +52,19 @@ come later.
 | conversion_timing: margin to the next sampling edge | 5 ns at slow | 16.2 ns at -40 C, 12.6 ns at 85 C (24.0 ns at typical) | met |
 | residue_gain: end-point gain, trim code 20 | 7.76 to 8.24 | 8.005 at typical 27 C; 7.414 (fast 85 C) to 8.919 (slow -40 C), 4 of 9 points inside | open |
 | residue_linearity: deviation from the end-point line | 10 mV | 1.76 to 4.04 mV at every corner and temperature | met |
-| residue_trim: committed code against the best at typical | 0 codes | 0 (search picks code 20: 7.983 at 19, 8.005 at 20, 8.044 at 21; signoff sim of the trim bench at typical) | met |
+| residue_trim: committed code against the best at typical | 0 codes | 0 (the search picks code 20: 7.983 at 19, 8.005 at 20, 8.044 at 21, signoff sim of the trim bench at typical); in the whole run the bench stopped at its 30-minute default on the loaded machine and now has 60 minutes | met in its own run |
 | residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 6.11 to 13.65 | open |
 | residue_linearity_mismatch, 30 samples | 10 mV | 1.57 to 6.58 mV but 186.7 mV in the sample with a gain of 13.65 | open |
-| residue_gain_common_mode_low and _high | 7.76 to 8.24 | not yet rerun on this revision; they carry the spread of residue_gain | open |
+| residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.435 to 8.915 (low) and 7.383 to 8.783 (high) | open |
 | cmfb_stability: common-mode loop phase margin | 60 deg | 87.9 deg (fast -40 C) to 121.4 deg (slow 85 C) | met |
-| ramp_typical: 64-step ramp | 1 LSB at typical | 0.50 LSB (signoff sim of the ramp at typical, code 19, 5077 CPU-s for the eight segments) | met |
-| ramp_corners: 64-step ramp | 2 LSB | not run before this revision's whole CI run; the convert set at slow -40 C misses by 3.3 LSB | open |
-| power at 16 MS/s | 0.7 mW at typical | 0.465 mW in the whole CI run of commit 315374d, before the comparator's resize (its share is about 12 uW more by the comparator block run) | met |
-| sleep_current | 5 uA at fast 85 C | 3.97 uA in the whole CI run of commit 315374d | met |
+| ramp_typical: 64-step ramp | 1 LSB at typical | 0.50 LSB | met |
+| ramp_corners: 64-step ramp | 2 LSB | 3.5 LSB at slow; 47.5 LSB at fast, where three steps repeat a stale code | open |
+| power at 16 MS/s | 0.7 mW at typical | 0.476 mW, the control's share a Liberty estimate | met |
+| sleep_current | 5 uA at fast 85 C | 3.96 uA | met |
 | wake_up: enable to the first code within 2 LSB, after a short burst and 20 us down | 250 ns | 162.3, 169.5 and 158.5 ns at typical, slow and fast (stretch 125 ns missed) | met |
 | model, logic and flow rows | | not built yet | open |
 
-The whole `.ci/run` of commit 41c62c7 had not ended when these figures were written; the rows above that name an earlier run were not yet rerun on this revision.
+The whole `.ci/run` of commit 41c62c7 took 81 minutes on 8 cores (with a review run and a make convert beside it for part of the time) and ended SIGNOFF FAIL, because the trim bench stopped at its 30-minute default while every other miss was on the pending list; the trim bench now has 60 minutes, and that change has not been through a whole run.
 
 A rebuilt amplifier and window that tracked better (7.47 to 8.70 over the nine points and
 7.556 to 8.468 over the 30 samples, signoff sim, schematic) carried part of each conversion
