@@ -7,7 +7,6 @@ import concurrent.futures
 import pathlib
 import re
 import sys
-import threading
 
 import numpy as np
 
@@ -177,18 +176,6 @@ def spread(results):
 LAST_STEP_CODES = (8, 9)
 LAST_STEP_CYCLES = [(-0.05, 0.5), (0.0, 0.5), (0.05, 0.5)]
 STAGE_TWO_LSB = 2.0 / 128
-DECK_LOCK = threading.Lock()
-
-
-def residue_deck_at(code, cycles, title):
-    """The residue deck with another stage-one code; the generator reads a module constant."""
-    with DECK_LOCK:
-        saved = make_benches.RESIDUE_CODE
-        make_benches.RESIDUE_CODE = code
-        try:
-            return make_benches.residue_deck(cycles=cycles, title=title)
-        finally:
-            make_benches.RESIDUE_CODE = saved
 
 
 def bit_zero_with_go(deck):
@@ -207,7 +194,8 @@ def bit_zero_with_go(deck):
 
 
 def last_step_deck(code):
-    return bit_zero_with_go(residue_deck_at(code, LAST_STEP_CYCLES, f"residue last step code {code}"))
+    return bit_zero_with_go(make_benches.residue_deck(
+        cycles=LAST_STEP_CYCLES, title=f"residue last step code {code}", code=code))
 
 
 def last_step_values(folder, log, vdd):
