@@ -131,11 +131,65 @@ Ramp in segments
    (signoff sim of the ramp at typical 27 C, schematic, while the amplifier was being rebuilt).
 
 Stale codes at fast
-   In the first whole run of the segmented ramp, at fast the steps at -0.922, -0.891 and
-   -0.859 V all gave code 24, the code of the step before, and the next step converted right
-   again (ramp segment 0 at fast, schematic). The convert set at fast, whose lowest input is
-   -0.95 V, gave no such code. The cause is not traced yet; it stands in the pending list under
-   ramp_corners.
+   At fast the steps at -0.922, -0.891 and -0.859 V of ramp segment 0 gave code 24, the code of
+   -0.953 V, because those inputs were never sampled. ARM stayed low in the clock period before
+   each of them, so the bottom plates never went back to the input and the top plates never went
+   back to VCM1, and stage one converted again the charge it held from the sample before. The
+   control did raise ARM, but the co-simulation lost it. ARM rises on CLK's falling edge, and at
+   fast stage two's sixth RDY2 comes within about 0.1 ns of that edge. In the four periods that
+   lost ARM it came 19 to 39 ps after the edge. In both cases we logged, d_cosim passed on the
+   outputs of the second input change 0.3 ns after the first one and dropped the first change's
+   own output (ARM). The circuit and the control are not at fault, so neither is changed. The
+   loss lies between Icarus and ngspice's event nodes, in d_cosim and its Icarus shim, and until
+   that keeps every output change, any bench in which two control inputs change within one time
+   step can return a code from a sample that was never taken. No bench checks for this yet.
+
+   The figures come from scratch runs of segment 0 (or of its first three inputs) built with
+   tools/ramp.py at fast 85 C and typical 27 C, schematic, with the control's signals logged by
+   a copy of the co-simulation shell and ngspice's event nodes written with ``eprvcd``.
+
+   ==========================================  ===================  =====================  ==============
+   Figure                                      Fast                 Typical                Run
+   ==========================================  ===================  =====================  ==============
+   codes, -0.953 to -0.859 V                   24, 24, 24, 24       23, 40, 56, 71         segment 0
+   stage-one residue when WIN opens            -13.37, -13.21,      -13.57, +13.51,        segment 0
+                                               -13.05, -12.89 mV    +40.59, -40.65 mV
+   stage-two top plates at DONE                -76.95, -76.13,      -83.87, +83.45,        segment 0
+                                               -75.24, -74.29 mV    +248.81, -249.30 mV
+   conversions preceded by ARM, of 10          6                    10                     segment 0
+   CLK fall and RDY2 at the control, lost ARM  104.302, 104.330 ns  not run                three inputs
+                                               229.302, 229.321 ns
+   CLK fall and RDY2 at the control, good ARM  166.804, 166.878 ns  not run                three inputs
+   ==========================================  ===================  =====================  ==============
+
+   The stale residues drift by 0.16 mV a conversion, as a held sample leaks, and the amplifier
+   and stage two converted them as they would a fresh one. In Icarus's log ARM was high from
+   the CLK fall at 104.3 ns to the next sampling edge at 135.6 ns, while ngspice's node d_arm
+   did not change there, and CLKC2 changed at 104.602 ns, exactly 0.3 ns after CLK fell. Where
+   the two inputs were 74 ps apart, ARM came 0.3 ns after CLK and CLKC2 0.3 ns after RDY2. The
+   ARM lost before the first step (-0.984 V) does not show, because the warm-up conversions
+   before it have the same input. With CLK's high time cut from 31.15 to 30.9 ns,
+   which moves the edge away from RDY2, the same segment at fast took every sample and was
+   within 1.50 LSB (codes 9, 24, 39, 54, 73, 88, 103 and 118), the gain error at stage-one
+   boundaries. The missing codes of the first cut at typical and the DVALID pulses lost at fast
+   with reltol = 1e-3 may have the same cause, but they were not probed.
+
+   Each run below is one ngspice process, with two running at a time.
+
+   ===================================================  ======
+   Run                                                  CPU s
+   ===================================================  ======
+   segment 0 at fast 85 C, probes                       526.3
+   segment 0 at typical 27 C, probes                    525.5
+   first three inputs at fast, Icarus dump               185.8
+   first three inputs at fast, control log               191.1
+   first three inputs at fast, control log and eprvcd   193.5
+   segment 0 at fast, CLK high for 30.9 ns               454.9
+   ===================================================  ======
+
+   The run with the Icarus dump stopped at its last ``wrdata`` on a misnamed probe after the
+   transient had finished, and its dump was cut short when the process ended, so it gave no
+   figure.
 
 Tolerance of the code-only benches
    One ramp segment at reltol = 1e-3 took 182 to 207 CPU-s against 940 to 983 s at 1e-5 (make

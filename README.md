@@ -58,7 +58,7 @@ come later.
 | residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.435 to 8.915 (low) and 7.383 to 8.783 (high) | open |
 | cmfb_stability: common-mode loop phase margin | 60 deg | 87.9 deg (fast -40 C) to 121.4 deg (slow 85 C) | met |
 | ramp_typical: 64-step ramp | 1 LSB at typical | 0.50 LSB | met |
-| ramp_corners: 64-step ramp | 2 LSB | 3.5 LSB at slow; 47.5 LSB at fast, where three steps repeat a stale code | open |
+| ramp_corners: 64-step ramp | 2 LSB | 3.5 LSB at slow; 47.5 LSB at fast, where the co-simulation drops ARM and three steps repeat a stale code | open |
 | power at 16 MS/s | 0.7 mW at typical | 0.476 mW, the control's share a Liberty estimate | met |
 | sleep_current | 5 uA at fast 85 C | 3.96 uA | met |
 | wake_up: enable to the first code within 2 LSB, after a short burst and 20 us down | 250 ns | 162.3, 169.5 and 158.5 ns at typical, slow and fast (stretch 125 ns missed) | met |
