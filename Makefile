@@ -7,9 +7,9 @@ RTL      := rtl/akipipe_ctrl.sv
 
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth tables test review blocks crossed convert reltol signoff clean
+.PHONY: all cosim synth layout tables test review blocks crossed convert reltol signoff clean
 
-all: cosim synth
+all: cosim synth layout
 
 # co-simulation for the ngspice benches
 cosim: build/rtl/akipipe_ctrl_cosim
@@ -25,6 +25,30 @@ build/synth/akipipe_ctrl.v: $(RTL) synth/synth.ys
 	@mkdir -p $(@D)
 	cp $(LIBERTY) build/synth/typ.lib
 	yosys -q -l build/synth/yosys.log synth/synth.ys
+
+# drawn core: GDS in build/layout and a picture of each block in doc, Magic's extraction
+# through signoff, then the netlist that every bench simulates
+CORE := residue_amp window_gen
+
+layout: $(CORE:%=build/extracted/%.reduced.spice)
+
+.PRECIOUS: build/layout/%.gds build/extracted/%.spice
+
+build/layout/%.gds: tools/layout_core.py tools/layout_pcells.py spice/%.spice
+	$(PYTHON) tools/layout_core.py $* --png doc
+
+# signoff/core.toml names the reduced netlists, which do not exist yet, so Magic's own
+# extraction runs from a configuration with the layouts alone
+build/layout/extract.toml: Makefile
+	@mkdir -p $(@D)
+	printf 'kind = "analog"\nkit = "ihp-sg13g2"\n[library]\ncells = [%s]\nschematic = "spice/{cell}.spice"\nlayout = "build/layout/{cell}.gds"\n' \
+		'$(foreach cell,$(CORE),"$(cell)",)' | sed 's/,]/]/' > $@
+
+build/extracted/%.spice: build/layout/%.gds build/layout/extract.toml
+	signoff extract build/layout/extract.toml $*
+
+build/extracted/%.reduced.spice: build/extracted/%.spice tools/reduce_extracted.py
+	$(PYTHON) tools/reduce_extracted.py $< $@
 
 # gm/ID, off-current and delay tables for sizing
 tables:
@@ -55,7 +79,7 @@ crossed: all
 # one conversion set at typical 27 C, codes printed and plotted
 CONVERT_OUT ?= build/convert
 
-convert: cosim
+convert: cosim layout
 	signoff sim signoff/akipipe.toml convert --corner typical --at temp=27 --out $(CONVERT_OUT) -j 1
 	$(PYTHON) tools/measure.py convert $(CONVERT_OUT)/spec/convert/typical_temp_27*/conversions.txt \
 		--skip 2 --vdd 1.2 --plot $(CONVERT_OUT)/codes.png
@@ -64,7 +88,7 @@ convert: cosim
 RELTOL_OUT  ?= build/reltol
 RELTOL_JOBS ?= 3
 
-reltol: cosim
+reltol: cosim layout
 	$(PYTHON) tools/ramp.py --jobs $(RELTOL_JOBS) compare --out $(RELTOL_OUT)
 
 signoff: all

@@ -19,7 +19,7 @@ Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 * amplifier in its window, inputs at VCM1
 Vwin WIN 0 {vdd}
 Vphi PHI 0 0
-Xamp VCM1 VCM1 TOP2N TOP2P WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS CMSENSE CMC residue_amp_core
+Xamp VCM1 VCM1 TOP2N TOP2P WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS CMSENSE CMC residue_amp
 
 * stage two as the load, out of reset, every half split
 Vrst RST2 0 0
@@ -30,9 +30,8 @@ Xcomp2 TOP2N TOP2P ZERO CMP2 CMP2_B RDY2 VDD VSS comparator
 Cwtop2p TOP2P VSS 8f
 Cwtop2n TOP2N VSS 8f
 
-* the same amplifier with its loop closed; signoff brings a block's netlist only for blocks
-* that a deck instantiates, and residue_amp_core comes with it
-Xclosed VCM1 VCM1 CLOSEDN CLOSEDP WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS residue_amp
+* the same amplifier with its loop closed
+Xclosed VCM1 VCM1 CLOSEDN CLOSEDP WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS CLOSEDCM CLOSEDCM residue_amp
 Xload_p CLOSEDP VSS cap_cmim w=14u l=14u
 Xload_n CLOSEDN VSS cap_cmim w=14u l=14u
 Lclosed_p CLOSEDP VCM2 1G

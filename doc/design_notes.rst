@@ -118,7 +118,9 @@ CPU per run
    minutes each) and a ramp corner, two rounds of four segments. The whole ``.ci/run`` of
    commit 41c62c7 took 81 minutes on 8 cores; its ramps took 5487 to 5550 CPU-s a corner, and
    its trim search, seven runs of seven integrations with the machine loaded, passed the
-   30-minute default of a bench, so the trim bench now has 60 minutes.
+   30-minute default of a bench, so the trim bench now has 60 minutes, and the search now
+   starts from the committed code with its two neighbours side by side (three runs, about
+   2 minutes of wall time on an idle machine, instead of seven in a row).
 
 Ramp in segments
    The ramp now runs as eight segments of eight steps side by side (tools/ramp.py, four ngspice
@@ -265,9 +267,10 @@ Short bursts and the holds
 
 Loop break for the cmfb bench
    signoff drops ``.if`` blocks from a cell's netlist, so a parameter that opened the
-   common-mode loop gave two copies of the sense capacitors. The amplifier is now
-   residue_amp_core, with the loop brought out as CMSENSE and CMC, wrapped by residue_amp,
-   which ties them.
+   common-mode loop gave two copies of the sense capacitors. The amplifier brings the loop out
+   as CMSENSE and CMC, and the channel top and the residue benches join them. (A wrapper that
+   joined them inside the block would have hidden the drawn cell behind a level that signoff
+   does not extract.)
 
 Wake bench from a cold start
    The first wake deck held CLK low for the 16 us cold charge. Under ``uic`` the control sees EN
@@ -609,3 +612,81 @@ Window generator from a cold start
    in sleep, so after a wake the timer waits for the loop as well. From a cold start at
    typical the lines join at 1.39 us and the first code comes at 2.2 us (scratch run of the
    wake deck).
+
+Drawn core
+----------
+
+tools/layout_core.py draws residue_amp and window_gen with gdstk from the PDK's own device
+PCells (run through KLayout by tools/layout_pcells.py). It reads the block's netlist, places
+every device on a fixed plan of rows and wires it on tracks, and writes build/layout/CELL.gds
+and doc/layout_CELL.png (``make layout``). Each row has one routing channel below it, and every
+terminal drops into that channel: diffusion strips, ties and bottom plates on Metal2, gate bars
+and top plates on Metal4. Each channel holds Metal3 tracks shared by left edge. A net that
+reaches more than one channel gets a Metal4 trunk left of the rows, only as tall as its
+channels, in lanes that are also shared by left edge. There is no general router.
+
+The matching is drawn on purpose. The input pair is an ABBA row with dummies, with its
+degeneration resistor and tail devices in the same row, and the replica pair is an ABBA row
+with its twelve degeneration units beside it, the same 1 um by 7 um rppd unit as the
+amplifier's. C_D of both ramps is one MIM array with a row of dummies above and below and a
+dummy at each row end: whole rows of one ramp in the order ABBABAAB share one centroid, and the
+two trim rows sit in the middle. Units of one net pair form a bank under one TopMetal1 strip.
+Transistors and capacitors up to 40 um2 sit in mixed rows in netlist order, so a gate's devices
+and its load stay together. The hold capacitors and the divider are plain rows.
+
+Magic's extraction (``signoff extract``) writes one transistor per finger and a coupling
+capacitor between almost every pair of nets. tools/reduce_extracted.py merges fingers that share
+every terminal into one device with ng fingers (keeping pre_layout = 0), merges parallel MIM
+units, and moves couplings under 1 fF to ground on both of their nets. signoff/akipipe.toml and
+signoff/core.toml simulate that netlist (``extracted``), and signoff checks it against the
+schematic. The channel's wire loads (Cw lines) sit on nets between blocks, which are not drawn,
+so they stay. Figures below are scratch runs of the residue deck at typical 27 C unless a run
+is named.
+
+Timed-node coupling in the first plan
+   The first plan put devices in rows of one kind and every trunk at the block's edge. Magic
+   gave 271 fF between TIMED1 and TIMED2, 147 fF from TIMED1 to VSS, 150 to 177 fF between the
+   trim lines and 44 to 48 fF between neighbouring nodes of the start delay chain, against a
+   C_D of about 85 fF. WIN then opened 16.9 ns after GO instead of 1.2 ns, and the residue gain
+   read -0.019. The C_D units were interleaved unit by unit (78 fF between the timed nodes),
+   every net that reached two rows ran to the edge (TIMED1 had 1276 um of wire), and each unit
+   had its own top-plate wiring (about 1.3 fF a unit in a three-unit test cell). Whole rows of
+   one ramp, banks under one TopMetal1 strip, trunks only as tall as their channels, mixed rows
+   with small capacitors beside their drivers, and the timed nodes' devices in one row under
+   the array brought TIMED1 to 432 um of wire, 34 fF to VSS and 5 fF to TIMED2.
+
+C_D with the drawn wiring
+   The extracted core with 36 units a side gave a gain of 10.2 at code 20 and bowed by 97 mV
+   (stage two saturated), against 8.005 on the schematic, because the 34 fF of wiring on each
+   timed node adds to C_D. With 28 units a side it gave 7.914 at code 20, and the array now
+   has 30 units a side in rows of eight and seven, which puts a gain of 8 inside the trim range
+   (the schematic alone now reads low, since it has no wiring on the timed nodes).
+
+Trim plates
+   The first trim rows held more units than fit one row, so the plates' wiring ran to switches
+   in another row, and an open unit stayed on the timed node in series with that wiring: codes
+   21 to 24 all gave 7.92 to 7.94. Each trim row now ends with its own plate switches, and the
+   plate nets take isolated tracks like the timed nodes. The steps are still compressed and not
+   monotonic: codes 0, 3, 4, 5, 6, 10, 16 and 31 give 7.923, 8.053, 7.984, 8.041, 8.050, 8.103,
+   8.107 and 8.351, so the bit weights no longer double. The search now starts from the
+   committed code and runs its neighbours side by side, and picks code 4 (7.984), which is
+   committed. This stands in the pending list.
+
+Fingers and pre_layout
+   Magic's own netlist cost 49.3 CPU-s for an 80 ns window probe against 27.6 s on the
+   schematic, and its 404 MOS lines were single fingers. The first reduced netlist dropped the
+   transistors' pre_layout = 0, so the models added the overlap capacitance that the extraction
+   already holds, and the window came out 4.4% long (11.80 against 11.30 ns). Keeping it gives
+   11.299 ns against 11.300 ns at 26.6 CPU-s, so grounding the couplings under 1 fF costs no
+   accuracy that the probe can see. The whole residue deck costs
+   114.5 CPU-s on the reduced netlist against 114.9 s on the schematic.
+
+Rules met on the way
+   The PDK's multi-finger PCells draw bare poly fingers, so the script adds a poly bar with a
+   contact on each finger, widened past the outer fingers so every contact sits on poly. Via
+   pads are 0.29 by 0.5 um for the 0.144 um2 area rule. TopMetal1 is at least 1.64 um wide
+   over small units. The NWell tie's PCell draws nBuLay, which the deck merges with the nBuLay
+   it derives from a wide well into shapes under its width rule, so the tie is used without
+   it. Every PMOS run has a well tie at both ends and one every 18 um, and substrate ties
+   follow the same rule, for the 20 um latch-up rule. Wide devices are split into pieces of
+   at most 24 um and long resistors into 48 um units in series.

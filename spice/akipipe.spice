@@ -15,7 +15,7 @@ Xcdac1 TOPP TOPN BUSP BUSN GATEP GATEN UP1_3 UP1_2 UP1_1 UP1_0 DN1_3 DN1_2 DN1_1
 Xcomp1 TOPN TOPP CLKC1 CMP1 CMP1_B RDY1 VDD VSS comparator
 
 * residue amplifier and window
-Xamp TOPN TOPP TOP2N TOP2P WIN RST2 VBN VBNC VBP VBPC VCM2 VDD VSS residue_amp
+Xamp TOPN TOPP TOP2N TOP2P WIN RST2 VBN VBNC VBP VBPC VCM2 VDD VSS AMPCM AMPCM residue_amp
 Xwindow GO WIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS window_gen
 
 * stage two

@@ -17,8 +17,9 @@ XMNA out a vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMNB out b vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends residue_amp_nor
 
-* The core brings the common-mode loop out (CMSENSE to CMC) so that the cmfb bench can open it.
-.subckt residue_amp_core INP INN OUTP OUTN WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS CMSENSE CMC
+* The common-mode loop comes out (CMSENSE to CMC): the channel joins them, and the cmfb
+* bench opens the loop there.
+.subckt residue_amp INP INN OUTP OUTN WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS CMSENSE CMC
 
 * output connect delay
 * The core turns on with WIN, but the outputs connect about 1 ns later and are released
@@ -97,8 +98,4 @@ XCCMP OUTP CMSENSE cap_cmim w=6.3u l=6.3u ; 60 fF each, CMC follows 0.6 of the o
 XCCMN OUTN CMSENSE cap_cmim w=6.3u l=6.3u
 XSCMC CMC REFRESH VBN VSS sg13_lv_nmos w=1u l=0.3u ; settles CMC in 2 ns at ss, -40 C
 
-.ends residue_amp_core
-
-.subckt residue_amp INP INN OUTP OUTN WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS
-Xcore INP INN OUTP OUTN WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS CMC CMC residue_amp_core
 .ends residue_amp

@@ -5,6 +5,7 @@ Runs under signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_
 SIGNOFF_VDD come from the environment.
 """
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -51,32 +52,36 @@ def gain_at(code, env):
     return gain
 
 
-def search(gain_of):
-    """Bisection on a gain that moves one way with the code, then the nearer neighbour."""
+def search(gains_of, start):
+    """From the committed code outwards: the code whose gain is nearest 8, once both of its
+    neighbours have been run. gains_of takes a list of codes and returns their gains, so the
+    codes of one step can run side by side. The gain must move one way with the code."""
     cache = {}
 
-    def gain(code):
-        if code not in cache:
-            cache[code] = gain_of(code)
-        return cache[code]
+    def evaluate(codes):
+        todo = [code for code in codes if 0 <= code < CODES and code not in cache]
+        if todo:
+            cache.update(zip(todo, gains_of(todo)))
 
-    low, high = 0, CODES - 1
-    rising = gain(high) > gain(low)
-    while high - low > 1:
-        middle = (low + high) // 2
-        above = gain(middle) > TARGET_GAIN
-        if above == rising:
-            high = middle
-        else:
-            low = middle
-    return min((low, high), key=lambda code: abs(gain(code) - TARGET_GAIN)), cache
+    evaluate([start - 1, start, start + 1])
+    while True:
+        best = min(sorted(cache), key=lambda code: abs(cache[code] - TARGET_GAIN))
+        missing = [code for code in (best - 1, best + 1) if 0 <= code < CODES and code not in cache]
+        if not missing:
+            return best, cache
+        evaluate(missing)
+
+
+def gains_at(codes, env):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        return list(pool.map(lambda code: gain_at(code, env), codes))
 
 
 def main():
     try:
         env = environment()
         committed = committed_code()
-        best, _ = search(lambda code: gain_at(code, env))
+        best, _ = search(lambda codes: gains_at(codes, env), committed)
     except (measure.MeasureError, kit.KitError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -19,7 +19,7 @@ Cwvcm2 VCM2 VSS 20f
 Vwin WIN 0 0
 Vphi PHI 0 0
 Vgo GO 0 0
-Xamp VCM1 VCM1 OUTN OUTP WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS residue_amp
+Xamp VCM1 VCM1 OUTN OUTP WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS AMPCM AMPCM residue_amp
 Cload_p OUTP VSS 0.5p
 Cload_n OUTN VSS 0.5p
 Xwindow GO WINDOW DONE PD VSS VSS VSS VSS VSS VBW VDD VSS window_gen

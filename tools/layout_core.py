@@ -1,0 +1,899 @@
+#!/usr/bin/env python3
+"""Residue amplifier and window generator drawn with gdstk on a fixed plan of rows and tracks."""
+
+import argparse
+import dataclasses
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BLOCKS = ("residue_amp", "window_gen")
+
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
+    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "nwell": (31, 0), "nbulay": (32, 0), "psd": (14, 0),
+}
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+# rules used by the drawing (um)
+VIA = 0.19
+WIRE = 0.21                 # Metal2 to Metal4 wires, 5 nm over each side of a via
+PAD_LONG = 0.50             # via pads: 0.29 by 0.50 keeps the 0.144 um2 area rule
+PAD_SHORT = 0.29
+TRACK_PITCH = 0.60
+TRUNK_PITCH = 1.5
+ROW_WIDTH = 80.0
+SHIELD_GAP = 4.0
+CHANNEL_MARGIN = 0.9
+DEVICE_GAP = 0.8
+ROW_GAP_WELL = 1.2
+TIE_REACH = 18.0            # latch-up: a tie within 20 um of every device
+MAX_PIECE = 24.0
+RESISTOR_UNIT = 48.0        # long rppd as series units, which LVS merges            # wider devices are split, with ties between the pieces
+MIM_GAP = 1.8               # TopMetal1 plates 1.64 apart
+MIM_SPACE = 0.6             # units inside a bank
+SMALL_CAP_UM2 = 40.0        # capacitors up to this area go beside their drivers
+TOPMETAL_WIDTH = 1.64
+
+LEAF_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+# netlist
+
+@dataclasses.dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    defaults: dict
+    lines: list
+
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    kind: str               # nmos, pmos, rppd, cmim
+    nets: list              # nmos/pmos d g s b, rppd a b, cmim top bottom
+    params: dict            # um, and ng and m as integers
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)\s*([munpf]?)", text.strip())
+    if not match:
+        raise LayoutError(f"can't read the value {text!r}")
+    scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def read_subcircuits(path):
+    subcircuits = {}
+    current = None
+    for raw in pathlib.Path(path).read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            ports = [w for w in words[2:] if "=" not in w]
+            defaults = dict(w.split("=", 1) for w in words[2:] if "=" in w)
+            current = Subcircuit(words[1], ports, defaults, [])
+            subcircuits[words[1]] = current
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current.lines.append(words)
+        else:
+            raise LayoutError(f"{path}: line outside a subcircuit: {raw!r}")
+    return subcircuits
+
+
+def flatten(subcircuits, name, prefix="", bindings=None, values=None):
+    """Leaf devices of one subcircuit, with nets named as a flat netlist names them."""
+    if name not in subcircuits:
+        raise LayoutError(f"no subcircuit {name}")
+    cell = subcircuits[name]
+    bindings = bindings or {port: port for port in cell.ports}
+    values = {**cell.defaults, **(values or {})}
+    devices = []
+
+    def net(local):
+        return bindings.get(local, prefix + local)
+
+    def value(text):
+        expression = re.fullmatch(r"\{(\w+)\}", text)
+        return values[expression.group(1)] if expression else text
+
+    for words in cell.lines:
+        params = dict(value_pair.split("=", 1) for value_pair in words if "=" in value_pair)
+        plain = [w for w in words if "=" not in w]
+        model = plain[-1]
+        nodes = plain[1:-1]
+        params = {key: value(text) for key, text in params.items()}
+        if model in LEAF_MODELS:
+            kind = LEAF_MODELS[model]
+            converted = {}
+            for key, text in params.items():
+                if key in ("ng", "m", "b"):
+                    converted[key] = int(float(text))
+                else:
+                    converted[key] = round(number(text) * 1e6, 4)
+            converted.setdefault("ng", 1)
+            converted.setdefault("m", 1)
+            nets = [net(n) for n in nodes]
+            if kind == "rppd":
+                nets = nets[:2]
+            devices.append(Device(prefix + plain[0], kind, nets, converted))
+        elif model in subcircuits:
+            child = subcircuits[model]
+            if len(nodes) != len(child.ports):
+                raise LayoutError(f"{plain[0]} in {name}: {len(nodes)} nodes for {model}")
+            inner = {port: net(node) for port, node in zip(child.ports, nodes)}
+            devices += flatten(subcircuits, model, f"{prefix}{plain[0]}/", inner, params)
+        else:
+            raise LayoutError(f"{plain[0]} in {name}: unknown model {model}")
+    return devices
+
+
+# device cells from the PDK's PCells
+
+def pcell_parameters(kind, params):
+    if kind in ("nmos", "pmos"):
+        return {"w": f"{params['w']}u", "l": f"{params['l']}u", "ng": str(params["ng"])}
+    if kind == "rppd":
+        return {"w": f"{params['w']}u", "l": f"{params['l']}u", "b": "0"}
+    if kind == "cmim":
+        return {"w": f"{params['w']}u", "l": f"{params['l']}u"}
+    if kind in ("ptap1", "ntap1"):
+        return {"w": "1u", "l": "1u"}
+    raise LayoutError(f"no PCell for {kind}")
+
+
+def make_pcells(variants, folder):
+    """Writes every device variant through KLayout and reads them back into gdstk."""
+    spec = [[name, kind, pcell_parameters(kind, params)] for name, (kind, params) in variants.items()]
+    spec_path = folder / "pcells.json"
+    out_path = folder / "pcells.gds"
+    spec_path.write_text(json.dumps(spec))
+    klayout_path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+    environment = {**os.environ, "KLAYOUT_PATH": str(klayout_path), "PCELL_SPEC": str(spec_path),
+                   "PCELL_OUT": str(out_path)}
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tools" / "layout_pcells.py")],
+                            env=environment, capture_output=True, text=True)
+    if result.returncode != 0 or not out_path.is_file():
+        raise LayoutError(f"klayout PCells failed:\n{result.stdout}\n{result.stderr}")
+    library = gdstk.read_gds(str(out_path))
+    found = {}
+    for cell in library.cells:
+        if cell.name.startswith("device_") and cell.name[7:] in variants:
+            found[cell.name[7:]] = cell
+    return found
+
+
+def boxes(cell, layer):
+    found = set()
+    for polygon in cell.get_polygons(depth=None, layer=layer[0], datatype=layer[1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.add(tuple(round(v, 4) for v in (x0, y0, x1, y1)))
+    return sorted(found)
+
+
+# footprints
+
+@dataclasses.dataclass
+class Terminal:
+    net: str
+    x: float
+    y: float                # where the wire down to the channel starts
+    layer: str              # metal2 for diffusion and bottom plates, metal4 for gates and top plates
+
+
+@dataclasses.dataclass
+class Footprint:
+    cell: gdstk.Cell
+    box: tuple
+    terminals: list
+    kind: str
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, layer, x, y, size=VIA):
+    rect(cell, LAYER[layer], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pad(cell, layer, x, y, horizontal=True):
+    a, b = (PAD_LONG / 2, PAD_SHORT / 2) if horizontal else (PAD_SHORT / 2, PAD_LONG / 2)
+    rect(cell, LAYER[layer], x - a, y - b, x + a, y + b)
+
+
+def stack_to_metal4(cell, x, y):
+    """Via1 to Via3 on one spot, from a Metal1 shape up to a Metal4 pad."""
+    via(cell, "via1", x, y)
+    pad(cell, "metal2", x, y)
+    via(cell, "via2", x, y)
+    pad(cell, "metal3", x, y)
+    via(cell, "via3", x, y)
+    pad(cell, "metal4", x, y, horizontal=False)
+
+
+def stack_to_metal2(cell, x, y):
+    """Via4 down to Via2 on one spot, from a Metal5 shape down to a Metal2 pad."""
+    via(cell, "via4", x, y)
+    pad(cell, "metal4", x, y, horizontal=False)
+    via(cell, "via3", x, y)
+    pad(cell, "metal3", x, y, horizontal=False)
+    via(cell, "via2", x, y)
+    pad(cell, "metal2", x, y, horizontal=False)
+
+
+def finish(cell, terminals, kind):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return Footprint(cell, (x0, y0, x1, y1 + 0.3), terminals, kind)
+
+
+def mos_footprint(name, kind, pcell, nets):
+    """Diffusion strips down on Metal2; fingers joined by a poly bar, taken down on Metal4."""
+    drain, gate, source, _ = nets
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(pcell))
+    strips = boxes(pcell, LAYER["metal1"])
+    fingers = boxes(pcell, LAYER["poly"])
+    activ_top = max(b[3] for b in boxes(pcell, LAYER["activ"]))
+    terminals = []
+    sd_top = 0.0
+    for index, (x0, y0, x1, y1) in enumerate(strips):
+        centre = (x0 + x1) / 2
+        yv = y0 + PAD_SHORT / 2
+        rect(cell, LAYER["metal1"], centre - 0.105, y0, centre + 0.105, y0 + 0.45)
+        via(cell, "via1", centre, yv)
+        rect(cell, LAYER["metal2"], centre - WIRE / 2, yv - 0.145, centre + WIRE / 2, yv + 0.145)
+        terminals.append(Terminal(source if index % 2 == 0 else drain, centre, yv, "metal2"))
+        sd_top = max(sd_top, yv + 0.145)
+    metal1_top = max(max(b[3] for b in strips), strips[0][1] + 0.45)
+
+    # gate bar
+    yc = max(activ_top + 0.22, metal1_top + 0.31, sd_top + 0.36)
+    yc = round(yc * 200) / 200 + 0.005
+    for x0, y0, x1, y1 in fingers:
+        rect(cell, LAYER["poly"], x0, y1 - 0.01, x1, yc)
+    contacts = [(b[0] + b[2]) / 2 for b in fingers]
+    centre_all = (min(b[0] for b in fingers) + max(b[2] for b in fingers)) / 2
+    bar_left = min(min(b[0] for b in fingers), contacts[0] - 0.15)
+    bar_right = max(max(b[2] for b in fingers), contacts[-1] + 0.15)
+    rect(cell, LAYER["poly"], bar_left, yc - 0.15, bar_right, yc + 0.15)
+    for x in contacts:
+        rect(cell, LAYER["cont"], x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
+    metal_left = min(min(contacts) - 0.15, centre_all - 0.18)
+    metal_right = max(max(contacts) + 0.15, centre_all + 0.18)
+    rect(cell, LAYER["metal1"], metal_left, yc - 0.13, metal_right, yc + 0.13)
+    xg = contacts[len(contacts) // 2]
+    stack_to_metal4(cell, xg, yc)
+    terminals.append(Terminal(gate, xg, yc, "metal4"))
+    return finish(cell, terminals, kind)
+
+
+def tie_footprint(name, pcell, net):
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(pcell))
+    via(cell, "via1", 0.5, 0.25)
+    rect(cell, LAYER["metal2"], 0.5 - WIRE / 2, 0.25 - 0.145, 0.5 + WIRE / 2, 0.25 + 0.145)
+    return finish(cell, [Terminal(net, 0.5, 0.25, "metal2")], "tie")
+
+
+def rppd_footprint(name, device, pcell, nets):
+    """Lower head down on Metal2, upper head down along the body on Metal4."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(pcell))
+    heads = boxes(pcell, LAYER["metal1"])
+    low, high = heads[0], heads[-1]
+    if low[1] > high[1]:
+        low, high = high, low
+    x = (low[0] + low[2]) / 2
+    y_low = (low[1] + low[3]) / 2
+    y_high = (high[1] + high[3]) / 2
+    via(cell, "via1", x, y_low)
+    rect(cell, LAYER["metal2"], x - WIRE / 2, y_low - 0.145, x + WIRE / 2, y_low + 0.145)
+    stack_to_metal4(cell, x, y_high)
+    return finish(cell, [Terminal(nets[1], x, y_low, "metal2"), Terminal(nets[0], x, y_high, "metal4")], "rppd")
+
+
+def cmim_footprint(name, count, device, pcell, nets):
+    """A bank of units with one nets pair: bottom plates merge on Metal5 and top plates on one
+    TopMetal1 strip. The bottom plate goes down through a Metal5 tab, the top plate through a
+    TopMetal1 tab above and then down past the bank on Metal4. A bank with both plates on one
+    net is a dummy, shorted on the spot."""
+    top, bottom = nets
+    cell = gdstk.Cell(name)
+    width, length = device["w"], device["l"]
+    pitch = width + MIM_SPACE
+    for index in range(count):
+        cell.add(gdstk.Reference(pcell, (index * pitch, 0.0)))
+    right = (count - 1) * pitch + width
+    centre = right / 2
+    x_bottom = centre - 0.35
+    x_top = centre + 0.35
+    rect(cell, LAYER["topmetal1"], min(-0.03, x_top - TOPMETAL_WIDTH / 2), -0.25,
+         max(right + 0.03, x_top + TOPMETAL_WIDTH / 2), length + 0.25)
+
+    # bottom plate
+    rect(cell, LAYER["metal5"], x_bottom - 0.31, -0.6, x_bottom + 0.31, -1.35)
+    y_bottom = -1.0
+    stack_to_metal2(cell, x_bottom, y_bottom)
+    terminals = [Terminal(bottom, x_bottom, y_bottom, "metal2")]
+
+    # top plate
+    y_top = length + 0.6 + 0.3 + 0.31
+    rect(cell, LAYER["topmetal1"], x_top - TOPMETAL_WIDTH / 2, length - 0.5, x_top + TOPMETAL_WIDTH / 2, y_top + 0.63)
+    via(cell, "topvia1", x_top, y_top, 0.42)
+    if top == bottom:
+        rect(cell, LAYER["metal5"], x_top - 0.31, length + 0.5, x_top + 0.31, y_top + 0.31)
+    else:
+        rect(cell, LAYER["metal5"], x_top - 0.31, y_top - 0.31, x_top + 0.31, y_top + 0.31)
+        via(cell, "via4", x_top, y_top)
+        pad(cell, "metal4", x_top, y_top, horizontal=False)
+        terminals.append(Terminal(top, x_top, y_top, "metal4"))
+    return finish(cell, terminals, "cmim")
+
+
+# plan
+
+@dataclasses.dataclass
+class Piece:
+    device: str             # device name, or "" for a dummy
+    kind: str
+    params: dict
+    nets: list
+
+
+def split(device, parts):
+    """One device as equal parallel pieces, for interleaving."""
+    if device.params.get("m", 1) != 1 and parts != device.params["m"]:
+        raise LayoutError(f"{device.name}: m={device.params['m']} split in {parts}")
+    params = dict(device.params)
+    if device.kind in ("nmos", "pmos"):
+        if device.params["m"] > 1:
+            params["m"] = 1
+        else:
+            if params["ng"] % parts:
+                raise LayoutError(f"{device.name}: ng={params['ng']} does not split in {parts}")
+            params["w"] = round(params["w"] / parts, 4)
+            params["ng"] //= parts
+    elif device.kind == "cmim":
+        params["m"] = 1
+    return [Piece(device.name, device.kind, params, device.nets) for _ in range(parts)]
+
+
+def dummy(kind, params, net):
+    nets = [net, net, net, net] if kind in ("nmos", "pmos") else [net, net]
+    return Piece("", kind, {**params, "m": 1}, nets)
+
+
+def whole(device):
+    """A device as drawn: one piece per m, and wide devices in equal parts of at most MAX_PIECE."""
+    pieces = split(device, device.params.get("m", 1))
+    if device.kind == "rppd" and device.params["l"] > RESISTOR_UNIT * 1.5:
+        units = round(device.params["l"] / RESISTOR_UNIT)
+        params = {**device.params, "l": round(device.params["l"] / units, 4)}
+        nets = [device.nets[0]] + [f"{device.name}/series{i}" for i in range(1, units)] + [device.nets[1]]
+        return [Piece(device.name, "rppd", params, [nets[i], nets[i + 1]]) for i in range(units)]
+    if device.kind not in ("nmos", "pmos"):
+        return pieces
+    ng = pieces[0].params["ng"]
+    for parts in range(1, ng + 1):
+        if ng % parts == 0 and piece_width(dataclasses.replace(pieces[0], params={
+                **pieces[0].params, "ng": ng // parts})) <= MAX_PIECE:
+            break
+    drawn = []
+    for piece in pieces:
+        params = {**piece.params, "ng": ng // parts, "w": round(piece.params["w"] / parts, 4)}
+        drawn += [Piece(piece.device, piece.kind, params, piece.nets) for _ in range(parts)]
+    return drawn
+
+
+def default_rows(devices, placed, width):
+    """Devices not in a matched group, in netlist order: transistors of both kinds and small
+    capacitors in mixed rows, so that a gate's devices and its load sit together, then large
+    capacitors and resistors."""
+    def label_of(device):
+        if device.kind == "cmim" and device.params["w"] * device.params["l"] <= SMALL_CAP_UM2:
+            return "mos"
+        return "mos" if device.kind in ("nmos", "pmos") else device.kind
+
+    rows = []
+    for label in ("mos", "cmim", "rppd"):
+        row, used = [], 0.0
+        for device in devices:
+            if label_of(device) != label or device.name in placed:
+                continue
+            for piece in whole(device):
+                size = piece_width(piece)
+                if row and used + size > width:
+                    rows.append((label, row))
+                    row, used = [], 0.0
+                row.append(piece)
+                used += size + DEVICE_GAP
+        if row:
+            rows.append((label, row))
+    return rows
+
+
+def piece_width(piece):
+    p = piece.params
+    if piece.kind in ("nmos", "pmos"):
+        return p["ng"] * (p["l"] + 0.55) + 0.4
+    if piece.kind == "rppd":
+        return p["w"] + 0.4
+    return p["w"] + MIM_GAP
+
+
+SENSITIVE = {
+    "residue_amp": {"INP", "INN", "SOURCEP", "SOURCEN", "FOLDP", "FOLDN", "INNERP", "INNERN", "OUTP", "OUTN"},
+    "window_gen": {"TIMED1", "TIMED2", "TAPP", "TAPN", "REPSP", "REPSN", "REPD1", "REPD2",
+                   "HALF1_0", "HALF1_1", "HALF2_1", "PLATE1_2", "PLATE1_3", "PLATE1_4",
+                   "PLATE2_2", "PLATE2_3", "PLATE2_4"},
+}
+
+
+def common_centroid(first, second, parts):
+    """ABBA pieces of two matched devices, each in `parts` equal pieces."""
+    a, b = split_even(first, parts), split_even(second, parts)
+    order = []
+    for index in range(parts // 2):
+        order += [a[2 * index], b[2 * index], b[2 * index + 1], a[2 * index + 1]]
+    return order
+
+
+def split_even(device, parts):
+    if device.kind in ("nmos", "pmos") and device.params["ng"] == 1 and device.params["m"] == 1:
+        params = {**device.params, "w": round(device.params["w"] / parts, 4)}
+        return [Piece(device.name, device.kind, params, device.nets) for _ in range(parts)]
+    return split(device, parts)
+
+
+def end_dummy(piece):
+    params = {**piece.params, "w": round(piece.params["w"] / piece.params["ng"], 4), "ng": 1}
+    return dummy(piece.kind, params, "VSS")
+
+
+def capacitor_array(get):
+    """C_D of both ramps and their trim units in one MIM array, dummies all round."""
+    cd1, cd2 = whole(get("XCD1")), whole(get("XCD2"))
+    trim1 = [p for name in ("XCT1_0", "XCT1_0S", "XCT1_1", "XCT1_1S", "XCT1_2", "XCT1_3", "XCT1_4")
+             for p in whole(get(name))]
+    trim2 = [p for name in ("XCT2_1", "XCT2_1S", "XCT2_2", "XCT2_3", "XCT2_4") for p in whole(get(name))]
+    unit = cd1[0].params
+    if any(p.params["w"] != unit["w"] or p.params["l"] != unit["l"] for p in cd2 + trim1 + trim2):
+        raise LayoutError("window_gen: C_D and trim units differ in size")
+
+    def row_of(pieces):
+        return ("cmim", [dummy("cmim", unit, "VSS")] + pieces + [dummy("cmim", unit, "VSS")])
+
+    # Whole rows of one ramp in the order ABBABAAB share one centroid, and keep the two timed
+    # nodes a channel apart: interleaved units coupled them by 78 fF in the extraction.
+    if len(cd2) != len(cd1) or len(cd1) < 4:
+        raise LayoutError("window_gen: the two C_D arrays differ or are too small for four rows")
+
+    def quarters(units, longer_first):
+        sizes = [len(units) // 4 + (1 if i < len(units) % 4 else 0) for i in range(4)]
+        sizes = sizes if longer_first else sizes[::-1]
+        starts = [sum(sizes[:i]) for i in range(4)]
+        return [units[start:start + size] for start, size in zip(starts, sizes)]
+
+    ones, twos = quarters(cd1, True), quarters(cd2, False)
+    rows = [row_of((ones if side == "A" else twos).pop(0)) for side in "ABBABAAB"]
+    # Each trim row ends with its plate switches, so an open plate has little wiring of its
+    # own: in series with its unit, that wiring kept most of an open unit on the timed node.
+    switches1 = [p for name in ("XST1_0", "XST1_1", "XST1_2", "XST1_3", "XST1_4") for p in whole(get(name))]
+    switches2 = [p for name in ("XST2_1", "XST2_2", "XST2_3", "XST2_4") for p in whole(get(name))]
+    trim_rows = [(kind, pieces + switches) for (kind, pieces), switches in
+                 ((row_of(trim1), switches1), (row_of(trim2), switches2))]
+    middle = len(rows) // 2
+    rows = rows[:middle] + trim_rows + rows[middle:]
+    width = max(len(r[1]) for r in rows)
+    edge = ("cmim", [dummy("cmim", unit, "VSS") for _ in range(width)])
+    return [edge] + rows + [edge]
+
+
+def plan(block, devices):
+    by_name = {d.name: d for d in devices}
+
+    def get(name):
+        if name not in by_name:
+            raise LayoutError(f"{block}: the plan names {name}, which the netlist lacks")
+        return by_name[name]
+
+    def pieces(*names):
+        return [piece for name in names for piece in whole(get(name))]
+
+    first, after_mos, last = [], [], ()
+    if block == "residue_amp":
+        # input pair ABBA with dummies, its degeneration and tails beside it
+        pair = common_centroid(get("XMINP"), get("XMINN"), 2)
+        first.append(("mos", [end_dummy(pair[0])] + pair + [end_dummy(pair[0])]
+                      + pieces("XRDEG", "XSTAILP", "XSTAILN", "XMTAILP", "XMTAILN")))
+    elif block == "window_gen":
+        # replica pair ABBA with dummies and its degeneration string, the divider above it;
+        # the devices on the timed nodes come last, under the C_D array
+        pair = common_centroid(get("XMRP"), get("XMRN"), 2)
+        string = pieces(*[f"XRR{i}" for i in range(1, 13)])
+        first.append(("mos", [end_dummy(pair[0])] + pair + [end_dummy(pair[0])] + string))
+        first += default_rows([get(n) for n in ("XRDTOP", "XRDMID", "XRDBOT")], set(), ROW_WIDTH)
+        after_mos = capacitor_array(get)
+        last = ("TIMED1", "TIMED2")
+    placed = {p.device for _, row in first + after_mos for p in row if p.device}
+    rest = default_rows([d for d in devices if not set(d.nets) & set(last)], placed, ROW_WIDTH)
+    rest += default_rows([d for d in devices if set(d.nets) & set(last)], placed, ROW_WIDTH)
+    mos = [r for r in rest if r[0] == "mos"]
+    others = [r for r in rest if r[0] != "mos"]
+    return first + mos + after_mos + others
+
+
+# drawing
+
+@dataclasses.dataclass
+class PlacedRow:
+    kind: str
+    pieces: list
+    footprints: list
+    xs: list
+    wells: list = dataclasses.field(default_factory=list)
+    y: float = 0.0
+    height: float = 0.0
+
+
+class Drawing:
+    def __init__(self, block, devices, ports, folder):
+        self.block = block
+        self.devices = devices
+        self.ports = ports
+        self.folder = folder
+        self.top = gdstk.Cell(block)
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+
+    def pcell_name(self, kind, params):
+        if kind in ("nmos", "pmos"):
+            return f"{kind}_w{params['w']}_l{params['l']}_ng{params['ng']}".replace(".", "p")
+        if kind in ("ptap1", "ntap1"):
+            return kind
+        return f"{kind}_w{params['w']}_l{params['l']}".replace(".", "p")
+
+    def build(self, rows):
+        variants = {}
+        for kind, pieces in rows:
+            for piece in pieces:
+                variants[self.pcell_name(piece.kind, piece.params)] = (piece.kind, piece.params)
+        variants["ptap1"] = ("ptap1", {})
+        variants["ntap1"] = ("ntap1", {})
+        pcells = make_pcells(variants, self.folder)
+        missing = set(variants) - set(pcells)
+        if missing:
+            raise LayoutError(f"PCells not written: {sorted(missing)}")
+        # The tap PCell draws nBuLay, which the deck merges with the nBuLay it derives from a wide
+        # well into shapes under its width rule, so the well tie goes without it.
+        for cell in [pcells["ntap1"], *pcells["ntap1"].dependencies(True)]:
+            cell.filter([LAYER["nbulay"]])
+        for cell in pcells.values():
+            self.library.add(cell, *cell.dependencies(True))
+
+        placed = []
+        self.count = 0
+        for kind, pieces in rows:
+            placed.append(self.place_row(kind, pieces, pcells))
+        self.rows = placed
+        self.route()
+
+    def footprint(self, piece, pcells, count=1):
+        self.count += 1
+        name = f"{self.block}_d{self.count}"
+        pcell = pcells[self.pcell_name(piece.kind, piece.params)]
+        if piece.kind in ("nmos", "pmos"):
+            return mos_footprint(name, piece.kind, pcell, piece.nets)
+        if piece.kind == "rppd":
+            return rppd_footprint(name, piece.params, pcell, piece.nets)
+        return cmim_footprint(name, count, piece.params, pcell, piece.nets)
+
+    @staticmethod
+    def banks(pieces):
+        """Runs of capacitor units with the same size and nets, as (piece, count)."""
+        grouped = []
+        for piece in pieces:
+            last = grouped[-1] if grouped else None
+            if (last and piece.kind == "cmim" and last[0].kind == "cmim" and last[0].nets == piece.nets
+                    and last[0].params["w"] == piece.params["w"] and last[0].params["l"] == piece.params["l"]
+                    and (last[1] + 1) * (piece.params["w"] + MIM_SPACE) <= ROW_WIDTH):
+                grouped[-1] = (last[0], last[1] + 1)
+            else:
+                grouped.append((piece, 1))
+        return grouped
+
+    def place_row(self, kind, pieces, pcells):
+        """Left to right; each run of PMOS gets a well that starts with a tap, and a substrate
+        tap comes before any NMOS that would be more than TIE_REACH from the last one."""
+        row = PlacedRow(kind, pieces, [], [])
+        x = 0.0
+        since_ptap = since_ntap = TIE_REACH
+        well = None
+
+        def put(footprint, gap):
+            nonlocal x, since_ptap, since_ntap
+            row.footprints.append(footprint)
+            row.xs.append(x - footprint.box[0])
+            step = footprint.box[2] - footprint.box[0] + gap
+            x += step
+            since_ptap += step
+            since_ntap += step
+            return step
+
+        def tie(pcell, net):
+            self.count += 1
+            return tie_footprint(f"{self.block}_tie{self.count}", pcells[pcell], net)
+
+        def close_well():
+            nonlocal well
+            put(tie("ntap1", "VDD"), DEVICE_GAP)
+            well[1] = x - DEVICE_GAP
+            row.wells.append(tuple(well[:2]) + (well[2], len(row.footprints)))
+            well = None
+
+        has_nmos = any(piece.kind == "nmos" for piece in pieces)
+        for piece, count in self.banks(pieces):
+            wide = piece_width(piece)
+            if piece.kind == "pmos":
+                if well is None and has_nmos and since_ptap > 2.0:
+                    put(tie("ptap1", "VSS"), DEVICE_GAP)
+                    since_ptap = 0.0
+                if well is None or since_ntap + wide > TIE_REACH:
+                    if well is None:
+                        well = [x, None, len(row.footprints)]
+                    put(tie("ntap1", "VDD"), DEVICE_GAP)
+                    since_ntap = 0.0
+            else:
+                if well is not None:
+                    close_well()
+                if piece.kind == "nmos" and since_ptap + wide > TIE_REACH:
+                    put(tie("ptap1", "VSS"), DEVICE_GAP)
+                    since_ptap = 0.0
+            put(self.footprint(piece, pcells, count), MIM_GAP if piece.kind == "cmim" else DEVICE_GAP)
+        if well is not None:
+            close_well()
+        elif has_nmos and since_ptap > 2.0:
+            put(tie("ptap1", "VSS"), DEVICE_GAP)
+        return row
+
+    def route(self):
+        rows = self.rows
+        sensitive = SENSITIVE.get(self.block, set())
+
+        # channel k lies below row k and takes every terminal of that row
+        channels = [dict() for _ in rows]
+        for index, row in enumerate(rows):
+            for footprint, x in zip(row.footprints, row.xs):
+                for terminal in footprint.terminals:
+                    channels[index].setdefault(terminal.net, []).append((terminal, x, index))
+        appearances = {}
+        for index, channel in enumerate(channels):
+            for net in channel:
+                appearances.setdefault(net, set()).add(index)
+        missing_ports = [port for port in self.ports if port not in appearances]
+        if missing_ports:
+            raise LayoutError(f"{self.block}: ports with no device terminal: {missing_ports}")
+        trunk_nets = sorted(net for net, found in appearances.items() if len(found) > 1)
+
+        # Trunks run in lanes left of the rows, each only from the lowest to the highest channel
+        # of its net, and lanes are shared by left edge over those spans. Sensitive nets take the
+        # lanes nearest the rows, with an empty lane either side.
+        left = min(x + f.box[0] for row in rows for f, x in zip(row.footprints, row.xs))
+        spans = sorted(((min(appearances[n]), max(appearances[n]), n) for n in trunk_nets),
+                       key=lambda item: (item[2] not in sensitive, item[0], item[2]))
+        quiet = [net for _, _, net in spans if net in sensitive]
+        lane_of = {net: 2 * index + 1 for index, net in enumerate(quiet)}
+        lanes = [float("inf")] * (2 * len(quiet) + 1) if quiet else []
+        for low, high, net in spans:
+            if net in sensitive:
+                continue
+            for number_, end in enumerate(lanes):
+                if end < low:
+                    lanes[number_] = high
+                    lane_of[net] = number_
+                    break
+            else:
+                lanes.append(high)
+                lane_of[net] = len(lanes) - 1
+        trunk_x = {net: left - 2.0 - lane * TRUNK_PITCH for net, lane in lane_of.items()}
+
+        # tracks by left edge; a sensitive net has a track to itself with empty tracks either side
+        assignments = []
+        for channel in channels:
+            intervals = []
+            for net, hits in channel.items():
+                xs = [t.x + x for t, x, _ in hits]
+                low, high = min(xs) - 0.3, max(xs) + 0.3
+                if net in trunk_x:
+                    low = min(low, trunk_x[net] - 0.3)
+                if high - low < 0.8:
+                    high = low + 0.8
+                intervals.append((low, high, net))
+            intervals.sort()
+            chosen = {}
+            quiet = [item for item in intervals if item[2] in sensitive]
+            for number_, (low, high, net) in enumerate(quiet):
+                chosen[net] = (2 * number_ + 1, low, high)
+            tracks = [float("inf")] * (2 * len(quiet) + 1) if quiet else []
+            for low, high, net in intervals:
+                if net in sensitive:
+                    continue
+                for number_, end in enumerate(tracks):
+                    if end + 0.5 <= low:
+                        tracks[number_] = high
+                        chosen[net] = (number_, low, high)
+                        break
+                else:
+                    tracks.append(high)
+                    chosen[net] = (len(tracks) - 1, low, high)
+            assignments.append((len(tracks), chosen))
+
+        self.assignments, self.trunk_x, self.appearances = assignments, trunk_x, appearances
+
+        # channels and rows stacked upwards
+        y = 0.0
+        channel_y = []
+        for index, row in enumerate(rows):
+            count, _ = assignments[index]
+            base = y + CHANNEL_MARGIN
+            channel_y.append(base)
+            y = base + max(count - 1, 0) * TRACK_PITCH + CHANNEL_MARGIN
+            bottom = min(f.box[1] for f in row.footprints)
+            top = max(f.box[3] for f in row.footprints)
+            row.y = y - bottom
+            row.height = top - bottom
+            y += top - bottom
+        self.height = y
+
+        # devices and wells
+        for row in rows:
+            for footprint, x in zip(row.footprints, row.xs):
+                self.top.add(gdstk.Reference(footprint.cell, (x, row.y)))
+            for x0, x1, first, last in row.wells:
+                members = row.footprints[first:last]
+                y0 = row.y + min(f.box[1] for f in members)
+                y1 = row.y + max(f.box[3] for f in members)
+                rect(self.top, LAYER["nwell"], x0, y0, x1, y1)
+
+        # tracks, drops and trunks
+        self.wire_um = {}
+
+        def wire(net, layer, x0, y0, x1, y1):
+            rect(self.top, LAYER[layer], x0, y0, x1, y1)
+            self.wire_um[net] = self.wire_um.get(net, 0.0) + max(abs(x1 - x0), abs(y1 - y0))
+
+        track_y = {}
+        for index, (count, chosen) in enumerate(assignments):
+            for net, (number_, low, high) in chosen.items():
+                yt = channel_y[index] + number_ * TRACK_PITCH
+                track_y[(index, net)] = yt
+                wire(net, "metal3", low, yt - WIRE / 2, high, yt + WIRE / 2)
+            for net, hits in channels[index].items():
+                yt = track_y[(index, net)]
+                for terminal, x, row_index in hits:
+                    xt = terminal.x + x
+                    ys = terminal.y + rows[row_index].y
+                    wire(net, terminal.layer, xt - WIRE / 2, yt - 0.145, xt + WIRE / 2, ys)
+                    via(self.top, "via2" if terminal.layer == "metal2" else "via3", xt, yt)
+        for net, xt in trunk_x.items():
+            levels = [track_y[(index, net)] for index in appearances[net]]
+            low, high = min(levels), max(levels)
+            wire(net, "metal4", xt - WIRE / 2, low - 0.36, xt + WIRE / 2, high + 0.36)
+            for level in levels:
+                via(self.top, "via3", xt, level)
+
+        # port labels on the left end of each port's lowest track
+        for port in self.ports:
+            index = min(appearances[port])
+            _, low, _ = assignments[index][1][port]
+            yt = track_y[(index, port)]
+            rect(self.top, (LAYER["metal3"][0], PIN_DATATYPE), low, yt - WIRE / 2, low + 0.6, yt + WIRE / 2)
+            self.top.add(gdstk.Label(port, (low + 0.3, yt), layer=LAYER["metal3"][0], texttype=TEXT_DATATYPE))
+        for row in rows:
+            for footprint in row.footprints:
+                if footprint.cell not in self.library.cells:
+                    self.library.add(footprint.cell)
+        self.library.add(self.top)
+
+    def write(self, path):
+        self.library.write_gds(str(path))
+
+
+def draw(block, out_folder):
+    netlist = ROOT / "spice" / f"{block}.spice"
+    subcircuits = read_subcircuits(netlist)
+    devices = flatten(subcircuits, block)
+    ports = subcircuits[block].ports
+    rows = plan(block, devices)
+    counted = {}
+    for _, row in rows:
+        for piece in row:
+            if piece.device:
+                counted[piece.device] = counted.get(piece.device, 0) + 1
+    for device in devices:
+        if device.name not in counted:
+            raise LayoutError(f"{block}: {device.name} is not placed")
+    out_folder.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory() as scratch:
+        drawing = Drawing(block, devices, ports, pathlib.Path(scratch))
+        drawing.build(rows)
+    path = out_folder / f"{block}.gds"
+    drawing.write(path)
+    return path, drawing
+
+
+# picture
+
+SHOWN = (("nwell", "#d9ead3"), ("activ", "#6aa84f"), ("poly", "#cc0000"), ("metal1", "#3d85c6"),
+         ("metal2", "#e69138"), ("metal3", "#8e7cc3"), ("metal4", "#45818e"), ("metal5", "#999999"),
+         ("topmetal1", "#bf9000"))
+
+
+def picture(drawing, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.collections
+    import matplotlib.pyplot as plt
+
+    (x0, y0), (x1, y1) = drawing.top.bounding_box()
+    scale = 9.0 / max(x1 - x0, y1 - y0)
+    figure, axes = plt.subplots(figsize=(max(3.0, (x1 - x0) * scale + 1), max(3.0, (y1 - y0) * scale + 1)))
+    for layer, colour in SHOWN:
+        number_, datatype = LAYER[layer]
+        polygons = drawing.top.get_polygons(depth=None, layer=number_, datatype=datatype)
+        collection = matplotlib.collections.PolyCollection([p.points for p in polygons], facecolors=colour,
+                                                            edgecolors="none", alpha=0.55, label=layer)
+        axes.add_collection(collection)
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(f"{drawing.block}, {x1 - x0:.0f} x {y1 - y0:.0f} um, drawn by tools/layout_core.py", fontsize=9)
+    axes.legend(loc="upper right", fontsize=6, framealpha=0.8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
+    parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--png", default="", help="folder for a picture of each block")
+    args = parser.parse_args(argv)
+    for block in args.blocks:
+        if block not in BLOCKS:
+            raise SystemExit(f"layout_core: unknown block {block!r}; known: {', '.join(BLOCKS)}")
+        path, drawing = draw(block, ROOT / args.out)
+        print(f"{block}: {path} {len(drawing.rows)} rows, {drawing.height:.1f} um high")
+        if args.png:
+            png = ROOT / args.png / f"layout_{block}.png"
+            picture(drawing, png)
+            print(f"{block}: {png}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LayoutError as error:
+        sys.exit(f"layout_core: {error}")
