@@ -36,7 +36,6 @@ ROW_WIDTH = 80.0
 SHIELD_GAP = 4.0
 CHANNEL_MARGIN = 0.9
 DEVICE_GAP = 0.8
-ROW_GAP_WELL = 1.2
 TIE_REACH = 18.0            # latch-up: a tie within 20 um of every device
 MAX_PIECE = 24.0
 RESISTOR_UNIT = 48.0        # long rppd as series units, which LVS merges            # wider devices are split, with ties between the pieces

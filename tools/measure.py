@@ -227,6 +227,11 @@ def residue_figures(residues, outputs):
     return {"gain": gain, "deviation_mv": deviation * 1e3}
 
 
+def residue_file(path, vdd):
+    """Rows of residue_samples from a residue bench's wrdata file."""
+    return residue_samples(read_wrdata(path, ["strobe", "residue", "common", "output"]), vdd)
+
+
 def residue_samples(columns, vdd):
     """Stage-two value of each integration, from the bench's strobe.
 
@@ -357,16 +362,15 @@ def main(argv=None):
                 print(f"* sample {t_sample * 1e9:8.2f} ns  {conversion_line(vin, code)}  "
                       f"ready {t_valid * 1e9:8.2f} ns")
             if args.plot:
-                plot_codes(rows, args.plot, f"akipipe {args.command}, schematic, "
-                           f"VDD {args.vdd:g} V")
+                plot_codes(rows, args.plot, f"akipipe {args.command}, extracted amplifier and "
+                           f"window, VDD {args.vdd:g} V")
                 print(f"* codes plotted in {args.plot}")
             figures, rows = convert_figures(columns, args.vdd, args.skip)
             if args.command == "ramp":
                 figures = {"error_lsb": figures["error_lsb"]}
             print_figures(figures)
         elif args.command in ("residue", "residue-cm"):
-            columns = read_wrdata(args.data, ["strobe", "residue", "common", "output"])
-            rows = residue_samples(columns, args.vdd)
+            rows = residue_file(args.data, args.vdd)
             for res, common, value, step in rows:
                 print(f"* residue {res * 1e3:+7.2f} mV  common {common:.3f} V  stage two "
                       f"{value:+.5f}  gain {value / res if res else float('nan'):.4f}  "

@@ -100,8 +100,7 @@ def range_deck():
 
 
 def range_figures(folder, log, vdd):
-    columns = measure.read_wrdata(folder / "residue.txt", ["strobe", "residue", "common", "output"])
-    rows = measure.residue_samples(columns, vdd)
+    rows = measure.residue_file(folder / "residue.txt", vdd)
     figures = measure.residue_bench_figures(rows)
     figures["peak_output"] = max(abs(value) for _, _, value, _ in rows)
     return {name: figures[name] for name in ("gain", "deviation_mv", "peak_output")}
@@ -199,8 +198,7 @@ def last_step_deck(code):
 
 
 def last_step_values(folder, log, vdd):
-    columns = measure.read_wrdata(folder / "residue.txt", ["strobe", "residue", "common", "output"])
-    rows = measure.residue_samples(columns, vdd)
+    rows = measure.residue_file(folder / "residue.txt", vdd)
     if len(rows) != len(LAST_STEP_CYCLES):
         raise ReviewError(f"{len(rows)} integrations, expected {len(LAST_STEP_CYCLES)}")
     return {f"value_{res * 1e3:+.0f}mv": value for res, _, value, _ in rows}
@@ -324,8 +322,7 @@ def tracking_figures(folder, log, vdd):
 # crossed corners: each block's shortest bench where process, supply and passives cross
 
 def residue_figures(folder, log, vdd):
-    columns = measure.read_wrdata(folder / "residue.txt", ["strobe", "residue", "common", "output"])
-    figures = measure.residue_bench_figures(measure.residue_samples(columns, vdd))
+    figures = measure.residue_bench_figures(measure.residue_file(folder / "residue.txt", vdd))
     return {name: figures[name] for name in ("gain", "deviation_mv")}
 
 

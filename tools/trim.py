@@ -45,8 +45,7 @@ def gain_at(code, env):
             f"{body}")
     folder = pathlib.Path(env["SIGNOFF_DIR"]) / f"code_{code:02d}"
     kit.run_ngspice(deck, folder, name="residue.sp")
-    columns = measure.read_wrdata(folder / "residue.txt", ["strobe", "residue", "common", "output"])
-    rows = measure.residue_samples(columns, float(env["SIGNOFF_VDD"]))
+    rows = measure.residue_file(folder / "residue.txt", float(env["SIGNOFF_VDD"]))
     gain = measure.residue_bench_figures(rows)["gain"]
     print(f"* code {code:2d} gain {gain:.5f}")
     return gain
