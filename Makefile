@@ -92,6 +92,7 @@ reltol: cosim layout
 	$(PYTHON) tools/ramp.py --jobs $(RELTOL_JOBS) compare --out $(RELTOL_OUT)
 
 signoff: all
+	signoff run signoff/core.toml
 	signoff run signoff/akipipe.toml
 
 clean:

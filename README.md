@@ -83,6 +83,27 @@ build/review), schematic, this revision:
 | crossed corners, residue bench with code 19 | 8.505 (ss 1.32 V -40 C), 7.153 (ff 1.08 V 85 C), 8.579 (ss, bcs passives), 7.843 (ff, wcs passives) |
 | crossed corners, cmfb and hold droop | 89 to 102 deg, under 0.07 mV in 20 us |
 
+## Drawn core
+
+The residue amplifier and the window generator are drawn by tools/layout_core.py from the kit's
+own device PCells, on a fixed plan of rows and routing channels (``make layout``). The input
+pair and the replica pair are ABBA rows with dummies, and C_D of both ramps is one MIM array
+with dummies, whole rows of one ramp in the order ABBABAAB. signoff/core.toml checks both
+blocks (KLayout DRC, LVS through Magic and Netgen, one row on each block alone), and every
+bench of signoff/akipipe.toml simulates their extraction, reduced by
+tools/reduce_extracted.py (fingers merged, couplings under 1 fF grounded). The other blocks
+are still schematics. doc/design_notes.rst, section Drawn core, tells what the extraction
+changed.
+
+![residue_amp layout](doc/layout_residue_amp.png)
+
+![window_gen layout](doc/layout_window_gen.png)
+
+| Block | Area | Wiring capacitance | DRC, LVS |
+|---|---|---|---|
+| residue_amp | 19,276 um2 | 939 fF | clean, match |
+| window_gen | 206,075 um2 | 3,664 fF | clean, match |
+
 ## Use
 
 Two commands set up everything on a fresh machine with the tools listed below. The first builds
@@ -99,6 +120,7 @@ make test
 | Target | Runs |
 |---|---|
 | `make signoff` | the whole sign-off, every row at every corner (about an hour on 8 cores) |
+| `make layout` | the drawn core into build/layout, its pictures into doc, and the extracted netlists |
 | `make tables` | gm/ID, off-current, delay, gm-ratio and mismatch tables into build/tables |
 | `make blocks` | block runs of the gain's shares at the nine points, and the window over 30 samples |
 | `make review` | the design-review runs that no row needs, results in build/review |
@@ -117,7 +139,8 @@ stalled conversion is never left out of the error figure.
 | Icarus Verilog 13 | the control inside ngspice |
 | Yosys with read_slang | the control's gate netlist |
 | OpenSTA (sta) | the control's Liberty power estimate |
-| Python 3 with numpy, pytest and matplotlib | measurements, their tests and the convert plot (requirements.txt) |
+| KLayout, Magic and Netgen | the kit's PCells for the drawn core, DRC, extraction and LVS (through signoff) |
+| Python 3 with numpy, pytest, matplotlib and gdstk | measurements, their tests, the plots and the drawn core (requirements.txt) |
 | IHP SG13G2 kit under $PDK_ROOT | device models and standard cells |
 
 ## Layout of the repository
@@ -127,7 +150,7 @@ stalled conversion is never left out of the error figure.
 | spice/ | one block a file, and the channel top akipipe.spice |
 | rtl/ | the conversion control and its co-simulation shell |
 | benches/ | ngspice decks; the channel decks are written by tools/make_benches.py |
-| tools/ | sizing tables, bench generator, measurements, trim search, power and sleep steps, review runs |
-| signoff/ | the configuration, the locked rows and the pending list |
+| tools/ | sizing tables, bench generator, measurements, trim search, power and sleep steps, review runs, the drawn core and its netlist reduction |
+| signoff/ | the channel's configuration (akipipe.toml), the drawn core's (core.toml), the locked rows and the pending list |
 | doc/ | design notes, the design review, and doc/attempts with a design attempt kept as a patch |
-| tests/ | tests of the measurement code; tests/cases holds the inputs we wrote |
+| tests/ | tests of the measurement and layout code; tests/cases holds the inputs we wrote, tests/faults the planted faults |
