@@ -623,16 +623,21 @@ and doc/layout_CELL.png (``make layout``). Each row has one routing channel belo
 terminal drops into that channel: diffusion strips, ties and bottom plates on Metal2, gate bars
 and top plates on Metal4. Each channel holds Metal3 tracks shared by left edge. A net that
 reaches more than one channel gets a Metal4 trunk left of the rows, only as tall as its
-channels, in lanes that are also shared by left edge. There is no general router.
+channels, in lanes that are also shared by left edge. Sensitive nets (the amplifier's inputs,
+sources, fold and output nodes, the timed nodes, the replica and the trim plates) get a track
+and a lane with empty ones either side. There is no general router.
 
 The matching is drawn on purpose. The input pair is an ABBA row with dummies, with its
 degeneration resistor and tail devices in the same row, and the replica pair is an ABBA row
 with its twelve degeneration units beside it, the same 1 um by 7 um rppd unit as the
 amplifier's. C_D of both ramps is one MIM array with a row of dummies above and below and a
 dummy at each row end: whole rows of one ramp in the order ABBABAAB share one centroid, and the
-two trim rows sit in the middle. Units of one net pair form a bank under one TopMetal1 strip.
-Transistors and capacitors up to 40 um2 sit in mixed rows in netlist order, so a gate's devices
-and its load stay together. The hold capacitors and the divider are plain rows.
+two trim rows, each with its own plate switches, sit in the middle. Units of one net pair form
+a bank under one TopMetal1 strip. The other transistors and the capacitors up to 40 um2 sit in
+mixed rows in netlist order, a paragraph of the netlist to a row where it fits, NMOS and PMOS
+apart within clusters of about 16 um so that neighbouring PMOS share a well. The paragraphs of
+the start delay, both ramps, the trim gates and the window logic take the rows next to the
+array. The hold capacitors and the divider are plain rows.
 
 Magic's extraction (``signoff extract``) writes one transistor per finger and a coupling
 capacitor between almost every pair of nets. tools/reduce_extracted.py merges fingers that share
@@ -640,8 +645,20 @@ every terminal into one device with ng fingers (keeping pre_layout = 0), merges 
 units, and moves couplings under 1 fF to ground on both of their nets. signoff/akipipe.toml and
 signoff/core.toml simulate that netlist (``extracted``), and signoff checks it against the
 schematic. The channel's wire loads (Cw lines) sit on nets between blocks, which are not drawn,
-so they stay. Figures below are scratch runs of the residue deck at typical 27 C unless a run
-is named.
+so they stay. Figures below are scratch runs of the residue deck at typical 27 C on the
+extracted core, or the window bench of signoff/core.toml, unless a run is named.
+
+=====================================  ===============  ==================================
+Figure (extracted)                      First plan       Layout in this revision
+=====================================  ===============  ==================================
+TIMED1 to VSS, TIMED1 to TIMED2         147 fF, 271 fF   54 fF, 3.5 fF
+TIMED1 wire                             1276 um          539 um
+SENSE1, the first detector's output     49 fF            7.6 fF
+start delay chain, worst node           48 fF            12 fF
+GO to WIN, typical and slow             16.9 ns (once)   2.26 ns and 3.99 ns
+residue_amp and window_gen area         18,381 and       14,408 and 141,863 um2
+                                        189,050 um2
+=====================================  ===============  ==================================
 
 Timed-node coupling in the first plan
    The first plan put devices in rows of one kind and every trunk at the block's edge. Magic
@@ -649,28 +666,29 @@ Timed-node coupling in the first plan
    trim lines and 44 to 48 fF between neighbouring nodes of the start delay chain, against a
    C_D of about 85 fF. WIN then opened 16.9 ns after GO instead of 1.2 ns, and the residue gain
    read -0.019. The C_D units were interleaved unit by unit (78 fF between the timed nodes),
-   every net that reached two rows ran to the edge (TIMED1 had 1276 um of wire), and each unit
-   had its own top-plate wiring (about 1.3 fF a unit in a three-unit test cell). Whole rows of
-   one ramp, banks under one TopMetal1 strip, trunks only as tall as their channels, mixed rows
-   with small capacitors beside their drivers, and the timed nodes' devices in one row under
-   the array brought TIMED1 to 432 um of wire, 34 fF to VSS and 5 fF to TIMED2.
+   every net that reached two rows ran to the edge, and each unit had its own top-plate wiring
+   (about 1.3 fF a unit in a three-unit test cell, against 0.33 fF in a bank of nine). Whole
+   rows of one ramp, banks, trunks only as tall as their channels, mixed rows with small
+   capacitors beside their drivers, and the timing paragraphs next to the array gave the
+   figures in the right-hand column. The window's wiring is still about 40% of C_D, so the
+   schematic alone no longer predicts the gain (review_timed_node_capacitance).
 
 C_D with the drawn wiring
    The extracted core with 36 units a side gave a gain of 10.2 at code 20 and bowed by 97 mV
-   (stage two saturated), against 8.005 on the schematic, because the 34 fF of wiring on each
-   timed node adds to C_D. With 28 units a side it gave 7.914 at code 20, and the array now
-   has 30 units a side in rows of eight and seven, which puts a gain of 8 inside the trim range
-   (the schematic alone now reads low, since it has no wiring on the timed nodes).
+   (stage two saturated), against 8.005 on the schematic. Every change of the plan moved the
+   window by 5 to 20%, so C_D was set last, from the window bench and then the residue deck:
+   with 20 units a side (rows of five) the window is 11.70 ns at typical, 12.44 ns at slow and
+   10.92 ns at fast, inside the 12.5 ns of the timing budget, and code 7 gives 7.999.
 
 Trim plates
-   The first trim rows held more units than fit one row, so the plates' wiring ran to switches
-   in another row, and an open unit stayed on the timed node in series with that wiring: codes
-   21 to 24 all gave 7.92 to 7.94. Each trim row now ends with its own plate switches, and the
-   plate nets take isolated tracks like the timed nodes. The steps are still compressed and not
-   monotonic: codes 0, 3, 4, 5, 6, 10, 16 and 31 give 7.923, 8.053, 7.984, 8.041, 8.050, 8.103,
-   8.107 and 8.351, so the bit weights no longer double. The search now starts from the
-   committed code and runs its neighbours side by side, and picks code 4 (7.984), which is
-   committed. This stands in the pending list.
+   When the trim rows held more units than one row, the plates' wiring ran to switches in
+   another row, and an open unit stayed on the timed node in series with that wiring: codes 21
+   to 24 all gave 7.92 to 7.94. Each trim row now ends with its own plate switches, and the
+   plate nets take isolated tracks. The steps are still compressed and not monotonic: codes 1,
+   3, 5, 6, 7, 8, 11, 16 and 24 give 7.848, 7.944, 7.922, 7.941, 7.999, 7.914, 8.078, 8.037 and
+   8.163, so the bit weights no longer double. The search now starts from the committed code
+   and runs its neighbours side by side, and picks code 7, which is committed. This stands in
+   the pending list.
 
 Fingers and pre_layout
    Magic's own netlist cost 49.3 CPU-s for an 80 ns window probe against 27.6 s on the
@@ -678,8 +696,8 @@ Fingers and pre_layout
    transistors' pre_layout = 0, so the models added the overlap capacitance that the extraction
    already holds, and the window came out 4.4% long (11.80 against 11.30 ns). Keeping it gives
    11.299 ns against 11.300 ns at 26.6 CPU-s, so grounding the couplings under 1 fF costs no
-   accuracy that the probe can see. The whole residue deck costs
-   114.5 CPU-s on the reduced netlist against 114.9 s on the schematic.
+   accuracy that the probe can see. The whole residue deck costs 114 to 139 CPU-s on the
+   reduced netlist against 114.9 s on the schematic (several runs side by side).
 
 Rules met on the way
    The PDK's multi-finger PCells draw bare poly fingers, so the script adds a poly bar with a

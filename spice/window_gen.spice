@@ -75,7 +75,7 @@ XDLY1 GOB DELAY1 VDD VSS window_gen_inv wn=0.15u wp=0.3u
 XDLY2 DELAY1 DELAY2 VDD VSS window_gen_inv wn=0.15u wp=0.3u
 XDLY3 DELAY2 DELAY3 VDD VSS window_gen_inv wn=0.15u wp=0.3u
 XDLY4 DELAY3 DELAY4 VDD VSS window_gen_inv wn=0.15u wp=0.3u
-XCDLY1 DELAY1 VSS cap_cmim w=2.9u l=2.9u ; 12.6 fF, GO to WIN 1.17 ns at typical
+XCDLY1 DELAY1 VSS cap_cmim w=2.9u l=2.9u ; 12.6 fF, GO to WIN 1.17 ns at typical on the schematic, 2.26 ns drawn
 XCDLY2 DELAY2 VSS cap_cmim w=2.9u l=2.9u
 XCDLY3 DELAY3 VSS cap_cmim w=2.9u l=2.9u
 XCDLY4 DELAY4 VSS cap_cmim w=2.9u l=2.9u
@@ -150,7 +150,7 @@ XMCA1 SWITCH1 CASCODENH DRAIN1 VSS sg13_lv_nmos w=1u l=1u m=3 ; holds the starvi
 XMST1 DRAIN1 STARVENH VSS VSS sg13_lv_nmos w=1u l=1u m=3 ; three units, 11 uA
 XIKN1 START KICKNB VDD VSS window_gen_inv wn=1u wp=2u
 XMKN KICKNB STARVENH KICKNB VSS sg13_lv_nmos w=0.41u l=1u ; returns the gate charge the starving units take
-XCD1 TIMED1 VSS cap_cmim w=1.2u l=1.2u m=30 ; C_D in array units u2; 30 with the drawn wiring on TIMED1 puts gain 8 mid-trim
+XCD1 TIMED1 VSS cap_cmim w=1.2u l=1.2u m=20 ; C_D in array units u2; 20 with the drawn wiring on TIMED1 puts gain 8 inside the trim range
 XDET1A TIMED1 SENSE1 VDD VSS window_gen_detect ; trips at 0.44 VDD, same cell on both ramps
 XDET1B SENSE1 SENSE1B VDD VSS window_gen_inv wn=1u wp=2u
 XDET1C SENSE1B ARM2 VDD VSS window_gen_inv wn=1u wp=2u
@@ -163,7 +163,7 @@ XMST2 DRAIN2 STARVEPH VDD VDD sg13_lv_pmos w=2u l=2u ng=2 m=3 ; three units, 11 
 XIKP1 ARM2 KICKPA VDD VSS window_gen_inv wn=1u wp=2u
 XIKP2 KICKPA KICKPB VDD VSS window_gen_inv wn=1u wp=2u
 XMKP KICKPB STARVEPH KICKPB VDD sg13_lv_pmos w=2.2u l=2u ; returns the gate charge the starving units take
-XCD2 TIMED2 VSS cap_cmim w=1.2u l=1.2u m=30
+XCD2 TIMED2 VSS cap_cmim w=1.2u l=1.2u m=20
 XDET2A TIMED2 SENSE2 VDD VSS window_gen_detect
 XDET2B SENSE2 FINISH VDD VSS window_gen_inv wn=1u wp=2u
 

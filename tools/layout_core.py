@@ -42,6 +42,7 @@ RESISTOR_UNIT = 48.0        # long rppd as series units, which LVS merges       
 MIM_GAP = 1.8               # TopMetal1 plates 1.64 apart
 MIM_SPACE = 0.6             # units inside a bank
 SMALL_CAP_UM2 = 40.0        # capacitors up to this area go beside their drivers
+CLUSTER = 16.0              # mixed rows sort NMOS and PMOS apart within this width
 TOPMETAL_WIDTH = 1.64
 
 LEAF_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
@@ -67,6 +68,7 @@ class Device:
     kind: str               # nmos, pmos, rppd, cmim
     nets: list              # nmos/pmos d g s b, rppd a b, cmim top bottom
     params: dict            # um, and ng and m as integers
+    group: int = 0          # paragraph of the top subcircuit the device comes from
 
 
 def number(text):
@@ -80,8 +82,11 @@ def number(text):
 def read_subcircuits(path):
     subcircuits = {}
     current = None
+    paragraph = 0
     for raw in pathlib.Path(path).read_text().splitlines():
         line = raw.split(";")[0].strip()
+        if not line:
+            paragraph += 1
         if not line or line.startswith("*"):
             continue
         words = line.split()
@@ -93,13 +98,13 @@ def read_subcircuits(path):
         elif words[0].lower() == ".ends":
             current = None
         elif current is not None:
-            current.lines.append(words)
+            current.lines.append(words + [f"paragraph={paragraph}"])
         else:
             raise LayoutError(f"{path}: line outside a subcircuit: {raw!r}")
     return subcircuits
 
 
-def flatten(subcircuits, name, prefix="", bindings=None, values=None):
+def flatten(subcircuits, name, prefix="", bindings=None, values=None, group_of=None):
     """Leaf devices of one subcircuit, with nets named as a flat netlist names them."""
     if name not in subcircuits:
         raise LayoutError(f"no subcircuit {name}")
@@ -116,6 +121,8 @@ def flatten(subcircuits, name, prefix="", bindings=None, values=None):
         return values[expression.group(1)] if expression else text
 
     for words in cell.lines:
+        group = int(words[-1].split("=")[1]) if group_of is None else group_of
+        words = words[:-1]
         params = dict(value_pair.split("=", 1) for value_pair in words if "=" in value_pair)
         plain = [w for w in words if "=" not in w]
         model = plain[-1]
@@ -134,13 +141,13 @@ def flatten(subcircuits, name, prefix="", bindings=None, values=None):
             nets = [net(n) for n in nodes]
             if kind == "rppd":
                 nets = nets[:2]
-            devices.append(Device(prefix + plain[0], kind, nets, converted))
+            devices.append(Device(prefix + plain[0], kind, nets, converted, group))
         elif model in subcircuits:
             child = subcircuits[model]
             if len(nodes) != len(child.ports):
                 raise LayoutError(f"{plain[0]} in {name}: {len(nodes)} nodes for {model}")
             inner = {port: net(node) for port, node in zip(child.ports, nodes)}
-            devices += flatten(subcircuits, model, f"{prefix}{plain[0]}/", inner, params)
+            devices += flatten(subcircuits, model, f"{prefix}{plain[0]}/", inner, params, group)
         else:
             raise LayoutError(f"{plain[0]} in {name}: unknown model {model}")
     return devices
@@ -417,9 +424,19 @@ def default_rows(devices, placed, width):
     rows = []
     for label in ("mos", "cmim", "rppd"):
         row, used = [], 0.0
-        for device in devices:
-            if label_of(device) != label or device.name in placed:
-                continue
+        chosen = [d for d in devices if label_of(d) == label and d.name not in placed]
+        group_width = {}
+        for device in chosen:
+            group_width[device.group] = group_width.get(device.group, 0.0) + sum(
+                piece_width(piece) + DEVICE_GAP for piece in whole(device))
+        last_group = None
+        for device in chosen:
+            # a paragraph of the netlist starts a new row rather than straddle two
+            if (device.group != last_group and row and used + group_width[device.group] > width
+                    and group_width[device.group] <= width):
+                rows.append((label, row))
+                row, used = [], 0.0
+            last_group = device.group
             for piece in whole(device):
                 size = piece_width(piece)
                 if row and used + size > width:
@@ -429,7 +446,27 @@ def default_rows(devices, placed, width):
                 used += size + DEVICE_GAP
         if row:
             rows.append((label, row))
-    return rows
+    return [(label, clustered(row) if label == "mos" else row) for label, row in rows]
+
+
+def clustered(row):
+    """A mixed row in clusters of about CLUSTER um, NMOS and PMOS apart inside each cluster and
+    mirrored from one cluster to the next, so that neighbouring PMOS share one well and its taps
+    while every gate's devices stay within a cluster."""
+    order = {"nmos": 0, "cmim": 1, "rppd": 1, "pmos": 2}
+    clusters, current, used = [], [], 0.0
+    for piece in row:
+        current.append(piece)
+        used += piece_width(piece) + DEVICE_GAP
+        if used >= CLUSTER:
+            clusters.append(current)
+            current, used = [], 0.0
+    if current:
+        clusters.append(current)
+    result = []
+    for index, cluster in enumerate(clusters):
+        result += sorted(cluster, key=lambda piece: order[piece.kind] * (1 if index % 2 == 0 else -1))
+    return result
 
 
 def piece_width(piece):
@@ -520,7 +557,7 @@ def plan(block, devices):
     def pieces(*names):
         return [piece for name in names for piece in whole(get(name))]
 
-    first, after_mos, last = [], [], ()
+    first, after_mos, last = [], [], set()
     if block == "residue_amp":
         # input pair ABBA with dummies, its degeneration and tails beside it
         pair = common_centroid(get("XMINP"), get("XMINN"), 2)
@@ -534,10 +571,11 @@ def plan(block, devices):
         first.append(("mos", [end_dummy(pair[0])] + pair + [end_dummy(pair[0])] + string))
         first += default_rows([get(n) for n in ("XRDTOP", "XRDMID", "XRDBOT")], set(), ROW_WIDTH)
         after_mos = capacitor_array(get)
-        last = ("TIMED1", "TIMED2")
+        # the start delay, both ramps, the trim gates and the window logic, nearest the array
+        last = {get(name).group for name in ("XIGO/XMN", "XMPRE1", "XMRST2", "XIRST2/XMN", "XNWIN/XMNA")}
     placed = {p.device for _, row in first + after_mos for p in row if p.device}
-    rest = default_rows([d for d in devices if not set(d.nets) & set(last)], placed, ROW_WIDTH)
-    rest += default_rows([d for d in devices if set(d.nets) & set(last)], placed, ROW_WIDTH)
+    rest = default_rows([d for d in devices if d.group not in last], placed, ROW_WIDTH)
+    rest += default_rows([d for d in devices if d.group in last], placed, ROW_WIDTH)
     mos = [r for r in rest if r[0] == "mos"]
     others = [r for r in rest if r[0] != "mos"]
     return first + mos + after_mos + others

@@ -30,7 +30,7 @@ The code is D = 64·D1 + D2 − 32, clamped to 0 to 1023 (offset binary, 1.953 m
 | IREF | in | 10 uA bias reference into an NMOS diode; on at least 100 ns before EN rises and for at least eight CLK periods (500 ns) after EN falls |
 | CLK | in | 16 MHz sample clock, sampling on the rising edge; may run or stop in power-down |
 | EN | in | high runs, low powers down; asynchronous |
-| TRIM[4:0] | in | gain trim code; 4 is the code picked at typical on the extracted core |
+| TRIM[4:0] | in | gain trim code; 7 is the code picked at typical on the extracted core |
 | DOUT[9:0], DVALID | out | code of the last sample; DVALID pulses once per conversion |
 | VDD, VSS | supply | 1.2 V ± 10% |
 
@@ -101,8 +101,8 @@ changed.
 
 | Block | Area | Wiring capacitance | DRC, LVS |
 |---|---|---|---|
-| residue_amp | 19,276 um2 | 939 fF | clean, match |
-| window_gen | 206,075 um2 | 3,664 fF | clean, match |
+| residue_amp | 14,408 um2 | 830 fF | clean, match |
+| window_gen | 141,863 um2 | 3,340 fF | clean, match |
 
 ## Use
 
