@@ -60,7 +60,7 @@ test:
 
 # runs for the design review that no locked row needs, results in build/review
 review: all
-	$(PYTHON) tools/review.py droop range offset last_step trim_rails tracking
+	$(PYTHON) tools/review.py droop range offset last_step trim_rails tracking schematic_gain
 
 # block runs at the nine points: the gain's shares, the window over 30 samples, the comparator
 blocks: all

@@ -678,7 +678,10 @@ C_D with the drawn wiring
    (stage two saturated), against 8.005 on the schematic. Every change of the plan moved the
    window by 5 to 20%, so C_D was set last, from the window bench and then the residue deck:
    with 20 units a side (rows of five) the window is 11.70 ns at typical, 12.44 ns at slow and
-   10.92 ns at fast, inside the 12.5 ns of the timing budget, and code 7 gives 7.999.
+   10.92 ns at fast, inside the 12.5 ns of the timing budget, and code 7 gives 7.999. The same
+   schematic without its layout gives 4.63 at typical 27 C and 4.33 to 5.20 over the nine points
+   (``make review``, schematic_gain), so the wiring is about 42% of the timed nodes'
+   capacitance.
 
 Trim plates
    When the trim rows held more units than one row, the plates' wiring ran to switches in

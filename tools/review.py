@@ -349,6 +349,9 @@ RUNS = {
                    [(corner, temp, code) for corner, temp in (("slow", -40), ("fast", 85))
                     for code in TRIM_CODES], None),
     "tracking": (tracking_deck, tracking_figures, [("slow", -40, None)], None),
+    "schematic_gain": (lambda seed: make_benches.residue_deck(), residue_figures,
+                       [(corner, temp, None) for corner in ("typical", "slow", "fast")
+                        for temp in (-40, 27, 85)], None),
     "last_step": (last_step_deck, last_step_values,
                   [(corner, temp, code) for corner, temp in (("typical", 27), ("slow", -40))
                    for code in LAST_STEP_CODES], last_step_difference),
