@@ -22,15 +22,15 @@ XMNB out b vss vss sg13_lv_nmos w=0.5u l=0.13u
 .subckt residue_amp INP INN OUTP OUTN WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS CMSENSE CMC
 
 * output connect delay
-* The core turns on with WIN, but the outputs connect about 1 ns later and are released
-* the same delay after WIN falls, so the integration starts on a settled core and still
-* lasts exactly the width of WIN.
+* The core turns on with WIN, but the outputs connect about 2.2 ns later (drawn) and are
+* released the same delay after WIN falls, so the integration starts on a settled core and
+* still lasts exactly the width of WIN. window_gen holds DONE back by a copy of these stages.
 XIWIN WIN WINB VDD VSS residue_amp_inv wn=0.5u wp=1u
 XDLY1 WINB DELAY1 VDD VSS residue_amp_slow
 XDLY2 DELAY1 DELAY2 VDD VSS residue_amp_slow
 XDLY3 DELAY2 DELAY3 VDD VSS residue_amp_slow
 XDLY4 DELAY3 DELAY4 VDD VSS residue_amp_slow
-XCDLY1 DELAY1 VSS cap_cmim w=1.5u l=1.5u ; four stages give 1.05 ns at typical, 1.3 ns at slow
+XCDLY1 DELAY1 VSS cap_cmim w=1.5u l=1.5u ; four stages give 1.05 ns at typical on the schematic
 XCDLY2 DELAY2 VSS cap_cmim w=1.5u l=1.5u
 XCDLY3 DELAY3 VSS cap_cmim w=1.5u l=1.5u
 XCDLY4 DELAY4 VSS cap_cmim w=1.5u l=1.5u

@@ -5,6 +5,11 @@ XMP out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends window_gen_inv
 
+.subckt window_gen_slow in out vdd vss
+XMP out in vdd vdd sg13_lv_pmos w=0.6u l=0.5u
+XMN out in vss vss sg13_lv_nmos w=0.3u l=0.5u
+.ends window_gen_slow
+
 .subckt window_gen_detect in out vdd vss
 XMP out in vdd vdd sg13_lv_pmos w=2u l=0.3u
 XMN out in vss vss sg13_lv_nmos w=1u l=0.3u
@@ -222,11 +227,17 @@ XST2_4 PLATE2_4 GATE2_4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=4
 XNWIN STARTB FINISH OPEN VDD VSS window_gen_nor
 XIWIN1 OPEN OPENB VDD VSS window_gen_inv wn=1u wp=2u
 XIWIN2 OPENB WIN VDD VSS window_gen_inv wn=2u wp=4u
+* DONE waits for the amplifier to release its outputs: the same four slow stages as its
+* connect delay, so stage two never decides on a connected amplifier.
 XIDONE1 FINISH DONE1 VDD VSS window_gen_inv
-XIDONE2 DONE1 DONE2 VDD VSS window_gen_inv
-XIDONE3 DONE2 DONE3 VDD VSS window_gen_inv
-XIDONE4 DONE3 DONE4 VDD VSS window_gen_inv
-XIDONE5 DONE4 DONE5 VDD VSS window_gen_inv
+XIDONE2 DONE1 DONE2 VDD VSS window_gen_slow
+XIDONE3 DONE2 DONE3 VDD VSS window_gen_slow
+XIDONE4 DONE3 DONE4 VDD VSS window_gen_slow
+XIDONE5 DONE4 DONE5 VDD VSS window_gen_slow
+XCDONE2 DONE2 VSS cap_cmim w=1.5u l=1.5u ; as the amplifier's connect stages
+XCDONE3 DONE3 VSS cap_cmim w=1.5u l=1.5u
+XCDONE4 DONE4 VSS cap_cmim w=1.5u l=1.5u
+XCDONE5 DONE5 VSS cap_cmim w=1.5u l=1.5u
 XIDONE6 DONE5 DONE VDD VSS window_gen_inv wn=1u wp=2u
 
 .ends window_gen
