@@ -758,10 +758,25 @@ C_D with the drawn wiring
    (stage two saturated), against 8.005 on the schematic. Every change of the plan moved the
    window by 5 to 20%, so C_D was set last, from the window bench and then the residue deck:
    with 20 units a side (rows of five) the window is 11.70 ns at typical, 12.44 ns at slow and
-   10.92 ns at fast, inside the 12.5 ns of the timing budget, and code 7 gives 7.999. The same
+   10.92 ns at fast, inside the 12.5 ns of the timing budget, and code 7 gives 7.999 (8.004
+   once DONE waits for the amplifier, below). The same
    schematic without its layout gives 4.63 at typical 27 C and 4.33 to 5.20 over the nine points
    (``make review``, schematic_gain), so the wiring is about 42% of the timed nodes'
    capacitance.
+
+Stage two on a connected amplifier
+   The first conversions on the extracted core came out 3.7 LSB high at +0.4 V and 5.7 LSB
+   low at -0.4 V (function_typical 6.1 LSB, signoff sim of the convert bench at typical 27 C,
+   1173 CPU-s), while the residue deck read 7.98. The drawn wiring slowed the amplifier's
+   connect stages from 1.05 to 2.2 ns, so its outputs stayed connected, with the core still
+   integrating, until 1.2 ns after stage two's first comparator clock (scratch channel probe).
+   The residue deck never starts stage two, so it integrated on. Two connect stages instead of
+   four released the outputs in time but left a 0.9 LSB offset and 7.2 mV of deviation, because
+   the core had less time to settle. The amplifier keeps its four stages, and window_gen now
+   passes FINISH to DONE through four stages of the same kind with the same capacitors, so DONE
+   follows the amplifier's delay at every corner: the outputs are released 0.5 ns before stage
+   two's first clock, the residue deck reads 8.004 with 2.85 mV at code 7 and an offset of
+   -0.35 LSB, and the channel converts +-0.4 V within 0.7 LSB (scratch runs, extracted).
 
 Trim plates
    When the trim rows held more units than one row, the plates' wiring ran to switches in
