@@ -722,9 +722,10 @@ array. The hold capacitors and the divider are plain rows.
 Magic's extraction (``signoff extract``) writes one transistor per finger and a coupling
 capacitor between almost every pair of nets. tools/reduce_extracted.py merges fingers that share
 every terminal into one device with ng fingers (keeping pre_layout = 0), merges parallel MIM
-units, and moves couplings under 1 fF to ground on both of their nets. signoff/akipipe.toml and
-signoff/core.toml simulate that netlist (``extracted``), and signoff checks it against the
-schematic. The channel's wire loads (Cw lines) sit on nets between blocks, which are not drawn,
+units, and moves couplings under 1 fF to ground on both of their nets. signoff/core.toml
+simulates that netlist (``extracted``), and signoff checks it against the schematic. The
+channel's benches in signoff/akipipe.toml still simulate the schematics, for the reason under
+Offset of the drawn amplifier. The channel's wire loads (Cw lines) sit on nets between blocks, which are not drawn,
 so they stay. Figures below are scratch runs of the residue deck at typical 27 C on the
 extracted core, or the window bench of signoff/core.toml, unless a run is named.
 
@@ -777,6 +778,18 @@ Stage two on a connected amplifier
    follows the amplifier's delay at every corner: the outputs are released 0.5 ns before stage
    two's first clock, the residue deck reads 8.004 with 2.85 mV at code 7 and an offset of
    -0.35 LSB, and the channel converts +-0.4 V within 0.7 LSB (scratch runs, extracted).
+
+Offset of the drawn amplifier
+   With the extracted core in the channel (C_D 20 units, code 7, DONE behind the amplifier's
+   release) the convert set at typical 27 C came out 1.3 LSB off (signoff sim of the convert
+   bench, 1211 CPU-s) and 1.12 LSB on a shorter set after the P and N halves of the amplifier
+   were interleaved piece by piece (scratch run), against 0.3 LSB on the schematic. The
+   negative inputs read one code low: the residue deck shows an offset of -0.35 LSB, and the
+   two halves still carry unequal wiring (INP 6.3 fF against INN 4.4 fF, SOURCEP 27.5 fF
+   against SOURCEN 21.5 fF). So the channel stays on the schematics, with the 36 C_D units and
+   code 20 that they need, until the amplifier's halves are drawn as mirror images. The drawn
+   blocks are still checked and simulated alone in signoff/core.toml, where the window with 36
+   units is 15.5 to 18.4 ns long.
 
 Trim plates
    When the trim rows held more units than one row, the plates' wiring ran to switches in

@@ -412,7 +412,7 @@ def whole(device):
     return drawn
 
 
-def default_rows(devices, placed, width):
+def default_rows(devices, placed, width, interleave=False):
     """Devices not in a matched group, in netlist order: transistors of both kinds and small
     capacitors in mixed rows, so that a gate's devices and its load sit together, then large
     capacitors and resistors."""
@@ -430,14 +430,14 @@ def default_rows(devices, placed, width):
             group_width[device.group] = group_width.get(device.group, 0.0) + sum(
                 piece_width(piece) + DEVICE_GAP for piece in whole(device))
         last_group = None
-        for device in chosen:
+        for device in (twins_interleaved(chosen) if interleave else chosen):
             # a paragraph of the netlist starts a new row rather than straddle two
             if (device.group != last_group and row and used + group_width[device.group] > width
                     and group_width[device.group] <= width):
                 rows.append((label, row))
                 row, used = [], 0.0
             last_group = device.group
-            for piece in whole(device):
+            for piece in (device.pieces if isinstance(device, Twins) else whole(device)):
                 size = piece_width(piece)
                 if row and used + size > width:
                     rows.append((label, row))
@@ -447,6 +447,39 @@ def default_rows(devices, placed, width):
         if row:
             rows.append((label, row))
     return [(label, clustered(row) if label == "mos" else row) for label, row in rows]
+
+
+@dataclasses.dataclass
+class Twins:
+    """The two halves of a differential pair of devices, drawn piece by piece in turn."""
+    name: str
+    kind: str
+    group: int
+    pieces: list
+
+
+def twins_interleaved(devices):
+    """Devices in order, with each P half and its N twin (same name but the last letter, same
+    size) replaced by one entry whose pieces alternate, so both halves get the same rows and
+    neighbours and their wiring matches."""
+    by_name = {d.name: d for d in devices}
+    twin_of = {}
+    for device in devices:
+        twin = by_name.get(device.name[:-1] + "N") if device.name.endswith("P") else None
+        if twin is not None and twin.kind == device.kind and twin.params == device.params:
+            twin_of[device.name], twin_of[twin.name] = twin, device
+    result, done = [], set()
+    for device in devices:
+        if device.name in done:
+            continue
+        if device.name in twin_of:
+            halves = sorted((device, twin_of[device.name]), key=lambda d: not d.name.endswith("P"))
+            pieces = [piece for pair in zip(whole(halves[0]), whole(halves[1])) for piece in pair]
+            result.append(Twins(halves[0].name, device.kind, device.group, pieces))
+            done.update(d.name for d in halves)
+        else:
+            result.append(device)
+    return result
 
 
 def clustered(row):
@@ -479,7 +512,8 @@ def piece_width(piece):
 
 
 SENSITIVE = {
-    "residue_amp": {"INP", "INN", "SOURCEP", "SOURCEN", "FOLDP", "FOLDN", "INNERP", "INNERN", "OUTP", "OUTN"},
+    "residue_amp": {"INP", "INN", "SOURCEP", "SOURCEN", "FOLDP", "FOLDN", "INNERP", "INNERN", "OUTP", "OUTN",
+                    "SOURCEFP", "SOURCEFN", "TAILP", "TAILN", "CASCODEP", "CASCODEN", "SINKP", "SINKN"},
     "window_gen": {"TIMED1", "TIMED2", "TAPP", "TAPN", "REPSP", "REPSN", "REPD1", "REPD2",
                    "HALF1_0", "HALF1_1", "HALF2_1", "PLATE1_2", "PLATE1_3", "PLATE1_4",
                    "PLATE2_2", "PLATE2_3", "PLATE2_4"},
@@ -574,8 +608,10 @@ def plan(block, devices):
         # the start delay, both ramps, the trim gates and the window logic, nearest the array
         last = {get(name).group for name in ("XIGO/XMN", "XMPRE1", "XMRST2", "XIRST2/XMN", "XNWIN/XMNA")}
     placed = {p.device for _, row in first + after_mos for p in row if p.device}
-    rest = default_rows([d for d in devices if d.group not in last], placed, ROW_WIDTH)
-    rest += default_rows([d for d in devices if d.group in last], placed, ROW_WIDTH)
+    # the amplifier's P and N halves piece by piece, so that their wiring matches
+    interleave = block == "residue_amp"
+    rest = default_rows([d for d in devices if d.group not in last], placed, ROW_WIDTH, interleave)
+    rest += default_rows([d for d in devices if d.group in last], placed, ROW_WIDTH, interleave)
     mos = [r for r in rest if r[0] == "mos"]
     others = [r for r in rest if r[0] != "mos"]
     return first + mos + after_mos + others

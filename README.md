@@ -30,7 +30,7 @@ The code is D = 64·D1 + D2 − 32, clamped to 0 to 1023 (offset binary, 1.953 m
 | IREF | in | 10 uA bias reference into an NMOS diode; on at least 100 ns before EN rises and for at least eight CLK periods (500 ns) after EN falls |
 | CLK | in | 16 MHz sample clock, sampling on the rising edge; may run or stop in power-down |
 | EN | in | high runs, low powers down; asynchronous |
-| TRIM[4:0] | in | gain trim code; 7 is the code picked at typical on the extracted core |
+| TRIM[4:0] | in | gain trim code; 20 is the code picked at typical |
 | DOUT[9:0], DVALID | out | code of the last sample; DVALID pulses once per conversion |
 | VDD, VSS | supply | 1.2 V ± 10% |
 
@@ -89,11 +89,13 @@ The residue amplifier and the window generator are drawn by tools/layout_core.py
 own device PCells, on a fixed plan of rows and routing channels (``make layout``). The input
 pair and the replica pair are ABBA rows with dummies, and C_D of both ramps is one MIM array
 with dummies, whole rows of one ramp in the order ABBABAAB. signoff/core.toml checks both
-blocks (KLayout DRC, LVS through Magic and Netgen, one row on each block alone), and every
-bench of signoff/akipipe.toml simulates their extraction, reduced by
-tools/reduce_extracted.py (fingers merged, couplings under 1 fF grounded). The other blocks
-are still schematics. doc/design_notes.rst, section Drawn core, tells what the extraction
-changed.
+blocks (KLayout DRC, LVS through Magic and Netgen, one row on each block alone) on their
+extraction, reduced by tools/reduce_extracted.py (fingers merged, couplings under 1 fF
+grounded). The channel's benches still simulate the schematics: with the extracted core the
+convert set came out 1.12 to 1.3 LSB off at typical, because the drawn amplifier has an offset
+of -0.35 LSB, and the drawn window needs 20 C_D units where the schematic needs 36
+(signoff/pending, layout_put_back). doc/design_notes.rst, section Drawn core, tells what the
+extraction changed.
 
 ![residue_amp layout](doc/layout_residue_amp.png)
 
