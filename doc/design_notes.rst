@@ -758,12 +758,14 @@ C_D with the drawn wiring
    The extracted core with 36 units a side gave a gain of 10.2 at code 20 and bowed by 97 mV
    (stage two saturated), against 8.005 on the schematic. Every change of the plan moved the
    window by 5 to 20%, so C_D was set last, from the window bench and then the residue deck:
-   with 20 units a side (rows of five) the window is 11.70 ns at typical, 12.44 ns at slow and
-   10.92 ns at fast, inside the 12.5 ns of the timing budget, and code 7 gives 7.999 (8.004
-   once DONE waits for the amplifier, below). The same
-   schematic without its layout gives 4.63 at typical 27 C and 4.33 to 5.20 over the nine points
-   (``make review``, schematic_gain), so the wiring is about 42% of the timed nodes'
-   capacitance.
+   with 20 units a side (rows of five) the window was 11.70 ns at typical, 12.44 ns at slow and
+   10.92 ns at fast, inside the 12.5 ns of the timing budget, and code 7 gave 7.999 (8.004
+   once DONE waits for the amplifier, below; 12.69 ns at slow once DONE's stages were drawn).
+   The schematic with 20 units and no layout gives 4.63 at typical 27 C and 4.33 to 5.20 over
+   the nine points (``make review``, schematic_gain, with code 7), so the wiring
+   is about 42% of the timed nodes' capacitance. Because the channel still runs on the
+   schematics (Offset of the drawn amplifier), the netlist keeps 36 units and code 20, and the
+   drawn array follows it.
 
 Stage two on a connected amplifier
    The first conversions on the extracted core came out 3.7 LSB high at +0.4 V and 5.7 LSB
@@ -798,7 +800,7 @@ Trim plates
    plate nets take isolated tracks. The steps are still compressed and not monotonic: codes 1,
    3, 5, 6, 7, 8, 11, 16 and 24 give 7.848, 7.944, 7.922, 7.941, 7.999, 7.914, 8.078, 8.037 and
    8.163, so the bit weights no longer double. The search now starts from the committed code
-   and runs its neighbours side by side, and picks code 7, which is committed. This stands in
+   and runs its neighbours side by side; on the extracted core it picked code 7. This stands in
    the pending list.
 
 Fingers and pre_layout
