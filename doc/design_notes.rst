@@ -730,7 +730,7 @@ so they stay. Figures below are scratch runs of the residue deck at typical 27 C
 extracted core, or the window bench of signoff/core.toml, unless a run is named.
 
 =====================================  ===============  ==================================
-Figure (extracted)                      First plan       Layout in this revision
+Figure (extracted)                      First plan       Layout with 20 C_D units
 =====================================  ===============  ==================================
 TIMED1 to VSS, TIMED1 to TIMED2         147 fF, 271 fF   54 fF, 3.5 fF
 TIMED1 wire                             1276 um          539 um

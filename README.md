@@ -103,8 +103,8 @@ extraction changed.
 
 | Block | Area | Wiring capacitance | DRC, LVS |
 |---|---|---|---|
-| residue_amp | 14,408 um2 | 830 fF | clean, match |
-| window_gen | 141,863 um2 | 3,340 fF | clean, match |
+| residue_amp | 16,207 um2 | 884 fF | clean, match |
+| window_gen | 142,044 um2 | 3,370 fF | clean, match |
 
 ## Use
 
