@@ -362,8 +362,8 @@ def main(argv=None):
                 print(f"* sample {t_sample * 1e9:8.2f} ns  {conversion_line(vin, code)}  "
                       f"ready {t_valid * 1e9:8.2f} ns")
             if args.plot:
-                plot_codes(rows, args.plot, f"akipipe {args.command}, extracted amplifier and "
-                           f"window, VDD {args.vdd:g} V")
+                plot_codes(rows, args.plot, f"akipipe {args.command}, schematic, "
+                           f"VDD {args.vdd:g} V")
                 print(f"* codes plotted in {args.plot}")
             figures, rows = convert_figures(columns, args.vdd, args.skip)
             if args.command == "ramp":
