@@ -3,42 +3,18 @@
 // so the outputs leave as two halves of one vector.
 `timescale 1ns/1ps
 
-module akipipe_ctrl_cosim #(
-    parameter realtime DELAY   = 0.2,    // ns, the model adds its own 0.1 ns
-    parameter realtime SPACING = 0.11    // ns, must exceed the model's delay
-) (
+module akipipe_ctrl_cosim (
     input  logic [6:0]  in,
     output logic [18:0] out_high,
     output logic [18:0] out_low
 );
 
-    logic [37:0] out, late, spaced;
+    logic [37:0] out;
     logic        hold;
-    realtime     last;
 
     // d_cosim drives every output low until the logic first runs, so HOLD leaves inverted
     // and the operating point starts with the holds on the mirror.
-    assign {out_high, out_low} = spaced;
-
-    // output delay
-    // Most of the logic's output delay is a transport delay here, because the model's own
-    // delay must stay below SPACING. Time 0 passes at once, as before.
-    always @(out, hold)
-        if ($realtime == 0) late = {out[37:13], !hold, out[11:0]};
-        else                late <= #(DELAY) {out[37:13], !hold, out[11:0]};
-
-    // output spacing
-    // d_cosim loses output changes when it hands over two batches in one call, because the
-    // second batch marks every output it leaves alone as unchanged. Batches at most the model's
-    // delay apart can share a call, so a change waits until SPACING after the batch before.
-    // Later changes in that batch's own time step join it, which is safe only while DELAY is
-    // above zero. A pulse shorter than SPACING can be lost.
-    always begin
-        wait (spaced !== late);
-        if ($realtime != last && $realtime < last + SPACING) #(last + SPACING - $realtime);
-        spaced = late;
-        last   = $realtime;
-    end
+    assign {out_high, out_low} = {out[37:13], !hold, out[11:0]};
 
     akipipe_ctrl control (
         .clk   (in[6]),

@@ -1,6 +1,6 @@
 * akipipe channel top
 * The deck that includes this file must define the model akipipe_ctrl_model (d_cosim of
-* build/rtl/akipipe_ctrl_cosim with delay=0.1n), because only a deck's own lines get the project root.
+* build/rtl/akipipe_ctrl_cosim with delay=0.3n), because only a deck's own lines get the project root.
 
 .subckt akipipe VINP VINN VREFP VREFN IREF CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID VDD VSS
