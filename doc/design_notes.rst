@@ -120,7 +120,10 @@ CPU per run
    its trim search, seven runs of seven integrations with the machine loaded, passed the
    30-minute default of a bench, so the trim bench now has 60 minutes, and the search now
    starts from the committed code with its two neighbours side by side (three runs, about
-   2 minutes of wall time on an idle machine, instead of seven in a row).
+   2 minutes of wall time on an idle machine, instead of seven in a row). The whole ``.ci/run``
+   of commit c9b2b6e took 79 minutes on 8 cores: its trim search ran codes 19, 20 and 21 side
+   by side and picked 20, while the second round of ramp segments, the wake decks and the
+   power deck shared the machine at a load of 17.
 
 Ramp in segments
    The ramp now runs as eight segments of eight steps side by side (tools/ramp.py, four ngspice
@@ -192,6 +195,91 @@ Stale codes at fast
    The run with the Icarus dump stopped at its last ``wrdata`` on a misnamed probe after the
    transient had finished, and its dump was cut short when the process ended, so it gave no
    figure.
+
+   The loss is in d_cosim's code model. We read its published source, whose warnings match
+   those in the installed ngspice 45. Icarus takes an input only when ngspice next advances
+   it, and it stops at its first output change. If the analog step ends within the model's
+   delay of that change, d_cosim hands the change over at once and goes on, in the same call,
+   with the next input queued for the step. When that input changes other outputs, d_cosim
+   writes the outputs a second time and marks every output that the second batch leaves alone
+   as unchanged, which cancels the first batch. At 104.302 ns Icarus stopped at ARM, took RDY2
+   at that same time (28 ps early) and toggled CLKC2, and ARM was cancelled. A smaller model
+   delay only narrows the window, and at 20 ps a run of three inputs at fast reported "time
+   reversal in Icarus Shim VPI" 12 times.
+
+   A co-simulation shell (rtl/akipipe_ctrl_cosim.sv) that kept batches of output changes at
+   least 0.11 ns apart was tried, longer than a model delay of 0.1 ns, so that two batches never shared a
+   call. Of the logic's 0.3 ns of output delay, 0.2 ns is a transport delay in the shell and
+   ``delay=0.1n`` is in the model line of tools/make_benches.py and the generated decks, so an
+   output still comes 0.8 ns after its input. A batch that comes within 0.11 ns of the one
+   before waits out the rest (CLKC2 waited 88 ps after the CLK fall at 104.3 ns), and a pulse
+   shorter than 0.11 ns can be lost. Changes in the time step of the last batch join it, which
+   is safe only because the shell's delay is above zero. The control itself is unchanged. The
+   check is a scratch probe, run with a copy of the shell that also logs, which compares every
+   ARM rise in Icarus's log with the rises on ngspice's ARM node and counts the sampling edges
+   that had an ARM pulse before them.
+
+   ==============================================  ==========================================
+   Run (schematic, fixed inputs)                   Result
+   ==============================================  ==========================================
+   first three inputs at fast, old shell, 0.3 ns   ARM lost at 104.302 and 229.301 ns, 3 of 5
+                                                   rises reached ngspice
+   first three inputs at fast, new shell, 0.1 ns   5 of 5 rises, no warning, same codes
+   first three inputs at fast, old shell, 0.1 ns   5 of 5 rises, but the logic is 0.2 ns
+                                                   faster and the second code moves to 10
+   first three inputs at fast, old shell, 20 ps    12 "time reversal in Icarus Shim VPI"
+   segment 0 at fast 85 C, new shell               10 of 10 samples with ARM, codes 9, 24,
+                                                   39, 54, 73, 88, 103, 118, 1.50 LSB, no
+                                                   warning
+   segment 0 at typical 27 C, new shell            10 of 10 samples with ARM, codes 7, 23,
+                                                   40, 56, 71, 87, 104, 120, 0.50 LSB, no
+                                                   warning
+   segment 0 at slow -40 C, new shell              10 of 10 samples with ARM, codes 5, 22,
+                                                   40, 58, 69, 86, 104, 122, 2.50 LSB, no
+                                                   warning
+   segment 0 at slow -40 C, old shell, 0.3 ns      10 of 10 samples with ARM, the same codes
+   convert at typical 27 C, old and new shell      same 19 codes, 0.3 LSB, DVALID within
+                                                   0.03 ns, margin 24.001 and 24.014 ns
+   both shells in Icarus alone, 200000 random      every output of the new shell equals the
+   input changes 0.5 to 5.5 ns apart               old one 0.2 ns later (17093 changes)
+   ==============================================  ==========================================
+
+   The fast segment now gives the codes of the run with CLK's high time cut to 30.9 ns. The
+   2.50 LSB at slow comes with the old shell as well, so the spacing does not cause it. The
+   convert runs are ``signoff sim signoff/akipipe.toml convert --corner typical --at temp=27``
+   and the others are the probe, each one ngspice process with at most two of ours running.
+
+   ==============================================  ======
+   Run                                             CPU s
+   ==============================================  ======
+   first three inputs at fast, old shell, 0.3 ns   185.8
+   first three inputs at fast, new shell, 0.1 ns   199.5
+   first three inputs at fast, old shell, 0.1 ns   207.3
+   first three inputs at fast, old shell, 20 ps    188.7
+   segment 0 at fast, new shell                    578.9
+   segment 0 at typical, new shell                 507.8
+   segment 0 at slow, new shell                    498.0
+   segment 0 at slow, old shell                    587.9
+   first three inputs at typical, old shell        249.0
+   first three inputs at typical, new shell        244.0
+   convert at typical, old shell                   954.1
+   convert at typical, new shell                   1140.6
+   ==============================================  ======
+
+   The convert figures are ngspice's own analysis time, the others the process's user and
+   system time. The second convert run took 19% more CPU, but other work loaded the machine
+   differently during the two runs. Back to back on the first three inputs at typical, the old
+   and new shell took 46828 and 46893 Newton iterations, with 9141 and 9149 accepted and 3571
+   and 3584 rejected time points, so the spacing costs no measurable time. The wake, sleep,
+   power and ramp benches and the convert bench at slow and fast were not run with the new
+   shell.
+
+   It did not hold in the whole CI run of c9b2b6e (79 minutes on 8 cores, schematic): the wake
+   bench at fast stopped on "time reversal in Icarus Shim VPI" at 1.764 us, and the power bench
+   at typical had not finished after 45 minutes, where it took about 13 CPU-minutes before (17
+   ngspice runs shared the 8 cores then, so the shell is not proven to be the cause there). So
+   the shell and the 0.3 ns model delay are back as they were, and the stale codes at fast
+   stand in the pending list again under ramp_corners.
 
 Tolerance of the code-only benches
    One ramp segment at reltol = 1e-3 took 182 to 207 CPU-s against 940 to 983 s at 1e-5 (make

@@ -39,32 +39,46 @@ its held bias voltages have been refreshed, for up to six CLK periods after EN f
 
 ## Results
 
-Every figure below is from the schematic (kit devices, estimated wire loads, no layout), from
-the whole `.ci/run` of commit 41c62c7 on a clean clone with an empty HOME on 2026-12-20,
-unless the row names another run. Rows that are not met stand in signoff/pending with their
-reasons. Nothing has been drawn or extracted yet, and the model, the logic bench and the flow
-come later.
+Every channel figure below is from the schematic (kit devices, estimated wire loads), from the
+whole `.ci/run` of commit c9b2b6e on a clean clone with an empty HOME on 2026-12-21, unless the
+row names another run. That run took 79 minutes on 8 cores and ended SIGNOFF FAIL: the wake
+bench at fast stopped on a co-simulation error and the power bench timed out, both with a
+co-simulation shell that has since been reverted, so those two rows show the run of 41c62c7.
+Rows that are not met stand in signoff/pending with their reasons. The drawn core's own
+figures are under Drawn core; the model, the logic bench and the flow come later.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
-| function_corners: code error, convert set | 2 LSB | 3.3 LSB at slow -40 C, 2.0003 LSB at slow 85 C and at fast 85 C | open |
-| conversion_timing: margin to the next sampling edge | 5 ns at slow | 16.2 ns at -40 C, 12.6 ns at 85 C (24.0 ns at typical) | met |
-| residue_gain: end-point gain, trim code 20 | 7.76 to 8.24 | 8.005 at typical 27 C; 7.414 (fast 85 C) to 8.919 (slow -40 C), 4 of 9 points inside | open |
-| residue_linearity: deviation from the end-point line | 10 mV | 1.76 to 4.04 mV at every corner and temperature | met |
-| residue_trim: committed code against the best at typical | 0 codes | 0 (the search picks code 20: 7.983 at 19, 8.005 at 20, 8.044 at 21, signoff sim of the trim bench at typical); in the whole run the bench stopped at its 30-minute default on the loaded machine and now has 60 minutes | met in its own run |
-| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 6.11 to 13.65 | open |
-| residue_linearity_mismatch, 30 samples | 10 mV | 1.57 to 6.58 mV but 186.7 mV in the sample with a gain of 13.65 | open |
-| residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.435 to 8.915 (low) and 7.383 to 8.783 (high) | open |
-| cmfb_stability: common-mode loop phase margin | 60 deg | 87.9 deg (fast -40 C) to 121.4 deg (slow 85 C) | met |
+| function_corners: code error, convert set | 2 LSB | 3.3 LSB at slow | open |
+| conversion_timing: margin to the next sampling edge | 5 ns at slow | 11.3 ns at 85 C, 15.2 ns at -40 C | met |
+| residue_gain: end-point gain, trim code 20 | 7.76 to 8.24 | 7.412 to 8.918 over the nine points, 4 inside | open |
+| residue_linearity: deviation from the end-point line | 10 mV | 1.82 to 4.11 mV | met |
+| residue_trim: committed code against the best at typical | 0 codes | 0 (19, 20 and 21 run side by side, 20 picked) | met |
+| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | sample 9 failed its operating point; 6.11 to 13.65 in the run of 41c62c7 | open |
+| residue_linearity_mismatch, 30 samples | 10 mV | as above; 186.7 mV in one sample in the run of 41c62c7 | open |
+| residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.433 to 8.916 (low) and 7.381 to 8.782 (high) | open |
+| cmfb_stability: common-mode loop phase margin | 60 deg | 87.9 to 121.4 deg | met |
 | ramp_typical: 64-step ramp | 1 LSB at typical | 0.50 LSB | met |
-| ramp_corners: 64-step ramp | 2 LSB | 3.5 LSB at slow; 47.5 LSB at fast, where the co-simulation drops ARM and three steps repeat a stale code | open |
-| power at 16 MS/s | 0.7 mW at typical | 0.476 mW, the control's share a Liberty estimate | met |
+| ramp_corners: 64-step ramp | 2 LSB | 2.50 LSB at slow; fast met only with the reverted shell (47.5 LSB without it, run of 41c62c7) | open |
+| power at 16 MS/s | 0.7 mW at typical | timed out in this run; 0.476 mW in the run of 41c62c7 | met there |
 | sleep_current | 5 uA at fast 85 C | 3.96 uA | met |
-| wake_up: enable to the first code within 2 LSB, after a short burst and 20 us down | 250 ns | 162.3, 169.5 and 158.5 ns at typical, slow and fast (stretch 125 ns missed) | met |
+| wake_up: enable to the first code within 2 LSB | 250 ns | error at fast in this run; 158.5 to 169.5 ns in the run of 41c62c7 | met there |
 | model, logic and flow rows | | not built yet | open |
 
-The whole `.ci/run` of commit 41c62c7 took 81 minutes on 8 cores (with a review run and a make convert beside it for part of the time) and ended SIGNOFF FAIL, because the trim bench stopped at its 30-minute default while every other miss was on the pending list; the trim bench now has 60 minutes, and that change has not been through a whole run.
+Drawn core, extracted (signoff/core.toml in the same CI run):
+
+| Row or check | Limit | Result | Status |
+|---|---|---|---|
+| DRC, LVS of residue_amp and window_gen | zero errors, match | clean, match | met |
+| window_width: window generator alone | 12.5 ns | 15.54 to 18.35 ns with the schematic's 36 C_D units; 11.13 to 12.69 ns with 20 units (scratch, 20 units) | open |
+| amplifier_cmfb: amplifier alone | 60 deg at every corner | 89.3 to 90.3 deg | met |
+| planted fault: input pair's cross-coupling miswired | fails lvs | fails lvs:residue_amp | caught |
+
+Residue gain at typical 27 C, schematic against extracted: 8.003 (schematic, 36 units, code
+20, CI run) and 8.004 (extracted, 20 units, code 7, scratch residue deck); the extracted core
+was not run at the other eight points, and the schematic with 20 units gives 4.33 to 5.20 over
+the nine points (``make review``, schematic_gain).
 
 A rebuilt amplifier and window that tracked better (7.47 to 8.70 over the nine points and
 7.556 to 8.468 over the 30 samples, signoff sim, schematic) carried part of each conversion
