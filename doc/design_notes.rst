@@ -277,7 +277,8 @@ Stale codes at fast
    It did not hold in the whole CI run of c9b2b6e (79 minutes on 8 cores, schematic): the wake
    bench at fast stopped on "time reversal in Icarus Shim VPI" at 1.764 us, and the power bench
    at typical had not finished after 45 minutes, where it took about 13 CPU-minutes before (17
-   ngspice runs shared the 8 cores then, so the shell is not proven to be the cause there). So
+   ngspice runs shared the 8 cores then, so the shell is not proven to be the cause there; after
+   the revert the power bench alone gave 0.476 mW in 870 CPU-s). So
    the shell and the 0.3 ns model delay are back as they were, and the stale codes at fast
    stand in the pending list again under ramp_corners.
 
