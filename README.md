@@ -63,7 +63,7 @@ figures are under Drawn core; the model, the logic bench and the flow come later
 | ramp_corners: 64-step ramp | 2 LSB | 2.50 LSB at slow; fast met only with the reverted shell (47.5 LSB without it, run of 41c62c7) | open |
 | power at 16 MS/s | 0.7 mW at typical | timed out in this run; 0.476 mW after the revert (signoff sim of the power bench at typical, 870 CPU-s) | met |
 | sleep_current | 5 uA at fast 85 C | 3.96 uA | met |
-| wake_up: enable to the first code within 2 LSB | 250 ns | error at fast in this run; 158.5 to 169.5 ns in the run of 41c62c7 | met there |
+| wake_up: enable to the first code within 2 LSB | 250 ns | error at fast in this run; 161.8 ns at fast after the revert (signoff sim of the wake bench at fast, 502 CPU-s), 158.5 to 169.5 ns in the run of 41c62c7 | met |
 | model, logic and flow rows | | not built yet | open |
 
 Drawn core, extracted (signoff/core.toml in the same CI run):
