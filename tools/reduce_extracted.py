@@ -30,7 +30,7 @@ def value(text):
 
 
 def parse(text):
-    """Returns (header, devices, couplings, others, ground) of one flat subcircuit."""
+    """Returns (header, mos, mim, couplings, others, ground) of one flat subcircuit."""
     lines = [line for line in text.splitlines() if line.strip()]
     starts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
@@ -49,9 +49,8 @@ def parse(text):
         if words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS_MODELS:
             params = dict(w.split("=", 1) for w in words[6:])
             drain, gate, source, bulk = words[1:5]
-            key = (words[5], value(params["l"]), gate, bulk, frozenset((drain, source)))
             extra = " ".join(f"{name}={params[name]}" for name in sorted(params) if name not in SUMMED)
-            key = key + (extra,)
+            key = (words[5], value(params["l"]), gate, bulk, frozenset((drain, source)), extra)
             entry = mos.setdefault(key, {"nets": (drain, gate, source, bulk), "w": 0.0, "ng": 0,
                                          "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "extra": extra})
             entry["w"] += value(params["w"])
