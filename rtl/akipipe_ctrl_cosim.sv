@@ -3,18 +3,36 @@
 // so the outputs leave as two halves of one vector.
 `timescale 1ns/1ps
 
-module akipipe_ctrl_cosim (
+module akipipe_ctrl_cosim #(
+    parameter realtime SPACING = 0.31   // ns, above the 0.3 ns delay of the d_cosim model line
+) (
     input  logic [6:0]  in,
     output logic [18:0] out_high,
     output logic [18:0] out_low
 );
 
-    logic [37:0] out;
+    logic [37:0] out, spaced;
     logic        hold;
+    realtime     last = -1.0, seen = -1.0;
 
     // d_cosim drives every output low until the logic first runs, so HOLD leaves inverted
     // and the operating point starts with the holds on the mirror.
-    assign {out_high, out_low} = {out[37:13], !hold, out[11:0]};
+    assign {out_high, out_low} = spaced;
+
+    // output spacing
+    // d_cosim loses output changes when it hands over two batches in one call: the second
+    // batch marks every output it leaves alone as unchanged. Two batches can share a call
+    // only when they are less than the model's delay apart, so the changes of one time step
+    // leave together, at once or, within SPACING of the batch before, at that one's time plus
+    // SPACING; later batches queue behind it and none is merged or lost. The model line adds
+    // the logic's 0.3 ns.
+    always @(out, hold) begin
+        if ($realtime != seen) begin
+            seen = $realtime;
+            if ($realtime != last) last = $realtime >= last + SPACING ? $realtime : last + SPACING;
+        end
+        spaced <= #(last - $realtime) {out[37:13], !hold, out[11:0]};
+    end
 
     akipipe_ctrl control (
         .clk   (in[6]),

@@ -1,0 +1,28 @@
+// Test bench of the co-simulation shell alone: random control inputs, 0.02 to 3 ns apart, and
+// a line for every settled change of the shell's inner outputs (ref) and of its ports (out).
+`timescale 1ns/1ps
+
+module cosim_spacing_tb;
+    logic [6:0]  in = '0;
+    logic [18:0] out_high, out_low;
+    logic [37:0] ref_out, port_out;
+    int          seed = 7, count = 2000;
+
+    akipipe_ctrl_cosim dut (.in(in), .out_high(out_high), .out_low(out_low));
+
+    assign ref_out  = {dut.out[37:13], !dut.hold, dut.out[11:0]};
+    assign port_out = {out_high, out_low};
+
+    always @(ref_out)  $strobe("ref %.3f %h", $realtime, ref_out);
+    always @(port_out) $strobe("out %.3f %h", $realtime, port_out);
+
+    initial begin
+        void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("count=%d", count));
+        repeat (count) begin
+            #($urandom(seed) % 2980 * 1ps + 20ps);
+            in[$urandom(seed) % 7] ^= 1'b1;
+        end
+        #10 $finish(0);
+    end
+endmodule
