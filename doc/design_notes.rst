@@ -716,8 +716,20 @@ channels, in lanes that are also shared by left edge. Sensitive nets (the amplif
 sources, fold and output nodes, the timed nodes, the replica and the trim plates) get a track
 and a lane with empty ones either side. There is no general router.
 
-The matching is drawn on purpose. The input pair is an ABBA row with dummies, with its
-degeneration resistor and tail devices in the same row, and the replica pair is an ABBA row
+The matching is drawn on purpose. The amplifier's N half is the mirror image of its P half
+about the block's vertical centre line. Each of its rows is placed from the outer edge to the
+axis, and the twin of every piece is drawn reflected at the mirrored place, on its twin's
+nets. The devices that join the two halves sit on the axis as their own mirror images: the
+degeneration resistor lies on its side, and the fold switch takes its two sides down 0.35 um
+outside its strips, so that each fold net's track stops short of the axis. The input pair is
+split into eight pieces in the order ABBABAAB with a dummy at each end, which keeps one
+centroid for both devices and makes every piece the mirror image of its twin. The tracks and
+trunk lanes of each N net mirror those of its P twin, and a net that serves both halves has a
+trunk on each side. Where a pair's terminals lie on both sides of the axis, as in the input
+pair's row, each net is drawn in halves: the P net's left half shares a track with the N
+net's right half, and the two halves of each net meet on a short link track of their own next
+to the axis. The bias and common-mode lines take isolated tracks and lanes as the pairs do.
+The control logic of the amplifier has rows of its own above. The replica pair is an ABBA row
 with its twelve degeneration units beside it, the same 1 um by 7 um rppd unit as the
 amplifier's. C_D of both ramps is one MIM array with a row of dummies above and below and a
 dummy at each row end: whole rows of one ramp in the order ABBABAAB share one centroid, and the
@@ -801,6 +813,35 @@ Offset of the drawn amplifier
    code 20 that they need, until the amplifier's halves are drawn as mirror images. The drawn
    blocks are still checked and simulated alone in signoff/core.toml, where the window with 36
    units is 15.5 to 18.4 ns long.
+
+Mirror-image halves
+   With the halves drawn as mirror images, each pair's total capacitance matches its twin's
+   within 0.2 fF in the reduced extraction:
+
+   ===================  ==================  ==================
+   Pair (fF)            Interleaved         Mirrored
+   ===================  ==================  ==================
+   INP, INN             6.31, 4.38          8.53, 8.34
+   SOURCEP, SOURCEN     27.52, 21.49        38.18, 38.09
+   FOLDP, FOLDN         49.05, 49.35        58.57, 58.70
+   INNERP, INNERN       43.50, 39.65        41.62, 41.62
+   OUTP, OUTN           20.36, 23.59        19.45, 19.45
+   SOURCEFP, SOURCEFN   30.92, 32.23        28.37, 28.37
+   TAILP, TAILN         12.95, 12.84        9.49, 9.49
+   CASCODEP, CASCODEN   13.54, 12.16        8.62, 8.62
+   SINKP, SINKN         8.26, 8.42          6.05, 6.05
+   ===================  ==================  ==================
+
+   The residue deck on the extracted amplifier, with the schematic window generator at code 20
+   and 36 units (typical 27 C, scratch runs), went from a gain of 7.694 with 2.63 mV of
+   deviation to 7.668 with 4.08 mV. The end-point line now crosses zero residue 0.22 LSB low
+   instead of 0.47 LSB, and the two integrations at +-12.5 mV are symmetric to 0.02 LSB
+   instead of 0.45 LSB. What remains follows stage two's bit-6 step, which grows by 1.5% over
+   the six integrations against 0.3% before. The enables, the connect lines and HOLDINNER now
+   reach both sides of the block and carry more wiring (ON 153 fF, CONNECT 90 fF and HOLDINNER
+   78 fF, against 86, 65 and 7 fF), which may delay the release of the outputs; we have not
+   checked this yet. The mirrored amplifier is 179 by 124 um (22,308 um2 against 14,408 um2),
+   mostly for the second set of trunk lanes.
 
 Trim plates
    When the trim rows held more units than one row, the plates' wiring ran to switches in

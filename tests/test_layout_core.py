@@ -1,10 +1,12 @@
 import pathlib
 
+import gdstk
 import pytest
 
 import layout_core
 
 CASE = pathlib.Path(__file__).parent / "cases" / "layout_small.spice"
+AMPLIFIER = pathlib.Path(__file__).parents[1] / "spice" / "residue_amp.spice"
 
 
 def devices():
@@ -66,6 +68,58 @@ def test_bad_netlists_fail(tmp_path, text, message):
 def test_plan_that_names_a_missing_device_fails():
     with pytest.raises(layout_core.LayoutError, match="lacks"):
         layout_core.plan("residue_amp", list(devices().values()))
+
+
+def amplifier_rows():
+    found = layout_core.flatten(layout_core.read_subcircuits(AMPLIFIER), "residue_amp")
+    rows = [row for _, row in layout_core.plan("residue_amp", found) if isinstance(row, layout_core.MirroredRow)]
+    return found, rows
+
+
+def test_amplifier_halves_are_twins_and_the_pair_is_common_centroid():
+    found, rows = amplifier_rows()
+    twins = layout_core.twin_nets("residue_amp")
+    assert twins["INP"] == "INN" and twins["SOURCEN"] == "SOURCEP" and "VBP" not in twins
+    for row in rows:
+        for piece, twin in zip(row.left, row.right, strict=True):
+            assert twin.nets == [twins.get(net, net) for net in piece.nets]
+            assert twin.params == piece.params
+        for piece in row.centre:
+            assert sorted(twins.get(net, net) for net in piece.nets) == sorted(piece.nets)
+    placed = {piece.device for row in rows for piece in layout_core.members(row)}
+    assert {d.name for d in found if set(d.nets) & set(twins)} <= placed
+    pair = rows[0]
+    order = [p.device[-1] for p in pair.left + pair.right[::-1] if p.device in ("XMINP", "XMINN")]
+    assert "".join(order) == "PNNPNPPN"
+
+
+def symmetric_footprint(self, piece, pcells, count=1):
+    """A stand-in for a device cell: P nets a quarter across, N nets three quarters, others in
+    the middle, so the cell is lopsided unless it joins a P net to its twin."""
+    self.count += 1
+    width = layout_core.piece_width(piece)
+    cell = gdstk.Cell(f"stand_in{self.count}")
+    cell.add(gdstk.rectangle((0, 0), (width, 1)))
+    where = {"P": 0.25, "N": 0.75}
+    terminals = [layout_core.Terminal(net, width * where.get(net[-1], 0.5) if net in self.twins else width / 2,
+                                      0.5, "metal2") for net in piece.nets]
+    return layout_core.Footprint(cell, (0.0, 0.0, width, 1.3), terminals, piece.kind)
+
+
+def test_each_amplifier_row_is_its_own_mirror_image(monkeypatch):
+    found, rows = amplifier_rows()
+    monkeypatch.setattr(layout_core.Drawing, "footprint", symmetric_footprint)
+    drawing = layout_core.Drawing("residue_amp", found, [], pathlib.Path("."))
+    drawing.count = 0
+    taps = {name: gdstk.Cell(name) for name in ("ptap1", "ntap1")}
+    for cell in taps.values():
+        cell.add(gdstk.rectangle((0, 0), (1, 1)))
+    for row in rows:
+        placed = drawing.place_mirrored("mos", row, taps)
+        ends = {(t.net, round(x + t.x, 4) + 0.0) for f, x in zip(placed.footprints, placed.xs) for t in f.terminals}
+        assert ends == {(drawing.twins.get(net, net), -x + 0.0) for net, x in ends}
+        low, high = layout_core.extent(placed)
+        assert low == pytest.approx(-high)
 
 
 def test_unknown_block_fails():

@@ -3,7 +3,9 @@
 
 import argparse
 import dataclasses
+import itertools
 import json
+import math
 import os
 import pathlib
 import re
@@ -212,6 +214,7 @@ class Footprint:
     box: tuple
     terminals: list
     kind: str
+    mirrored: bool = False
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -253,8 +256,9 @@ def finish(cell, terminals, kind):
     return Footprint(cell, (x0, y0, x1, y1 + 0.3), terminals, kind)
 
 
-def mos_footprint(name, kind, pcell, nets):
-    """Diffusion strips down on Metal2; fingers joined by a poly bar, taken down on Metal4."""
+def mos_footprint(name, kind, pcell, nets, apart=0.0):
+    """Diffusion strips down on Metal2; fingers joined by a poly bar, taken down on Metal4. With
+    apart, the two outer strips go down that far outside themselves."""
     drain, gate, source, _ = nets
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(pcell))
@@ -269,6 +273,10 @@ def mos_footprint(name, kind, pcell, nets):
         rect(cell, LAYER["metal1"], centre - 0.105, y0, centre + 0.105, y0 + 0.45)
         via(cell, "via1", centre, yv)
         rect(cell, LAYER["metal2"], centre - WIRE / 2, yv - 0.145, centre + WIRE / 2, yv + 0.145)
+        if apart and index in (0, len(strips) - 1):
+            outward = -apart if index == 0 else apart
+            rect(cell, LAYER["metal2"], centre, yv - 0.145, centre + outward * (1 + WIRE / 2 / apart), yv + 0.145)
+            centre += outward
         terminals.append(Terminal(source if index % 2 == 0 else drain, centre, yv, "metal2"))
         sd_top = max(sd_top, yv + 0.145)
     metal1_top = max(max(b[3] for b in strips), strips[0][1] + 0.45)
@@ -317,6 +325,28 @@ def rppd_footprint(name, device, pcell, nets):
     rect(cell, LAYER["metal2"], x - WIRE / 2, y_low - 0.145, x + WIRE / 2, y_low + 0.145)
     stack_to_metal4(cell, x, y_high)
     return finish(cell, [Terminal(nets[1], x, y_low, "metal2"), Terminal(nets[0], x, y_high, "metal4")], "rppd")
+
+
+def rppd_across_footprint(name, pcell, nets):
+    """Lying on its side, first net's head on the left, both heads down on Metal2: a resistor
+    between a P net and its N twin sits on the axis as its own mirror image."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(pcell, rotation=math.pi / 2))
+    heads = sorted(boxes(cell, LAYER["metal1"]))
+    terminals = []
+    for (x0, y0, x1, y1), net in zip((heads[0], heads[-1]), nets):
+        x, y = (x0 + x1) / 2, (y0 + y1) / 2
+        via(cell, "via1", x, y)
+        rect(cell, LAYER["metal2"], x - WIRE / 2, y - 0.145, x + WIRE / 2, y + 0.145)
+        terminals.append(Terminal(net, x, y, "metal2"))
+    return finish(cell, terminals, "rppd")
+
+
+def mirror(footprint, twins):
+    """The same cell reflected about its own origin, each terminal on its twin net."""
+    x0, y0, x1, y1 = footprint.box
+    terminals = [Terminal(twins.get(t.net, t.net), -t.x, t.y, t.layer) for t in footprint.terminals]
+    return Footprint(footprint.cell, (-x1, y0, -x0, y1), terminals, footprint.kind, not footprint.mirrored)
 
 
 def cmim_footprint(name, count, device, pcell, nets):
@@ -412,7 +442,7 @@ def whole(device):
     return drawn
 
 
-def default_rows(devices, placed, width, interleave=False):
+def default_rows(devices, placed, width):
     """Devices not in a matched group, in netlist order: transistors of both kinds and small
     capacitors in mixed rows, so that a gate's devices and its load sit together, then large
     capacitors and resistors."""
@@ -430,14 +460,14 @@ def default_rows(devices, placed, width, interleave=False):
             group_width[device.group] = group_width.get(device.group, 0.0) + sum(
                 piece_width(piece) + DEVICE_GAP for piece in whole(device))
         last_group = None
-        for device in (twins_interleaved(chosen) if interleave else chosen):
+        for device in chosen:
             # a paragraph of the netlist starts a new row rather than straddle two
             if (device.group != last_group and row and used + group_width[device.group] > width
                     and group_width[device.group] <= width):
                 rows.append((label, row))
                 row, used = [], 0.0
             last_group = device.group
-            for piece in (device.pieces if isinstance(device, Twins) else whole(device)):
+            for piece in whole(device):
                 size = piece_width(piece)
                 if row and used + size > width:
                     rows.append((label, row))
@@ -447,39 +477,6 @@ def default_rows(devices, placed, width, interleave=False):
         if row:
             rows.append((label, row))
     return [(label, clustered(row) if label == "mos" else row) for label, row in rows]
-
-
-@dataclasses.dataclass
-class Twins:
-    """The two halves of a differential pair of devices, drawn piece by piece in turn."""
-    name: str
-    kind: str
-    group: int
-    pieces: list
-
-
-def twins_interleaved(devices):
-    """Devices in order, with each P half and its N twin (same name but the last letter, same
-    size) replaced by one entry whose pieces alternate, so both halves get the same rows and
-    neighbours and their wiring matches."""
-    by_name = {d.name: d for d in devices}
-    twin_of = {}
-    for device in devices:
-        twin = by_name.get(device.name[:-1] + "N") if device.name.endswith("P") else None
-        if twin is not None and twin.kind == device.kind and twin.params == device.params:
-            twin_of[device.name], twin_of[twin.name] = twin, device
-    result, done = [], set()
-    for device in devices:
-        if device.name in done:
-            continue
-        if device.name in twin_of:
-            halves = sorted((device, twin_of[device.name]), key=lambda d: not d.name.endswith("P"))
-            pieces = [piece for pair in zip(whole(halves[0]), whole(halves[1])) for piece in pair]
-            result.append(Twins(halves[0].name, device.kind, device.group, pieces))
-            done.update(d.name for d in halves)
-        else:
-            result.append(device)
-    return result
 
 
 def clustered(row):
@@ -511,13 +508,36 @@ def piece_width(piece):
     return p["w"] + MIM_GAP
 
 
+# a mirrored block's P and N halves, as the stems of its net pairs
+TWINS = {"residue_amp": ("IN", "SOURCE", "FOLD", "INNER", "OUT", "SOURCEF", "TAIL", "CASCODE", "SINK")}
 SENSITIVE = {
     "residue_amp": {"INP", "INN", "SOURCEP", "SOURCEN", "FOLDP", "FOLDN", "INNERP", "INNERN", "OUTP", "OUTN",
-                    "SOURCEFP", "SOURCEFN", "TAILP", "TAILN", "CASCODEP", "CASCODEN", "SINKP", "SINKN"},
+                    "SOURCEFP", "SOURCEFN", "TAILP", "TAILN", "CASCODEP", "CASCODEN", "SINKP", "SINKN",
+                    "VBN", "VBP", "VBNC", "VBPC", "CMC", "CMSENSE", "VCM2"},
     "window_gen": {"TIMED1", "TIMED2", "TAPP", "TAPN", "REPSP", "REPSN", "REPD1", "REPD2",
                    "HALF1_0", "HALF1_1", "HALF2_1", "PLATE1_2", "PLATE1_3", "PLATE1_4",
                    "PLATE2_2", "PLATE2_3", "PLATE2_4"},
 }
+
+
+def twin_nets(block):
+    """Each P net of a mirrored block and its N twin, mapped both ways."""
+    stems = TWINS.get(block, ())
+    return {**{stem + "P": stem + "N" for stem in stems}, **{stem + "N": stem + "P" for stem in stems}}
+
+
+@dataclasses.dataclass
+class MirroredRow:
+    """A row drawn as its own mirror image about the block's vertical centre line: left runs
+    from the outer edge to the axis, right holds the twin of each left piece, which is drawn
+    reflected at the mirrored place, and centre sits on the axis as its own mirror image."""
+    left: list
+    centre: list
+    right: list
+
+
+def members(row):
+    return row.left + row.centre + row.right if isinstance(row, MirroredRow) else row
 
 
 def common_centroid(first, second, parts):
@@ -591,13 +611,11 @@ def plan(block, devices):
     def pieces(*names):
         return [piece for name in names for piece in whole(get(name))]
 
+    if block in TWINS:
+        return mirrored_plan(block, devices, get, pieces)
+
     first, after_mos, last = [], [], set()
-    if block == "residue_amp":
-        # input pair ABBA with dummies, its degeneration and tails beside it
-        pair = common_centroid(get("XMINP"), get("XMINN"), 2)
-        first.append(("mos", [end_dummy(pair[0])] + pair + [end_dummy(pair[0])]
-                      + pieces("XRDEG", "XSTAILP", "XSTAILN", "XMTAILP", "XMTAILN")))
-    elif block == "window_gen":
+    if block == "window_gen":
         # replica pair ABBA with dummies and its degeneration string, the divider above it;
         # the devices on the timed nodes come last, under the C_D array
         pair = common_centroid(get("XMRP"), get("XMRN"), 2)
@@ -608,13 +626,45 @@ def plan(block, devices):
         # the start delay, both ramps, the trim gates and the window logic, nearest the array
         last = {get(name).group for name in ("XIGO/XMN", "XMPRE1", "XMRST2", "XIRST2/XMN", "XNWIN/XMNA")}
     placed = {p.device for _, row in first + after_mos for p in row if p.device}
-    # the amplifier's P and N halves piece by piece, so that their wiring matches
-    interleave = block == "residue_amp"
-    rest = default_rows([d for d in devices if d.group not in last], placed, ROW_WIDTH, interleave)
-    rest += default_rows([d for d in devices if d.group in last], placed, ROW_WIDTH, interleave)
+    rest = default_rows([d for d in devices if d.group not in last], placed, ROW_WIDTH)
+    rest += default_rows([d for d in devices if d.group in last], placed, ROW_WIDTH)
     mos = [r for r in rest if r[0] == "mos"]
     others = [r for r in rest if r[0] != "mos"]
     return first + mos + after_mos + others
+
+
+def mirrored_plan(block, devices, get, pieces):
+    """The amplifier's P half on the left and its N half as the mirror image on the right, the
+    devices shared by both halves on the axis, and the control logic in rows of its own above."""
+    twins = twin_nets(block)
+
+    def twin(piece):
+        nets = [twins.get(net, net) for net in piece.nets]
+        if not piece.device:
+            return Piece("", piece.kind, piece.params, nets)
+        device = get(piece.device)
+        wanted = [twins.get(net, net) for net in device.nets]
+        found = [d.name for d in devices if d.kind == device.kind and d.params == device.params and d.nets == wanted]
+        if len(found) != 1:
+            raise LayoutError(f"{block}: {piece.device} has no twin")
+        return Piece(found[0], piece.kind, piece.params, nets)
+
+    def row(left, centre=()):
+        return "mos", MirroredRow(left, list(centre), [twin(piece) for piece in left])
+
+    # Input pair in eight pieces, ABBABAAB with dummies: common centroid for both devices,
+    # and each piece the mirror image of its twin's.
+    a, b = split(get("XMINP"), 4), split(get("XMINN"), 4)
+    sources = split(get("XMSRCP"), 6)
+    rows = [
+        row(pieces("XMTAILP", "XSTAILP") + [end_dummy(a[0]), a[0], b[0], b[1], a[1]]),
+        row(pieces("XMCMP", "XMSINKP", "XSSINKP", "XMNCP", "XSINNERP", "XSOUTPN"), pieces("XRDEG")),
+        row(pieces("XMPCP", "XSOUTPP", "XCCMP"), pieces("XSFOLD")),
+        row(sources[:3] + pieces("XSSRCP")),
+        row(sources[3:]),
+    ]
+    placed = {piece.device for _, mirrored in rows for piece in members(mirrored)}
+    return rows + default_rows(devices, placed, ROW_WIDTH)
 
 
 # drawing
@@ -630,6 +680,16 @@ class PlacedRow:
     height: float = 0.0
 
 
+def extent(row):
+    return (min(x + f.box[0] for f, x in zip(row.footprints, row.xs)),
+            max(x + f.box[2] for f, x in zip(row.footprints, row.xs)))
+
+
+def shift(row, dx):
+    row.xs = [x + dx for x in row.xs]
+    row.wells = [(x0 + dx, x1 + dx, first, last) for x0, x1, first, last in row.wells]
+
+
 class Drawing:
     def __init__(self, block, devices, ports, folder):
         self.block = block
@@ -638,6 +698,7 @@ class Drawing:
         self.folder = folder
         self.top = gdstk.Cell(block)
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.twins = twin_nets(block)
 
     def pcell_name(self, kind, params):
         if kind in ("nmos", "pmos"):
@@ -649,7 +710,7 @@ class Drawing:
     def build(self, rows):
         variants = {}
         for kind, pieces in rows:
-            for piece in pieces:
+            for piece in members(pieces):
                 variants[self.pcell_name(piece.kind, piece.params)] = (piece.kind, piece.params)
         variants["ptap1"] = ("ptap1", {})
         variants["ntap1"] = ("ntap1", {})
@@ -667,7 +728,13 @@ class Drawing:
         placed = []
         self.count = 0
         for kind, pieces in rows:
-            placed.append(self.place_row(kind, pieces, pcells))
+            if isinstance(pieces, MirroredRow):
+                placed.append(self.place_mirrored(kind, pieces, pcells))
+            else:
+                placed.append(self.place_row(kind, pieces, pcells))
+                if self.twins:
+                    low, high = extent(placed[-1])
+                    shift(placed[-1], -(low + high) / 2)
         self.rows = placed
         self.route()
 
@@ -675,8 +742,14 @@ class Drawing:
         self.count += 1
         name = f"{self.block}_d{self.count}"
         pcell = pcells[self.pcell_name(piece.kind, piece.params)]
+        if piece.kind in ("nmos", "pmos") and self.twins.get(piece.nets[0]) == piece.nets[2]:
+            # a switch between a P net and its twin sits on the axis, and its two sides go down
+            # far enough apart for each net's track to stop short of the axis
+            return mos_footprint(name, piece.kind, pcell, piece.nets, apart=0.35)
         if piece.kind in ("nmos", "pmos"):
             return mos_footprint(name, piece.kind, pcell, piece.nets)
+        if piece.kind == "rppd" and self.twins.get(piece.nets[0]) == piece.nets[1]:
+            return rppd_across_footprint(name, pcell, piece.nets)
         if piece.kind == "rppd":
             return rppd_footprint(name, piece.params, pcell, piece.nets)
         return cmim_footprint(name, count, piece.params, pcell, piece.nets)
@@ -749,6 +822,90 @@ class Drawing:
             put(tie("ptap1", "VSS"), DEVICE_GAP)
         return row
 
+    def place_mirrored(self, kind, row, pcells):
+        """The left half placed as a plain row, the centre pieces as a row of their own on the
+        axis, and the left half's footprints reflected onto the right with their twins' nets."""
+        left = self.place_row(kind, row.left, pcells)
+        shift(left, -extent(left)[1] - DEVICE_GAP / 2)
+        if row.centre:
+            centre = self.place_row(kind, row.centre, pcells)
+            low, high = extent(centre)
+            shift(centre, -(low + high) / 2)
+            shift(left, low - (low + high) / 2 - DEVICE_GAP / 2)
+            # pieces on the axis face their P terminals to the P half
+            for index, (footprint, x) in enumerate(zip(centre.footprints, centre.xs)):
+                middle = (footprint.box[0] + footprint.box[2]) / 2
+                if any(t.net in self.twins and t.net.endswith("P") and t.x > middle for t in footprint.terminals):
+                    centre.footprints[index] = mirror(footprint, {})
+                    centre.xs[index] = x + footprint.box[0] + footprint.box[2]
+        else:
+            centre = PlacedRow(kind, [], [], [])
+        count = len(left.footprints) + len(centre.footprints)
+        placed = PlacedRow(kind, members(row), left.footprints + centre.footprints, left.xs + centre.xs,
+                           left.wells + [(x0, x1, first + len(left.footprints), last + len(left.footprints))
+                                         for x0, x1, first, last in centre.wells])
+        placed.footprints += [mirror(footprint, self.twins) for footprint in left.footprints]
+        placed.xs += [-x for x in left.xs]
+        placed.wells += [(-x1, -x0, first + count, last + count) for x0, x1, first, last in left.wells]
+        return placed
+
+    def crossing(self, channel):
+        """P nets of the pairs whose terminals in this channel lie on both sides of the axis."""
+        found = set()
+        for net, hits in channel.items():
+            twin = self.twins.get(net)
+            if net.endswith("P") and twin in channel:
+                xs = [t.x + x for t, x, _ in hits] + [-(t.x + x) for t, x, _ in channel[twin]]
+                if max(xs) > -0.3:
+                    found.add(net)
+        return found
+
+    def twin_tracks(self, index, intervals, trunk_x, sensitive):
+        """Sensitive tracks of one channel in a mirrored block, as lists of (low, high, key) that
+        share one track, and the jogs between them. A P net and its N twin get mirrored spans on
+        one track, and a sensitive net of both halves has a track of its own. A crossing pair is
+        drawn in halves instead: the P net's left half shares a track with the N net's right half
+        and the other way round, and each net's two halves meet on a short link track of its own
+        just below, through Metal4 jogs next to the axis."""
+        channel = self.channels[index]
+        span = {net: (low, high) for low, high, net in intervals}
+        gates = [abs(t.x + x) for hits in channel.values() for t, x, _ in hits if t.layer == "metal4"]
+        free = (x for x in (-0.45 - 0.5 * k for k in itertools.count())
+                if all(abs(-x - gate) >= 0.5 for gate in gates))
+        groups, quiet, jogs = [], [], []
+        for low, high, net in intervals:
+            twin = self.twins.get(net)
+            if twin is None and net in sensitive:
+                quiet.append([(low, high, net)])
+            if not net.endswith("P") or twin is None:
+                continue
+            if net not in self.split[index]:
+                low, high = min(low, -span[twin][1]), max(high, -span[twin][0])
+                pair = [(low, high, net), (-high, -low, twin)]
+                quiet += [pair] if high <= -0.15 else [pair[:1], pair[1:]]
+                continue
+            xs = {name: [t.x + x for t, x, _ in channel[name]] for name in (net, twin)}
+            jog = {net: next(free), twin: next(free)}
+            links, halves = [], []
+            for near, far in ((net, twin), (twin, net)):
+                # near's left half and far's right half, mirrored
+                found = [x for x in xs[near] if x < 0] + [-x for x in xs[far] if x > 0]
+                if not found:
+                    raise LayoutError(f"{self.block}: {near} crosses the axis with no left half")
+                high = max(found + [jog[near]]) + self.reach
+                if high > -0.15:
+                    raise LayoutError(f"{self.block}: {near} has a terminal on the axis")
+                low = min(found) - self.reach
+                if near == net and net in trunk_x:
+                    low = min(low, trunk_x[net][0] - 0.3)
+                halves.append([(low, high, (near, "left")), (-high, -low, (far, "right"))])
+                links.append([(jog[near] - self.reach, -jog[far] + self.reach, (near, "link"))])
+                jogs += [(near, jog[near], "left"), (near, -jog[far], "right")]
+            # the link of each pair that lies lower alternates, so the jogs come out even
+            groups += (links if len(groups) % 8 == 0 else links[::-1]) + halves
+        quiet.sort(key=lambda shared: shared[0][0])
+        return groups + quiet, jogs
+
     def route(self):
         rows = self.rows
         sensitive = SENSITIVE.get(self.block, set())
@@ -766,15 +923,22 @@ class Drawing:
         missing_ports = [port for port in self.ports if port not in appearances]
         if missing_ports:
             raise LayoutError(f"{self.block}: ports with no device terminal: {missing_ports}")
+        self.channels = channels
+        self.split = [self.crossing(channel) if self.twins else set() for channel in channels]
+        halves = [split | {self.twins[net] for net in split} for split in self.split]
         trunk_nets = sorted(net for net, found in appearances.items() if len(found) > 1)
 
         # Trunks run in lanes left of the rows, each only from the lowest to the highest channel
         # of its net, and lanes are shared by left edge over those spans. Sensitive nets take the
-        # lanes nearest the rows, with an empty lane either side.
+        # lanes nearest the rows, with an empty lane either side. In a mirrored block the N nets
+        # take the mirrored lanes right of the rows, and a shared net has a trunk on each side.
         left = min(x + f.box[0] for row in rows for f, x in zip(row.footprints, row.xs))
+        leftward = {net for net in sensitive if not (net in self.twins and net.endswith("N"))}
+        if self.twins:
+            left = -max(max(-low, high) for low, high in map(extent, rows))
         spans = sorted(((min(appearances[n]), max(appearances[n]), n) for n in trunk_nets),
-                       key=lambda item: (item[2] not in sensitive, item[0], item[2]))
-        quiet = [net for _, _, net in spans if net in sensitive]
+                       key=lambda item: (item[2] not in leftward, item[0], item[2]))
+        quiet = [net for _, _, net in spans if net in leftward]
         lane_of = {net: 2 * index + 1 for index, net in enumerate(quiet)}
         lanes = [float("inf")] * (2 * len(quiet) + 1) if quiet else []
         for low, high, net in spans:
@@ -788,28 +952,45 @@ class Drawing:
             else:
                 lanes.append(high)
                 lane_of[net] = len(lanes) - 1
-        trunk_x = {net: left - 2.0 - lane * TRUNK_PITCH for net, lane in lane_of.items()}
+        trunk_x = {net: [left - 2.0 - lane * TRUNK_PITCH] for net, lane in lane_of.items()}
+        if self.twins:
+            for net in trunk_nets:
+                twin = self.twins.get(net)
+                if twin and net.endswith("N"):
+                    if twin not in trunk_x:
+                        raise LayoutError(f"{self.block}: {net} has a trunk and its twin has none")
+                    trunk_x[net] = [-trunk_x[twin][0]]
+                elif twin is None:
+                    trunk_x[net] = trunk_x[net] + [-trunk_x[net][0]]
 
-        # tracks by left edge; a sensitive net has a track to itself with empty tracks either side
-        assignments = []
-        for channel in channels:
+        # Tracks by left edge; a sensitive net has a track to itself with empty tracks either side.
+        # In a mirrored block a track ends 0.15 past its last via, which still keeps the via's
+        # end enclosure, so that a P track next to the axis can share its track with its twin.
+        self.reach = reach = 0.15 if self.twins else 0.3
+        assignments, self.jogs = [], []
+        for index, channel in enumerate(channels):
             intervals = []
             for net, hits in channel.items():
                 xs = [t.x + x for t, x, _ in hits]
-                low, high = min(xs) - 0.3, max(xs) + 0.3
+                low, high = min(xs) - reach, max(xs) + reach
                 if net in trunk_x:
-                    low = min(low, trunk_x[net] - 0.3)
+                    low = min([low] + [xt - 0.3 for xt in trunk_x[net]])
+                    high = max([high] + [xt + 0.3 for xt in trunk_x[net]])
                 if high - low < 0.8:
                     high = low + 0.8
                 intervals.append((low, high, net))
             intervals.sort()
             chosen = {}
-            quiet = [item for item in intervals if item[2] in sensitive]
-            for number_, (low, high, net) in enumerate(quiet):
-                chosen[net] = (2 * number_ + 1, low, high)
+            quiet = [[item] for item in intervals if item[2] in sensitive]
+            if self.twins:
+                quiet, jogs = self.twin_tracks(index, intervals, trunk_x, sensitive)
+                self.jogs.append(jogs)
+            for number_, shared in enumerate(quiet):
+                for low, high, key in shared:
+                    chosen[key] = (2 * number_ + 1, low, high)
             tracks = [float("inf")] * (2 * len(quiet) + 1) if quiet else []
             for low, high, net in intervals:
-                if net in sensitive:
+                if net in chosen or net in halves[index]:
                     continue
                 for number_, end in enumerate(tracks):
                     if end + 0.5 <= low:
@@ -841,7 +1022,10 @@ class Drawing:
         # devices and wells
         for row in rows:
             for footprint, x in zip(row.footprints, row.xs):
-                self.top.add(gdstk.Reference(footprint.cell, (x, row.y)))
+                if footprint.mirrored:
+                    self.top.add(gdstk.Reference(footprint.cell, (x, row.y), rotation=math.pi, x_reflection=True))
+                else:
+                    self.top.add(gdstk.Reference(footprint.cell, (x, row.y)))
             for x0, x1, first, last in row.wells:
                 members = row.footprints[first:last]
                 y0 = row.y + min(f.box[1] for f in members)
@@ -855,31 +1039,46 @@ class Drawing:
             rect(self.top, LAYER[layer], x0, y0, x1, y1)
             self.wire_um[net] = self.wire_um.get(net, 0.0) + max(abs(x1 - x0), abs(y1 - y0))
 
+        def side(x):
+            return "left" if x < 0 else "right"
+
+        def net_of(key):
+            return key if isinstance(key, str) else key[0]
+
         track_y = {}
         for index, (count, chosen) in enumerate(assignments):
-            for net, (number_, low, high) in chosen.items():
+            for key, (number_, low, high) in chosen.items():
                 yt = channel_y[index] + number_ * TRACK_PITCH
-                track_y[(index, net)] = yt
-                wire(net, "metal3", low, yt - WIRE / 2, high, yt + WIRE / 2)
+                track_y[(index, key)] = yt
+                wire(net_of(key), "metal3", low, yt - WIRE / 2, high, yt + WIRE / 2)
             for net, hits in channels[index].items():
-                yt = track_y[(index, net)]
                 for terminal, x, row_index in hits:
                     xt = terminal.x + x
+                    yt = track_y[(index, (net, side(xt)) if net in halves[index] else net)]
                     ys = terminal.y + rows[row_index].y
                     wire(net, terminal.layer, xt - WIRE / 2, yt - 0.145, xt + WIRE / 2, ys)
                     via(self.top, "via2" if terminal.layer == "metal2" else "via3", xt, yt)
-        for net, xt in trunk_x.items():
-            levels = [track_y[(index, net)] for index in appearances[net]]
-            low, high = min(levels), max(levels)
-            wire(net, "metal4", xt - WIRE / 2, low - 0.36, xt + WIRE / 2, high + 0.36)
-            for level in levels:
-                via(self.top, "via3", xt, level)
+        for index, jogs in enumerate(self.jogs):
+            for net, xt, half in jogs:
+                low, high = sorted((track_y[(index, (net, half))], track_y[(index, (net, "link"))]))
+                wire(net, "metal4", xt - WIRE / 2, low - 0.145, xt + WIRE / 2, high + 0.145)
+                via(self.top, "via3", xt, low)
+                via(self.top, "via3", xt, high)
+        for net, xs in trunk_x.items():
+            levels = [track_y[(index, (net, side(xs[0])) if net in halves[index] else net)] for index in appearances[net]]
+            for xt in xs:
+                low, high = min(levels), max(levels)
+                wire(net, "metal4", xt - WIRE / 2, low - 0.36, xt + WIRE / 2, high + 0.36)
+                for level in levels:
+                    via(self.top, "via3", xt, level)
 
         # port labels on the left end of each port's lowest track
         for port in self.ports:
             index = min(appearances[port])
-            _, low, _ = assignments[index][1][port]
-            yt = track_y[(index, port)]
+            key = min((key for key in assignments[index][1] if net_of(key) == port),
+                      key=lambda key: assignments[index][1][key][1])
+            _, low, _ = assignments[index][1][key]
+            yt = track_y[(index, key)]
             rect(self.top, (LAYER["metal3"][0], PIN_DATATYPE), low, yt - WIRE / 2, low + 0.6, yt + WIRE / 2)
             self.top.add(gdstk.Label(port, (low + 0.3, yt), layer=LAYER["metal3"][0], texttype=TEXT_DATATYPE))
         for row in rows:
@@ -900,7 +1099,7 @@ def draw(block, out_folder):
     rows = plan(block, devices)
     counted = {}
     for _, row in rows:
-        for piece in row:
+        for piece in members(row):
             if piece.device:
                 counted[piece.device] = counted.get(piece.device, 0) + 1
     for device in devices:

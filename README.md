@@ -100,9 +100,10 @@ build/review), schematic, this revision:
 ## Drawn core
 
 The residue amplifier and the window generator are drawn by tools/layout_core.py from the kit's
-own device PCells, on a fixed plan of rows and routing channels (``make layout``). The input
-pair and the replica pair are ABBA rows with dummies, and C_D of both ramps is one MIM array
-with dummies, whole rows of one ramp in the order ABBABAAB. signoff/core.toml checks both
+own device PCells, on a fixed plan of rows and routing channels (``make layout``). The
+amplifier's N half is drawn as the mirror image of its P half, with the input pair in the
+order ABBABAAB with dummies. The replica pair is an ABBA row with dummies, and C_D of both
+ramps is one MIM array with dummies, whole rows of one ramp in the order ABBABAAB. signoff/core.toml checks both
 blocks (KLayout DRC, LVS through Magic and Netgen, one row on each block alone) on their
 extraction, reduced by tools/reduce_extracted.py (fingers merged, couplings under 1 fF
 grounded). The channel's benches still simulate the schematics: with the extracted core the
