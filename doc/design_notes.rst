@@ -836,12 +836,14 @@ Mirror-image halves
    and 36 units (typical 27 C, scratch runs), went from a gain of 7.694 with 2.63 mV of
    deviation to 7.668 with 4.08 mV. The end-point line now crosses zero residue 0.22 LSB low
    instead of 0.47 LSB, and the two integrations at +-12.5 mV are symmetric to 0.02 LSB
-   instead of 0.45 LSB. What remains follows stage two's bit-6 step, which grows by 1.5% over
-   the six integrations against 0.3% before. The enables, the connect lines and HOLDINNER now
-   reach both sides of the block and carry more wiring (ON 153 fF, CONNECT 90 fF and HOLDINNER
-   78 fF, against 86, 65 and 7 fF), which may delay the release of the outputs; we have not
-   checked this yet. The mirrored amplifier is 179 by 124 um (22,308 um2 against 14,408 um2),
-   mostly for the second set of trunk lanes.
+   instead of 0.45 LSB. Stage two's bit-6 step now grows by 1.5% over the six integrations,
+   against 0.3% before, which bends the end-point line. The enables, the connect lines and
+   HOLDINNER reach both sides of the block and carry more wiring (ON 153 fF, CONNECT 90 fF and
+   HOLDINNER 78 fF, against 86, 65 and 7 fF). With their couplings left out of the netlist in a
+   diagnostic run the step grew by only 0.5% and the gain read 7.778, but the points then
+   scattered by 5.9 mV, so this deck with six integrations does not resolve offsets much below
+   0.3 LSB. The convert set on the mirrored amplifier has not been run. The mirrored amplifier
+   is 179 by 124 um (22,308 um2 against 14,408 um2), mostly for the second set of trunk lanes.
 
 Trim plates
    When the trim rows held more units than one row, the plates' wiring ran to switches in

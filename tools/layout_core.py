@@ -328,8 +328,8 @@ def rppd_footprint(name, device, pcell, nets):
 
 
 def rppd_across_footprint(name, pcell, nets):
-    """Lying on its side, first net's head on the left, both heads down on Metal2: a resistor
-    between a P net and its N twin sits on the axis as its own mirror image."""
+    """A resistor on its side with its first net's head on the left and both heads down on
+    Metal2, so that one between a P net and its N twin is its own mirror image on the axis."""
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(pcell, rotation=math.pi / 2))
     heads = sorted(boxes(cell, LAYER["metal1"]))
@@ -652,8 +652,8 @@ def mirrored_plan(block, devices, get, pieces):
     def row(left, centre=()):
         return "mos", MirroredRow(left, list(centre), [twin(piece) for piece in left])
 
-    # Input pair in eight pieces, ABBABAAB with dummies: common centroid for both devices,
-    # and each piece the mirror image of its twin's.
+    # The input pair in eight pieces, ABBABAAB with dummies, keeps one centroid for both
+    # devices and makes each piece the mirror image of its twin.
     a, b = split(get("XMINP"), 4), split(get("XMINN"), 4)
     sources = split(get("XMSRCP"), 6)
     rows = [
