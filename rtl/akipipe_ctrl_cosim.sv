@@ -12,7 +12,8 @@ module akipipe_ctrl_cosim #(
 );
 
     logic [37:0] out, spaced;
-    logic        hold;
+    logic [6:0]  taken;
+    logic        hold, open = 1'b0;
     realtime     last = -1.0, seen = -1.0;
 
     // d_cosim drives every output low until the logic first runs, so HOLD leaves inverted
@@ -22,26 +23,35 @@ module akipipe_ctrl_cosim #(
     // output spacing
     // d_cosim loses output changes when it hands over two batches in one call: the second
     // batch marks every output it leaves alone as unchanged. Two batches can share a call
-    // only when they are less than the model's delay apart, so the changes of one time step
-    // leave together, at once or, within SPACING of the batch before, at that one's time plus
-    // SPACING; later batches queue behind it and none is merged or lost. The model line adds
-    // the logic's 0.3 ns.
+    // only when they are less than the model's delay apart, so a batch that comes within
+    // SPACING of the one before leaves at that one's time plus SPACING, and later batches
+    // queue behind it. The changes of one time step join one batch until the next input: the
+    // shim applies an input at the time where Icarus last stopped, which may be the time of a
+    // batch that has already left. The model line adds the logic's 0.3 ns.
+    initial taken = in;
+
+    always @(in) begin
+        open  = 1'b0;
+        taken = in;
+    end
+
     always @(out, hold) begin
-        if ($realtime != seen) begin
+        if (!open || $realtime != seen) begin
+            open = 1'b1;
             seen = $realtime;
-            if ($realtime != last) last = $realtime >= last + SPACING ? $realtime : last + SPACING;
+            last = $realtime >= last + SPACING ? $realtime : last + SPACING;
         end
         spaced <= #(last - $realtime) {out[37:13], !hold, out[11:0]};
     end
 
     akipipe_ctrl control (
-        .clk   (in[6]),
-        .en    (in[5]),
-        .rdy1  (in[4]),
-        .cmp1  (in[3]),
-        .rdy2  (in[2]),
-        .cmp2  (in[1]),
-        .done  (in[0]),
+        .clk   (taken[6]),
+        .en    (taken[5]),
+        .rdy1  (taken[4]),
+        .cmp1  (taken[3]),
+        .rdy2  (taken[2]),
+        .cmp2  (taken[1]),
+        .done  (taken[0]),
         .arm   (out[37]),
         .clkc1 (out[36]),
         .up1   (out[35:32]),

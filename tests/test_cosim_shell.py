@@ -8,7 +8,7 @@ import pytest
 from conftest import ROOT
 
 SPACING = 0.31  # ns, rtl/akipipe_ctrl_cosim.sv
-LINE = re.compile(r"(ref|out) (\d+\.\d{3}) ([0-9a-f]{10})$")
+LINE = re.compile(r"(ref|out) (\d+\.\d{3}) ([0-9a-fxzXZ]{10})$|(late|input) (\d+\.\d{3})$")
 
 
 def run_bench(tmp_path, seed, count):
@@ -23,14 +23,23 @@ def run_bench(tmp_path, seed, count):
 
 
 def settled(text):
-    """The last value of each stream in each time step, as (time, value) lists."""
-    streams = {"ref": {}, "out": {}}
+    """The last value of each stream in each time step, as (time, value) lists, and the times
+    of output changes that followed an input at their own time. An input that comes at the
+    time of a batch starts a new step at that time, so lines must come in event order."""
+    streams, late, inputs = {"ref": {}, "out": {}}, [], {}
     for line in text.splitlines():
         match = LINE.match(line)
         if not match:
             raise ValueError(f"unparsed line from the test bench: {line!r}")
-        streams[match[1]][float(match[2])] = match[3]
-    return tuple(changes(sorted(streams[name].items())) for name in ("ref", "out"))
+        if match[4] == "late":
+            late.append(float(match[5]))
+        elif match[4] == "input":
+            inputs[float(match[5])] = inputs.get(float(match[5]), 0) + 1
+        else:
+            time = float(match[2])
+            streams[match[1]][time, inputs.get(time, 0)] = match[3]
+    return (*([(time, value) for (time, _), value in changes(sorted(streams[name].items()))]
+              for name in ("ref", "out")), late)
 
 
 def changes(steps):
@@ -44,7 +53,8 @@ def changes(steps):
 
 @pytest.mark.parametrize("seed", [7, 8])
 def test_every_change_leaves_in_order_and_spaced(tmp_path, seed):
-    ref, out = run_bench(tmp_path, seed, 20000)
+    ref, out, late = run_bench(tmp_path, seed, 20000)
+    assert late == []
     assert len(ref) > 1000
     assert [value for _, value in out] == [value for _, value in ref]
     delays = [t_out - t_ref for (t_ref, _), (t_out, _) in zip(ref, out)]
@@ -56,8 +66,10 @@ def test_every_change_leaves_in_order_and_spaced(tmp_path, seed):
 
 
 def test_settled_keeps_the_last_value_of_a_time_step():
-    text = "ref 1.000 0000000001\nref 1.000 0000000002\nout 1.310 0000000002\n"
-    assert settled(text) == ([(1.0, "0000000002")], [(1.31, "0000000002")])
+    text = ("ref 1.000 0000000001\nref 1.000 0000000002\nout 1.310 0000000002\ninput 1.310\n"
+            "ref 1.310 0000000003\nout 1.620 0000000003\nlate 1.620\n")
+    assert settled(text) == ([(1.0, "0000000002"), (1.31, "0000000003")],
+                             [(1.31, "0000000002"), (1.62, "0000000003")], [1.62])
 
 
 def test_settled_fails_on_a_garbled_line():
