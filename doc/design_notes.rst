@@ -282,6 +282,49 @@ Stale codes at fast
    the shell and the 0.3 ns model delay are back as they were, and the stale codes at fast
    stand in the pending list again under ramp_corners.
 
+   With the old shell back, the CI run of 1c326b6 (64 minutes) lost codes at typical as well:
+   the convert bench gave no code for the samples at 322.55 and 385.05 ns and the ramp read
+   16.5 LSB. Since DONE waits out the amplifier's release, stage two's last decision comes 28
+   ps before the CLK fall reaches the control in every conversion at typical, so the two
+   batches often share a call. The shell now keeps the logic's outputs as they are and the
+   model's delay at 0.3 ns, and only a batch that comes within 0.31 ns of the one before waits
+   until that one's time plus 0.31 ns. Two batches then never lie within one model delay of
+   each other, and an output is never held back otherwise, so the step truncations that led to
+   the time reversal stay as rare as with the old shell. Later batches queue behind a waiting
+   one, so no change is merged or lost. In a scratch copy that logs each wait, the batch that
+   CLK's fall starts waited 0.28 to 0.30 ns once a conversion at typical, and DVALID comes
+   0.27 to 0.29 ns later than with the old shell.
+
+   The first form of this shell let every change of a time step join that step's batch. On
+   the extracted core (Put back on the mirrored amplifier) the convert set then repeated code
+   998 for the input at -0.95 V, with no warning in the log. The shim applies an input at the
+   time where Icarus last stopped, which can be the time of a batch that has just left, so the
+   logic's answer to it joined a batch that was already gone and made a second one at that
+   time. An input now closes the batch of its time step, and the logic sees the input only
+   after that. The same run then gave code 24 there, and the convert set on the schematic gave
+   the same 19 codes as with the first form. tests/test_cosim_shell.py drives the shell in
+   Icarus with 20,000 random input changes, a third of them at the time of a batch that has
+   just left, and checks that every change leaves in order, at least 0.31 ns after the batch
+   before, and never at the time of such an input. The first form fails it with 167 such
+   changes (seed 7), the old shell with 255.
+
+   ================================================  ========================  ========
+   Run (schematic)                                   Result                    CPU s
+   ================================================  ========================  ========
+   convert at typical 27 C, old shell                no code at 322.55 and     1014
+                                                     385.05 ns
+   convert at typical 27 C, first form of this       19 codes, 0.3 LSB,        1050
+   shell                                             margin 22.91 ns
+   ramp at typical 27 C, first form                  0.50 LSB                  4146
+   ramp at fast, first form                          1.50 LSB                  3764
+   wake at fast, first form                          159.2 ns, no warning      514
+   power at typical 27 C, first form                 0.455 mW                  855
+   convert at typical 27 C, this shell               the same 19 codes         906
+   ================================================  ========================  ========
+
+   The runs are ``signoff sim`` of one bench at one corner, with up to seven of our ngspice
+   processes on the 8 cores, and the CPU figure is the user time of the whole command.
+
 Tolerance of the code-only benches
    One ramp segment at reltol = 1e-3 took 182 to 207 CPU-s against 940 to 983 s at 1e-5 (make
    reltol, typical, slow and fast). Typical and slow gave the reference's codes, but at fast the
@@ -844,6 +887,46 @@ Mirror-image halves
    scattered by 5.9 mV, so this deck with six integrations does not resolve offsets much below
    0.3 LSB. The convert set on the mirrored amplifier has not been run. The mirrored amplifier
    is 179 by 124 um (22,308 um2 against 14,408 um2), mostly for the second set of trunk lanes.
+
+Put back on the mirrored amplifier
+   With the mirrored amplifier, 20 C_D units a ramp and the channel on the extracted core, the
+   trim search at typical 27 C picked code 7 (7.945, 8.009 and 7.917 at codes 6, 7 and 8).
+   The residue deck then read the figures below. At slow its stage-two step moved from 372 to
+   258 mV over the six integrations, because the drawn core's window and release outlast the
+   deck's 37 ns cycle there (GO to WIN alone is 3.99 ns drawn at slow against 1.17 ns on the
+   schematic at typical). With the cycle stretched to 47 ns in a scratch copy of the deck, the
+   step held within 0.2 mV and slow read 7.068 with 2.38 mV at 85 C and 7.496 with 2.07 mV at
+   27 C.
+
+   ==================  ====================  ====================  ====================
+   Point (extracted)   -40 C                 27 C                  85 C
+   ==================  ====================  ====================  ====================
+   typical             8.326, 5.71 mV        8.009, 6.71 mV        7.654, 8.60 mV
+   slow                7.677, 23.65 mV       7.212, 50.84 mV       6.673, 76.49 mV
+   fast                8.418, 7.26 mV        8.108, 6.85 mV        7.700, 6.20 mV
+   ==================  ====================  ====================  ====================
+
+   The common-mode loop kept 91.0 to 131.2 degrees. The convert set at typical came out 1.1 LSB
+   off (-0.95 V gave code 24, +0.98 mV gave 513, and +-0.4 V were 0.7 LSB off late in the set,
+   0.3 LSB early), with 20.54 ns of margin against 22.91 ns on the schematic. So the channel
+   stays on the schematics: function_typical and residue_linearity would fail on the extracted
+   core, and residue_gain spreads wider than on the schematic (6.67 to 8.42 against 7.41 to
+   8.92, both outside 7.76 to 8.24). doc/attempts/put_back_extracted_core.patch holds the
+   change. Next, the residue deck wants a cycle that fits the drawn core at slow, and the
+   conversion timing at slow wants a run on the extracted core before it goes back.
+
+   ===================================================  ====================  ======
+   Run (extracted core, signoff sim)                    Result                CPU s
+   ===================================================  ====================  ======
+   trim at typical, three codes side by side            code 7                364
+   residue and cmfb at the nine points, four at a time  table above           976
+   residue at slow 85 and 27 C, 47 ns cycle (scratch)   7.068 and 7.496       216
+   convert at typical, first form of the shell          998 repeated          1030
+   convert at typical, this shell                       1.1 LSB               894
+   ===================================================  ====================  ======
+
+   The CPU figures are the user time of each command, with up to seven of our ngspice
+   processes on the 8 cores.
 
 Trim plates
    When the trim rows held more units than one row, the plates' wiring ran to switches in

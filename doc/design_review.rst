@@ -151,7 +151,7 @@ is still open, the case stands in signoff/pending.
      - TIMED1 carries 12.9 to 18.5 fF of MOS capacitance beside 84.7 fF of MIM, so C_D moves 8.4% at the capacitor corners.
      - serious
      - Attempted in the rebuilt window: C_D of 72 units, detectors halved to 1u/0.5u, PMOS starving device 20u/2u with its switch at the source. The MOS capacitance stayed at 1.4 to 11.7% of C_D. Not in the design.
-     - cap block run at five ramp voltages and nine points. Open. The drawn core adds 50 to 54 fF of wiring to VSS on each timed node (extraction of tools/layout_core.py's layout), which is metal and follows neither the MIM nor the MOS corner, and C_D went down to 20 units a side to keep the gain at 8 with it (design notes, Drawn core).
+     - cap block run at five ramp voltages and nine points. Open. The drawn core adds 50 to 54 fF of wiring to VSS on each timed node (extraction of tools/layout_core.py's layout), which is metal and follows neither the MIM nor the MOS corner. With 20 units a side the extracted core reads 8.009 at typical with code 7, but 6.67 to 8.42 over the nine points, and the channel stays on the schematics with 36 units (design notes, Drawn core and Put back on the mirrored amplifier).
    * - R24
      - Degeneration of 19 squares in 1 um rppd has 0.46% sigma, and the detectors' trip points differ by 5.4 mV.
      - minor

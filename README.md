@@ -102,15 +102,18 @@ build/review), schematic, this revision:
 The residue amplifier and the window generator are drawn by tools/layout_core.py from the kit's
 own device PCells, on a fixed plan of rows and routing channels (``make layout``). The
 amplifier's N half is drawn as the mirror image of its P half, with the input pair in the
-order ABBABAAB with dummies. The replica pair is an ABBA row with dummies, and C_D of both
-ramps is one MIM array with dummies, whole rows of one ramp in the order ABBABAAB. signoff/core.toml checks both
-blocks (KLayout DRC, LVS through Magic and Netgen, one row on each block alone) on their
-extraction, reduced by tools/reduce_extracted.py (fingers merged, couplings under 1 fF
-grounded). The channel's benches still simulate the schematics: with the extracted core the
-convert set came out 1.12 to 1.3 LSB off at typical, because the drawn amplifier has an offset
-of -0.35 LSB, and the drawn window needs 20 C_D units where the schematic needs 36
-(signoff/pending, layout_put_back). doc/design_notes.rst, section Drawn core, tells what the
-extraction changed.
+order ABBABAAB with dummies, so that each P net's wiring matches its N twin's within 0.2 fF.
+The replica pair is an ABBA row with dummies, and C_D of both ramps is one MIM array with
+dummies, whole rows of one ramp in the order ABBABAAB. signoff/core.toml checks both blocks
+(KLayout DRC, LVS through Magic and Netgen, one row on each block alone) on their extraction,
+reduced by tools/reduce_extracted.py (fingers merged, couplings under 1 fF grounded).
+
+The channel's benches still simulate the schematics. With the mirrored amplifier, 20 C_D units
+and trim code 7, the extracted core converted the test set at typical within 1.1 LSB against
+the 1 LSB of function_typical, and at slow its window and release outlast the residue bench's
+37 ns cycle (signoff/pending, layout_put_back; doc/attempts/put_back_extracted_core.patch).
+doc/design_notes.rst, sections Drawn core to Put back on the mirrored amplifier, tells what
+the extraction changed.
 
 ![residue_amp layout](doc/layout_residue_amp.png)
 
@@ -118,8 +121,12 @@ extraction changed.
 
 | Block | Area | Wiring capacitance | DRC, LVS |
 |---|---|---|---|
-| residue_amp | 16,207 um2 | 884 fF | clean, match |
+| residue_amp | 22,308 um2 | 1,083 fF | clean, match |
 | window_gen | 142,044 um2 | 3,370 fF | clean, match |
+
+Areas are the drawn outlines and the wiring capacitance is the sum of the capacitors in each
+reduced extraction (make layout of this revision, window_gen with the schematic's 36 C_D units).
+DRC and LVS are from signoff/core.toml in the CI run named under Results.
 
 ## Use
 
