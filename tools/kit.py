@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -21,8 +22,19 @@ CROSSED = {
 }
 
 
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
 class KitError(RuntimeError):
     pass
+
+
+def spice_number(text):
+    """A SPICE value such as 1.2u or 3e-15; ValueError on anything else."""
+    match = re.fullmatch(r"([-+0-9.eE]+)\s*([munpf]?)", text.strip())
+    if not match:
+        raise ValueError(f"can't read the value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def kit_root():

@@ -15,6 +15,9 @@ import tempfile
 
 import gdstk
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kit  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BLOCKS = ("residue_amp", "window_gen")
 
@@ -74,11 +77,10 @@ class Device:
 
 
 def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)\s*([munpf]?)", text.strip())
-    if not match:
-        raise LayoutError(f"can't read the value {text!r}")
-    scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match.group(2)]
-    return float(match.group(1)) * scale
+    try:
+        return kit.spice_number(text)
+    except ValueError as error:
+        raise LayoutError(str(error)) from None
 
 
 def read_subcircuits(path):

@@ -9,8 +9,10 @@ of its nets, so the total capacitance on every net is kept.
 
 import argparse
 import pathlib
-import re
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kit  # noqa: E402
 
 GROUND_BELOW = 1e-15
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -22,11 +24,10 @@ class ReduceError(RuntimeError):
 
 
 def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([munpf]?)", text)
-    if not match:
-        raise ReduceError(f"can't read the value {text!r}")
-    return float(match.group(1)) * {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-                                     "f": 1e-15}[match.group(2)]
+    try:
+        return kit.spice_number(text)
+    except ValueError as error:
+        raise ReduceError(str(error)) from None
 
 
 def parse(text):
