@@ -928,6 +928,37 @@ Put back on the mirrored amplifier
    The CPU figures are the user time of each command, with up to seven of our ngspice
    processes on the 8 cores.
 
+   With the 47 ns cycle at every point, the extracted core's gain spreads about as widely as
+   the schematic's, but the other way round over process: slow now reads lowest and fast
+   highest, because the drawn wiring is about 42% of the timed nodes' capacitance and is metal,
+   which follows neither the MIM nor the MOS corner. Temperature moves both by 9 to 14% from
+   -40 to 85 C. The deviation stays within 1.43 to 7.41 mV. The schematic column is the CI run
+   of c9b2b6e (36 units, code 20, 37 ns cycle) and the extracted one a scratch run with the
+   stretched deck (20 units, code 7).
+
+   ============  ======================  ======================
+   Point         Schematic               Extracted
+   ============  ======================  ======================
+   typical -40   8.360                   8.236
+   typical 27    8.003                   7.865
+   typical 85    7.598                   7.444
+   slow -40      8.918                   7.983
+   slow 27       8.209                   7.496
+   slow 85       7.668                   7.068
+   fast -40      8.109                   8.388
+   fast 27       7.819                   8.072
+   fast 85       7.412                   7.654
+   ============  ======================  ======================
+
+   The stretched cycle reads 7.865 at typical where the 37 ns one read 8.009 on the same
+   netlist, so the trim has to be made again with the longer cycle.
+   The convert set on the extracted core came out 1.3 LSB off at slow -40 C, with 12.16 ns of
+   margin to the next sample, and 4.0 LSB off at slow 85 C, either side of the stage-one
+   threshold at 0.5 V where a gain of 7.07 puts the codes apart, with 8.01 ns of margin. The
+   CI run of c9b2b6e gave 3.3 LSB and 15.20 ns at slow -40 C and 11.35 ns at slow 85 C on the
+   schematic. These three convert runs at slow (signoff sim, 2511 CPU-s) and the nine points
+   with the stretched deck (901 CPU-s) are user times of the command.
+
 Trim plates
    When the trim rows held more units than one row, the plates' wiring ran to switches in
    another row, and an open unit stayed on the timed node in series with that wiring: codes 21
