@@ -123,7 +123,9 @@ CPU per run
    2 minutes of wall time on an idle machine, instead of seven in a row). The whole ``.ci/run``
    of commit c9b2b6e took 79 minutes on 8 cores: its trim search ran codes 19, 20 and 21 side
    by side and picked 20, while the second round of ramp segments, the wake decks and the
-   power deck shared the machine at a load of 17.
+   power deck shared the machine at a load of 17. The run of 1c326b6 took 64 minutes, and the
+   run of d3ea146, with the spacing co-simulation shell, 47 minutes: its ramps took 3579 CPU-s
+   at fast (eight segments, four at a time), and no bench came near its time limit.
 
 Ramp in segments
    The ramp now runs as eight segments of eight steps side by side (tools/ramp.py, four ngspice
@@ -324,6 +326,17 @@ Stale codes at fast
 
    The runs are ``signoff sim`` of one bench at one corner, with up to seven of our ngspice
    processes on the 8 cores, and the CPU figure is the user time of the whole command.
+
+Operating points of the mismatch samples
+   In the CI runs of c9b2b6e and 1c326b6 the residue deck of mismatch sample 9 stopped at its
+   transient's operating point (timestep too small, NaN on VREFP), while a plain op of the same
+   deck converged and a transient started after that op converged too (gain 8.554, 2.88 mV,
+   scratch run of the deck, 131 CPU-s). So the residue decks now run op before the transient.
+   In the CI run of d3ea146 sample 9 gave 8.554, but sample 21, which had converged from zero
+   before, failed the transient's operating point after the op, and a plain transient of its
+   deck converges. A deck that retries cannot help under signoff, which counts the first
+   attempt's error lines, so sample 21 stands as an error in the pending list with the
+   mismatch rows.
 
 Tolerance of the code-only benches
    One ramp segment at reltol = 1e-3 took 182 to 207 CPU-s against 940 to 983 s at 1e-5 (make
@@ -932,9 +945,9 @@ Put back on the mirrored amplifier
    the schematic's, but the other way round over process: slow now reads lowest and fast
    highest, because the drawn wiring is about 42% of the timed nodes' capacitance and is metal,
    which follows neither the MIM nor the MOS corner. Temperature moves both by 9 to 14% from
-   -40 to 85 C. The deviation stays within 1.43 to 7.41 mV. The schematic column is the CI run
-   of c9b2b6e (36 units, code 20, 37 ns cycle) and the extracted one a scratch run with the
-   stretched deck (20 units, code 7).
+   -40 to 85 C. The deviation stays within 1.43 to 7.41 mV. The schematic column is the CI runs
+   of c9b2b6e and d3ea146, which agree to the fourth digit (36 units, code 20, 37 ns cycle), and
+   the extracted one a scratch run with the stretched deck (20 units, code 7).
 
    ============  ======================  ======================
    Point         Schematic               Extracted

@@ -126,7 +126,7 @@ is still open, the case stands in signoff/pending.
      - The channel cost 22 to 27 CPU-minutes per microsecond, so one ramp corner needed 100 CPU-minutes and CI took 104 of its 120 minutes with 8 of 21 rows met.
      - serious
      - CPU counted per run in the design notes; the ramp as eight segments of ten conversions, four at a time; seven integrations in the residue bench; series rppd merged where no ratio depends on it.
-     - Every channel run and the ramp command print their CPU time; the whole ``.ci/run`` prints its minutes (commit 41c62c7: 81 minutes on 8 cores, against 104 for commit 315374d; commit c9b2b6e: 79 minutes with the drawn core's checks; the ramps end at 0.50 LSB at typical).
+     - Every channel run and the ramp command print their CPU time; the whole ``.ci/run`` prints its minutes (commit 41c62c7: 81 minutes on 8 cores, against 104 for commit 315374d; commit c9b2b6e: 79 minutes with the drawn core's checks; commit d3ea146: 47 minutes; the ramps end at 0.50 LSB at typical).
    * - R19
      - On a fresh machine ``make test`` stopped at a missing pytest, and ``make convert`` ran three temperatures for 23.5 minutes and printed no codes.
      - minor

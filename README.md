@@ -40,30 +40,28 @@ its held bias voltages have been refreshed, for up to six CLK periods after EN f
 ## Results
 
 Every channel figure below is from the schematic (kit devices, estimated wire loads), from the
-whole `.ci/run` of commit c9b2b6e on a clean clone with an empty HOME on 2026-12-21, unless the
-row names another run. That run took 79 minutes on 8 cores and ended SIGNOFF FAIL: the wake
-bench at fast stopped on a co-simulation error and the power bench timed out, both with a
-co-simulation shell that has since been reverted, so those two rows show the run of 41c62c7.
-Rows that are not met stand in signoff/pending with their reasons. The drawn core's own
-figures are under Drawn core; the model, the logic bench and the flow come later.
+whole `.ci/run` of commit d3ea146 on a clean clone with an empty HOME on 2026-12-21. That run
+took 47 minutes on 8 cores and ended SIGNOFF OPEN for both configurations, with every row that
+is not met standing in signoff/pending with its reason. The drawn core's own figures are under
+Drawn core; the model, the logic bench and the flow come later.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
 | function_corners: code error, convert set | 2 LSB | 3.3 LSB at slow | open |
-| conversion_timing: margin to the next sampling edge | 5 ns at slow | 11.3 ns at 85 C, 15.2 ns at -40 C | met |
+| conversion_timing: margin to the next sampling edge | 5 ns at slow | 11.37 ns at 85 C, 15.21 ns at -40 C | met |
 | residue_gain: end-point gain, trim code 20 | 7.76 to 8.24 | 7.412 to 8.918 over the nine points, 4 inside | open |
-| residue_linearity: deviation from the end-point line | 10 mV | 1.82 to 4.11 mV | met |
+| residue_linearity: deviation from the end-point line | 10 mV | 1.83 to 4.11 mV | met |
 | residue_trim: committed code against the best at typical | 0 codes | 0 (19, 20 and 21 run side by side, 20 picked) | met |
-| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | sample 9 failed its operating point; 6.11 to 13.65 in the run of 41c62c7 | open |
-| residue_linearity_mismatch, 30 samples | 10 mV | as above; 186.7 mV in one sample in the run of 41c62c7 | open |
+| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 6.119 to 13.657 over 29 samples; sample 21 failed its operating point | open |
+| residue_linearity_mismatch, 30 samples | 10 mV | 1.86 to 178.3 mV over the same 29 | open |
 | residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.433 to 8.916 (low) and 7.381 to 8.782 (high) | open |
 | cmfb_stability: common-mode loop phase margin | 60 deg | 87.9 to 121.4 deg | met |
 | ramp_typical: 64-step ramp | 1 LSB at typical | 0.50 LSB | met |
-| ramp_corners: 64-step ramp | 2 LSB | 2.50 LSB at slow; fast met only with the reverted shell (47.5 LSB without it, run of 41c62c7) | open |
-| power at 16 MS/s | 0.7 mW at typical | timed out in this run; 0.476 mW after the revert (signoff sim of the power bench at typical, 870 CPU-s) | met |
+| ramp_corners: 64-step ramp | 2 LSB | 1.50 LSB at fast, 2.50 LSB at slow | open |
+| power at 16 MS/s | 0.7 mW at typical | 0.476 mW | met |
 | sleep_current | 5 uA at fast 85 C | 3.96 uA | met |
-| wake_up: enable to the first code within 2 LSB | 250 ns | error at fast in this run; 161.8 ns at fast after the revert (signoff sim of the wake bench at fast, 502 CPU-s), 158.5 to 169.5 ns in the run of 41c62c7 | met |
+| wake_up: enable to the first code within 2 LSB | 250 ns | 159.2 to 170.8 ns | met |
 | model, logic and flow rows | | not built yet | open |
 
 Drawn core, extracted (signoff/core.toml in the same CI run):
@@ -72,13 +70,20 @@ Drawn core, extracted (signoff/core.toml in the same CI run):
 |---|---|---|---|
 | DRC, LVS of residue_amp and window_gen | zero errors, match | clean, match | met |
 | window_width: window generator alone | 12.5 ns | 15.54 to 18.35 ns with the schematic's 36 C_D units; 11.13 to 12.69 ns with 20 units (scratch, 20 units) | open |
-| amplifier_cmfb: amplifier alone | 60 deg at every corner | 89.3 to 90.3 deg | met |
+| amplifier_cmfb: amplifier alone | 60 deg at every corner | 92.8 to 93.8 deg | met |
 | planted fault: input pair's cross-coupling miswired | fails lvs | fails lvs:residue_amp | caught |
 
-Residue gain at typical 27 C, schematic against extracted: 8.003 (schematic, 36 units, code
-20, CI run) and 8.004 (extracted, 20 units, code 7, scratch residue deck); the extracted core
-was not run at the other eight points, and the schematic with 20 units gives 4.33 to 5.20 over
-the nine points (``make review``, schematic_gain).
+Residue gain at the nine points, schematic against extracted. The schematic column is the CI
+run above (36 C_D units, code 20); the extracted one is a scratch run of the residue bench
+with its cycle stretched from 37 to 47 ns, which the drawn core needs at slow, on the mirrored
+amplifier with 20 units and code 7 (design notes, Put back on the mirrored amplifier). The
+schematic with 20 units gives 4.33 to 5.20 (``make review``, schematic_gain).
+
+| Point | Schematic | Extracted |
+|---|---|---|
+| typical -40, 27, 85 C | 8.360, 8.003, 7.598 | 8.236, 7.865, 7.444 |
+| slow -40, 27, 85 C | 8.918, 8.209, 7.668 | 7.983, 7.496, 7.068 |
+| fast -40, 27, 85 C | 8.109, 7.819, 7.412 | 8.388, 8.072, 7.654 |
 
 A rebuilt amplifier and window that tracked better (7.47 to 8.70 over the nine points and
 7.556 to 8.468 over the 30 samples, signoff sim, schematic) carried part of each conversion
