@@ -100,7 +100,8 @@ def channel_deck(title, positive, negative, control, enable="{vdd}", reference="
 * The logic's 0.8 ns is split between the input bridges (0.5 ns) and the co-simulation's own
 * output delay (0.3 ns). That delay is 1 ns unless set, and at 1 ps ngspice's rejected steps
 * run back behind Icarus and stop the run. Outputs that follow others within 0.31 ns wait in
-* the co-simulation shell until then, so that d_cosim never drops a change.
+* the co-simulation shell until then, because d_cosim drops a change that another follows
+* within its own delay.
 .model akipipe_ctrl_model d_cosim simulation="ivlng" sim_args=[{cosim}] delay=0.3n
 
 * supplies and reference
@@ -404,8 +405,8 @@ Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 .control
 set num_threads=1
 save v(STROBE) v(RESIDUE) v(COMMON) v(TOP2P) v(TOP2N)
-* The transient's own operating point fails on some mismatch samples when it starts from
-* zero, and converges from the solution of a plain op.
+* A plain op first: without it the transient's operating point failed on mismatch sample 9,
+* though with it sample 21 fails there.
 op
 tran 200p {stop:.1f}n
 let output = v(TOP2P) - v(TOP2N)
