@@ -79,7 +79,7 @@ crossed: all
 # one conversion set at typical 27 C, codes printed and plotted
 CONVERT_OUT ?= build/convert
 
-convert: cosim
+convert: cosim layout
 	signoff sim signoff/akipipe.toml convert --corner typical --at temp=27 --out $(CONVERT_OUT) -j 1
 	$(PYTHON) tools/measure.py convert $(CONVERT_OUT)/spec/convert/typical_temp_27*/conversions.txt \
 		--skip 2 --vdd 1.2 --plot $(CONVERT_OUT)/codes.png
@@ -88,7 +88,7 @@ convert: cosim
 RELTOL_OUT  ?= build/reltol
 RELTOL_JOBS ?= 3
 
-reltol: cosim
+reltol: cosim layout
 	$(PYTHON) tools/ramp.py --jobs $(RELTOL_JOBS) compare --out $(RELTOL_OUT)
 
 signoff: all

@@ -801,9 +801,9 @@ capacitor between almost every pair of nets. tools/reduce_extracted.py merges fi
 every terminal into one device with ng fingers (keeping pre_layout = 0), merges parallel MIM
 units, and moves couplings under 1 fF to ground on both of their nets. signoff/core.toml
 simulates that netlist (``extracted``), and signoff checks it against the schematic. The
-channel's benches in signoff/akipipe.toml still simulate the schematics, for the reason under
-Offset of the drawn amplifier. The channel's wire loads (Cw lines) sit on nets between blocks, which are not drawn,
-so they stay. Figures below are scratch runs of the residue deck at typical 27 C on the
+channel's benches in signoff/akipipe.toml simulate the same netlist since the put back (Put
+back with the outputs apart). The channel's wire loads (Cw lines) sit on nets between blocks,
+which are not drawn, so they stay. Figures below are scratch runs of the residue deck at typical 27 C on the
 extracted core, or the window bench of signoff/core.toml, unless a run is named.
 
 =====================================  ===============  ==================================
@@ -840,9 +840,9 @@ C_D with the drawn wiring
    once DONE waits for the amplifier, below; 12.69 ns at slow once DONE's stages were drawn).
    The schematic with 20 units and no layout gives 4.63 at typical 27 C and 4.33 to 5.20 over
    the nine points (``make review``, schematic_gain, with code 7), so the wiring
-   is about 42% of the timed nodes' capacitance. Because the channel still runs on the
-   schematics (Offset of the drawn amplifier), the netlist keeps 36 units and code 20, and the
-   drawn array follows it.
+   is about 42% of the timed nodes' capacitance. While the channel ran on the schematics
+   (Offset of the drawn amplifier) the netlist kept 36 units and code 20; with the put back
+   (Put back with the outputs apart) it has 20 units and code 24.
 
 Stage two on a connected amplifier
    The first conversions on the extracted core came out 3.7 LSB high at +0.4 V and 5.7 LSB
@@ -922,11 +922,10 @@ Put back on the mirrored amplifier
    The common-mode loop kept 91.0 to 131.2 degrees. The convert set at typical came out 1.1 LSB
    off (-0.95 V gave code 24, +0.98 mV gave 513, and +-0.4 V were 0.7 LSB off late in the set,
    0.3 LSB early), with 20.54 ns of margin against 22.91 ns on the schematic. So the channel
-   stays on the schematics: function_typical and residue_linearity would fail on the extracted
-   core, and residue_gain spreads wider than on the schematic (6.67 to 8.42 against 7.41 to
-   8.92, both outside 7.76 to 8.24). doc/attempts/put_back_extracted_core.patch holds the
-   change. Next, the residue deck wants a cycle that fits the drawn core at slow, and the
-   conversion timing at slow wants a run on the extracted core before it goes back.
+   stayed on the schematics: function_typical and residue_linearity would have failed on the
+   extracted core, and residue_gain spread wider than on the schematic (6.67 to 8.42 against
+   7.41 to 8.92, both outside 7.76 to 8.24). The change was kept as a patch in doc/attempts
+   until it went in with the outputs apart (below).
 
    ===================================================  ====================  ======
    Run (extracted core, signoff sim)                    Result                CPU s
@@ -971,6 +970,80 @@ Put back on the mirrored amplifier
    CI run of c9b2b6e gave 3.3 LSB and 15.20 ns at slow -40 C and 11.35 ns at slow 85 C on the
    schematic. These three convert runs at slow (signoff sim, 2511 CPU-s) and the nine points
    with the stretched deck (901 CPU-s) are user times of the command.
+
+Outputs after release
+   On the extracted core the released outputs kept moving: at typical 27 C the stage-two value
+   fell from 356.6 to 352.3 mV in the 2 ns after release and on by 0.5 mV a nanosecond, the
+   drift taking the sign of the residue. After release the core is off, the fold nodes empty
+   through the PMOS cascodes, and the inner nodes rise about 200 mV. In the layout each inner
+   node's track ran beside its output's track for 52 and 60 um at 0.99 um, 8.7 fF a side, and
+   the inner node's drops beside the output's. With those two couplings deleted from the
+   netlist the output stayed at 352.3 mV from 1 to 3 ns after release. This is why the 37 ns
+   deck (read 4 ns after release) gave 8.009 where the 47 ns one gave 7.865 on the same
+   netlist, and it is a likely part of the history dependence of the convert set. The outputs
+   now take the quiet track nearest their row (NEAR_ROW in tools/layout_core.py), with the
+   bias lines between them and the inner nodes and their drops short: 2.8 fF a side, and the
+   value falls 1.2 mV in the 2 ns after release and 0.6 mV in the next 3 ns. On the 37 ns deck
+   the deviation went from 6.71 to 2.73 mV. Holding the inner nodes on VCM2 after release also
+   stopped the drift in a probe (an ideal switch from the deck), but it kicked the output by
+   2.3% as it closed and would hold the inner nodes on VCM2 in power-down too, where they
+   leak into that hold, so the layout carries the fix.
+
+Residue cycle for the drawn core
+   The residue deck's cycle is now 47 ns: it reads stage two 41 ns into the cycle, which leaves
+   the drawn core at slow its 4.0 ns from GO to WIN, a window of up to 12.7 ns and about 3 ns
+   of release. The deck costs about 27% more CPU than with 37 ns.
+
+Put back with the outputs apart
+   With the outputs apart and the 47 ns deck, the trim search at typical 27 C ran codes 6, 7
+   and 8 (7.748, 7.808, 7.723), a scan ran 11, 16, 20 and 24 (7.886, 7.846, 7.920, 7.973), and
+   the search from 24 ran 23 and 25 (8.072, 8.047) and kept 24. The steps are still compressed
+   and not monotonic (Trim plates). The channel's benches now simulate the extracted
+   residue_amp and window_gen (signoff/akipipe.toml, cell entries), with 20 C_D units a ramp
+   and code 24. The convert set at typical gave every code equal to its ideal code (0.3 LSB,
+   the worst of them the +-0.4 V inputs at 0.3 LSB of quantisation), where the first put back
+   gave 1.1 LSB, and +-0.4 V gave the same codes early and late in the set.
+
+   ============  ======================  ======================  ======================
+   Point         Schematic, code 20      Extracted, code 24      cmfb, extracted
+   ============  ======================  ======================  ======================
+   typical -40   8.360, 2.62 mV          8.346, 2.23 mV          95.1 deg
+   typical 27    8.003, 2.26 mV          7.973, 1.49 mV          98.2 deg
+   typical 85    7.598, 1.83 mV          7.557, 1.36 mV          102.5 deg
+   slow -40      8.918, 4.11 mV          8.143, 2.03 mV          113.9 deg
+   slow 27       8.209, 2.72 mV          7.648, 2.41 mV          122.3 deg
+   slow 85       7.668, 3.22 mV          7.209, 2.54 mV          131.2 deg
+   fast -40      8.109, 3.77 mV          8.419, 4.92 mV          91.0 deg
+   fast 27       7.819, 2.94 mV          8.100, 3.88 mV          91.6 deg
+   fast 85       7.412, 2.37 mV          7.681, 3.05 mV          91.6 deg
+   ============  ======================  ======================  ======================
+
+   The schematic column is the CI run of 0f30e02 (36 units, code 20, 37 ns deck), the extracted
+   one the signoff sim run below (20 units, code 24, 47 ns deck). Over temperature the extracted
+   gain still falls 9.9% at typical and 11.5% at slow from -40 to 85 C, so residue_gain stays
+   open. At slow the convert set came out 1.3 LSB off at -40 C with 11.97 ns of margin, and
+   3.0 LSB at 85 C with 7.73 ns (codes 3 apart either side of the stage-one thresholds at 0 and
+   0.5 V, where the gain is 7.21). At typical 27 C the wake bench gave its first valid code at
+   165.9 ns, the power bench 0.513 mW (0.302 mW of it the Liberty estimate of the logic, against
+   0.300 mW in the CI run of 0f30e02, so the drawn core adds about 35 uW of switched wiring),
+   and the sleep bench 1.16 uA.
+
+   ====================================================  =====================  ======
+   Run (signoff sim unless named, extracted)             Result                 CPU s
+   ====================================================  =====================  ======
+   residue at typical, 37 ns deck, first layout          8.009, 6.71 mV         139
+   probes of the first integration, one of five runs     outputs after release  56
+   residue at typical, 37 ns deck, outputs apart         7.850, 2.73 mV         --
+   trim from code 7, three codes side by side            7                      364
+   scan of codes 11, 16, 20 and 24, side by side         7.846 to 7.973         523
+   trim from code 24, three codes side by side           24                     385
+   residue and cmfb at the nine points, four at a time   table above            1186
+   convert at typical 27 C                               0.3 LSB                1113
+   wake, power and sleep at typical 27 C, three at once  165.9 ns, 0.513 mW     1570
+   convert at slow -40 and 85 C, two at once             1.3 and 3.0 LSB        1903
+   ====================================================  =====================  ======
+
+   The CPU figures are the user time of each command; the run marked -- was not timed.
 
 Trim plates
    When the trim rows held more units than one row, the plates' wiring ran to switches in

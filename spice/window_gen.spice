@@ -155,7 +155,7 @@ XMCA1 SWITCH1 CASCODENH DRAIN1 VSS sg13_lv_nmos w=1u l=1u m=3 ; holds the starvi
 XMST1 DRAIN1 STARVENH VSS VSS sg13_lv_nmos w=1u l=1u m=3 ; three units, 11 uA
 XIKN1 START KICKNB VDD VSS window_gen_inv wn=1u wp=2u
 XMKN KICKNB STARVENH KICKNB VSS sg13_lv_nmos w=0.41u l=1u ; returns the gate charge the starving units take
-XCD1 TIMED1 VSS cap_cmim w=1.2u l=1.2u m=36 ; C_D in array units u2, 40 at code 16, gain 8 on the schematic; the drawn wiring wants 20
+XCD1 TIMED1 VSS cap_cmim w=1.2u l=1.2u m=20 ; C_D in array units u2; with the drawn wiring, about 42% of the timed node, code 24 gives 7.97 at typical
 XDET1A TIMED1 SENSE1 VDD VSS window_gen_detect ; trips at 0.44 VDD, same cell on both ramps
 XDET1B SENSE1 SENSE1B VDD VSS window_gen_inv wn=1u wp=2u
 XDET1C SENSE1B ARM2 VDD VSS window_gen_inv wn=1u wp=2u
@@ -168,7 +168,7 @@ XMST2 DRAIN2 STARVEPH VDD VDD sg13_lv_pmos w=2u l=2u ng=2 m=3 ; three units, 11 
 XIKP1 ARM2 KICKPA VDD VSS window_gen_inv wn=1u wp=2u
 XIKP2 KICKPA KICKPB VDD VSS window_gen_inv wn=1u wp=2u
 XMKP KICKPB STARVEPH KICKPB VDD sg13_lv_pmos w=2.2u l=2u ; returns the gate charge the starving units take
-XCD2 TIMED2 VSS cap_cmim w=1.2u l=1.2u m=36
+XCD2 TIMED2 VSS cap_cmim w=1.2u l=1.2u m=20
 XDET2A TIMED2 SENSE2 VDD VSS window_gen_detect
 XDET2B SENSE2 FINISH VDD VSS window_gen_inv wn=1u wp=2u
 

@@ -32,6 +32,7 @@ def deck_columns(cycles, gains, bows=None, step=0.1e-9, scale=0.42):
     """Stage-two output as the residue deck makes it: the warm-up cycle first and unread."""
     period = make_benches.RESIDUE_PERIOD_NS * 1e-9
     start = make_benches.RESIDUE_START_NS * 1e-9
+    read_at = make_benches.RESIDUE_READ_NS * 1e-9
     cycles = [cycles[0]] + list(cycles)
     gains = [gains[0]] + list(gains)
     bows = [0.0] + ([0.0] * (len(cycles) - 1) if bows is None else list(bows))
@@ -39,13 +40,13 @@ def deck_columns(cycles, gains, bows=None, step=0.1e-9, scale=0.42):
     strobe, output = np.zeros_like(time), np.zeros_like(time)
     residue, common = np.zeros_like(time), np.zeros_like(time)
     for index, ((res, cm), gain, bow) in enumerate(zip(cycles, gains, bows)):
-        # each cycle's residue and common mode are set 35 ns into the cycle before
-        moved = 0.0 if index == 0 else start + period * (index - 1) + 35e-9
+        # each cycle's residue and common mode are set 4 ns after the read of the cycle before
+        moved = 0.0 if index == 0 else start + period * (index - 1) + read_at + 4e-9
         residue[time >= moved] = res
         common[time >= moved] = cm
         if index == 0:
             continue
-        read = start + period * index + 31e-9
+        read = start + period * index + read_at
         value = gain * res + bow
         output[(time >= read - 10e-9) & (time < read + 1e-9)] = -value * scale
         output[(time >= read + 1e-9) & (time < read + 5e-9)] = (-value + 0.5) * scale

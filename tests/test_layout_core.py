@@ -125,3 +125,20 @@ def test_each_amplifier_row_is_its_own_mirror_image(monkeypatch):
 def test_unknown_block_fails():
     with pytest.raises(SystemExit, match="unknown block"):
         layout_core.main(["nokit_block"])
+
+
+def test_amplifier_outputs_sit_apart_from_the_inner_nodes(tmp_path):
+    # After release the inner nodes swing about 200 mV, so each output takes the quiet slot
+    # nearest its row, with other quiet tracks between it and its inner node.
+    _, drawing = layout_core.draw("residue_amp", tmp_path)
+    shared = 0
+    for _, chosen in drawing.assignments:
+        slots = {key: number for key, (number, _, _) in chosen.items() if isinstance(key, str)}
+        if "OUTP" not in slots:
+            continue
+        quiet = [number for key, number in slots.items() if key in layout_core.SENSITIVE["residue_amp"]]
+        assert slots["OUTP"] == max(quiet)
+        if "INNERP" in slots:
+            shared += 1
+            assert slots["OUTP"] - slots["INNERP"] >= 4
+    assert shared >= 1

@@ -161,3 +161,39 @@ def test_tracking_error_shows_a_code_offset():
 def test_tracking_without_codes_fails():
     with pytest.raises(review.ReviewError):
         review.tracking_error([], time=np.arange(3.0), vin=np.zeros(3))
+
+
+def project(tmp_path, drawn=True):
+    (tmp_path / "spice").mkdir()
+    for cell in review.CELLS:
+        (tmp_path / "spice" / f"{cell}.spice").write_text(f"* {cell}\n")
+    if drawn:
+        (tmp_path / "build" / "extracted").mkdir(parents=True)
+        for cell in kit.DRAWN:
+            (tmp_path / "build" / "extracted" / f"{cell}.reduced.spice").write_text("* reduced\n")
+    return tmp_path
+
+
+def test_review_decks_simulate_the_channels_netlists(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "ROOT", project(tmp_path))
+    deck = review.localise("* deck\n.end\n", "typical", 27)
+    for cell in review.CELLS:
+        if cell in kit.DRAWN:
+            assert f".include {tmp_path}/build/extracted/{cell}.reduced.spice\n" in deck
+        else:
+            assert f".include {tmp_path}/spice/{cell}.spice\n" in deck
+    assert "/spice/residue_amp.spice" not in deck and "/spice/window_gen.spice" not in deck
+
+
+def test_schematic_review_decks_simulate_every_schematic(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "ROOT", project(tmp_path))
+    deck = review.localise("* deck\n.end\n", "typical", 27, schematic=True)
+    assert "reduced" not in deck
+    for cell in review.CELLS:
+        assert f".include {review.ROOT}/spice/{cell}.spice\n" in deck
+
+
+def test_review_deck_without_the_extraction_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "ROOT", project(tmp_path, drawn=False))
+    with pytest.raises(review.ReviewError, match="run make layout"):
+        review.localise("* deck\n.end\n", "typical", 27)

@@ -51,7 +51,7 @@ def deck_text(bench, seed=None):
 
 def run(bench, names, corner, temp, out, seed=None, cells=None):
     mismatch = seed is not None
-    deck = review.localise(deck_text(bench, seed), corner, temp, mismatch=mismatch)
+    deck = review.localise(deck_text(bench, seed), corner, temp, mismatch=mismatch, schematic=True)
     if cells is not None:
         for path in sorted(pathlib.Path(cells).glob("*.spice")):
             deck = deck.replace(f".include {ROOT}/spice/{path.name}\n",

@@ -23,6 +23,10 @@ CROSSED = {
 
 
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# drawn blocks: the channel simulates their reduced extraction (make layout)
+DRAWN = ("residue_amp", "window_gen")
 
 
 class KitError(RuntimeError):
@@ -35,6 +39,19 @@ def spice_number(text):
     if not match:
         raise ValueError(f"can't read the value {text!r}")
     return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def cell_netlist(cell):
+    """The netlist of a block as the channel's benches simulate it."""
+    if cell in DRAWN:
+        path = ROOT / "build" / "extracted" / f"{cell}.reduced.spice"
+        if not path.is_file():
+            raise KitError(f"{path} is missing; run make layout")
+        return path
+    path = ROOT / "spice" / f"{cell}.spice"
+    if not path.is_file():
+        raise KitError(f"no netlist for {cell}: {path} is missing")
+    return path
 
 
 def kit_root():

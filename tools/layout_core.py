@@ -522,6 +522,11 @@ SENSITIVE = {
 }
 
 
+# A net whose neighbour swings after the amplifier releases it takes the quiet slot nearest its row,
+# so that its drops are short and bias lines lie between it and the swinging net's track.
+NEAR_ROW = {"residue_amp": {"OUTP", "OUTN"}}
+
+
 def twin_nets(block):
     """Each P net of a mirrored block and its N twin, mapped both ways."""
     stems = TWINS.get(block, ())
@@ -987,6 +992,8 @@ class Drawing:
             if self.twins:
                 quiet, jogs = self.twin_tracks(index, intervals, trunk_x, sensitive)
                 self.jogs.append(jogs)
+            # nets that must stay away from other quiet tracks take the slots nearest their row
+            quiet.sort(key=lambda shared: any(key in NEAR_ROW.get(self.block, ()) for *_, key in shared))
             for number_, shared in enumerate(quiet):
                 for low, high, key in shared:
                     chosen[key] = (2 * number_ + 1, low, high)

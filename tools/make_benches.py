@@ -284,7 +284,10 @@ rusage time"""
 
 
 RESIDUE_CODE = 8                    # stage-one code held during the residue bench
-RESIDUE_PERIOD_NS = 37.0
+# The read waits for the drawn core at slow: WIN opens 4.0 ns after GO and lasts up to 12.7 ns,
+# and the outputs are released about 3 ns after WIN falls.
+RESIDUE_READ_NS = 41.0
+RESIDUE_PERIOD_NS = RESIDUE_READ_NS + 6.0
 RESIDUE_START_NS = 20.0
 
 
@@ -307,7 +310,8 @@ def residue_deck(cycles=None, trim_code=None, title="residue", code=RESIDUE_CODE
     cycles = [cycles[0]] + list(cycles)
     trim = (".include benches/trim_code.inc" if trim_code is None
             else f".param trim_code={trim_code}")
-    period = RESIDUE_PERIOD_NS
+    period, read = RESIDUE_PERIOD_NS, RESIDUE_READ_NS
+    reset = read + 5
     stop = RESIDUE_START_NS + period * len(cycles)
 
     def steps(values, offset):
@@ -330,7 +334,7 @@ def residue_deck(cycles=None, trim_code=None, title="residue", code=RESIDUE_CODE
     # The code is applied after ARM falls, as the control does: cdac1's moving drivers are
     # off during tracking only because UP and DN are low then.
     stage_one = "\n".join(
-        level(f"V{side}1_{bit}", f"{side.upper()}1_{bit}", 12, 36, True)
+        level(f"V{side}1_{bit}", f"{side.upper()}1_{bit}", 12, reset, True)
         if (value if side == "up" else 1 - value) else f"V{side}1_{bit} {side.upper()}1_{bit} 0 0"
         for bit, value in reversed(list(enumerate(bits))) for side in ("up", "dn"))
     stage_two = "\n".join(
@@ -358,18 +362,17 @@ Vinp VINP_SOURCE 0 pwl({steps(plus, 15)})
 Vinn VINN_SOURCE 0 pwl({steps(minus, 15)})
 Rinp VINP_SOURCE VINP 50
 Rinn VINN_SOURCE VINN 50
-Vresidue RESIDUE 0 pwl({steps([res for res, _ in cycles], 35)})
-Vcommon COMMON 0 pwl({steps([common for _, common in cycles], 35)})
+Vresidue RESIDUE 0 pwl({steps([res for res, _ in cycles], read + 4)})
+Vcommon COMMON 0 pwl({steps([common for _, common in cycles], read + 4)})
 
-* sequence: sample at 9 ns, window from 13 ns, read at 31 ns, bit 6 at 32 ns, reset at 36 ns
-* The read waits for a 13.5 ns window at slow, 85 C and the amplifier's 1.3 ns release.
+* sequence: sample at 9 ns, window from 13 ns, read at {read:g} ns, bit 6 at {read + 1:g} ns, reset at {reset:g} ns
 {level("Vclk", "CLK_SOURCE", 9, 29, True)}
 Rclk CLK_SOURCE CLK 50
-{level("Varm", "ARM", 10.6, 36, False)}
-{level("Vgo", "GO", 13, 36, True)}
-{level("Vrst2", "RST2", 13, 36, False)}
-{level("Vstep", "UP2_6", 32, 36, True)}
-{level("Vstrobe", "STROBE", period + 31, period + 34.5, True)}
+{level("Varm", "ARM", 10.6, reset, False)}
+{level("Vgo", "GO", 13, reset, True)}
+{level("Vrst2", "RST2", 13, reset, False)}
+{level("Vstep", "UP2_6", read + 1, reset, True)}
+{level("Vstrobe", "STROBE", period + read, period + read + 3.5, True)}
 Vclkc1 CLKC1 0 0
 Vclkc2 CLKC2 0 0
 

@@ -193,10 +193,11 @@ def compare(out, jobs, segment=COMPARE_SEGMENT, corners=COMPARE_CORNERS, low=CAN
 
     # the cells are read once, so a block edited during the runs cannot split them
     netlist = out / "cells.spice"
-    missing = [cell for cell in CELLS if not (ROOT / "spice" / f"{cell}.spice").is_file()]
-    if missing:
-        raise RampError(f"no schematic for {', '.join(missing)}")
-    netlist.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS))
+    try:
+        paths = [kit.cell_netlist(cell) for cell in CELLS]
+    except kit.KitError as error:
+        raise RampError(str(error)) from error
+    netlist.write_text("".join(path.read_text() for path in paths))
 
     runs = {}
     for reltol in (reference, low):

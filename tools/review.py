@@ -25,13 +25,19 @@ class ReviewError(RuntimeError):
     pass
 
 
-def localise(deck, corner, temp, mismatch=False):
-    """Corner header and every block netlist, with the project's paths made absolute."""
+def localise(deck, corner, temp, mismatch=False, schematic=False):
+    """Corner header and every block netlist, with the project's paths made absolute: the
+    netlists the channel's benches simulate, or every schematic."""
     deck = (deck.replace("$ROOT", str(ROOT))
             .replace(".include spice/", f".include {ROOT}/spice/")
             .replace(".include benches/", f".include {ROOT}/benches/"))
     title, body = deck.split("\n", 1)
-    cells = "".join(f".include {ROOT}/spice/{cell}.spice\n" for cell in CELLS)
+    try:
+        paths = [ROOT / "spice" / f"{cell}.spice" if schematic else kit.cell_netlist(cell)
+                 for cell in CELLS]
+    except kit.KitError as error:
+        raise ReviewError(str(error)) from error
+    cells = "".join(f".include {path}\n" for path in paths)
     header = kit.header(corner, temp)
     if mismatch:
         process = kit.corner(corner)["process"]
@@ -339,6 +345,7 @@ def crossed_runs():
 # name: (deck, figures, [(corner, temp, variant)], summary over [(run, figures)] or None);
 # the variant is a mismatch seed for the runs in MISMATCH, else what the deck builder takes
 MISMATCH = {"offset"}
+SCHEMATIC = {"schematic_gain"}
 RUNS = {
     "crossed_residue": (lambda seed: make_benches.residue_deck(), residue_figures,
                         crossed_runs(), None),
@@ -369,7 +376,8 @@ def run_one(name, corner, temp, variant, out):
     build, figures, _, _ = RUNS[name]
     label = f"{corner}_{temp}" + ("" if variant is None else f"_{variant}")
     folder = out / name / label
-    deck = localise(build(variant), corner, temp, mismatch=name in MISMATCH)
+    deck = localise(build(variant), corner, temp, mismatch=name in MISMATCH,
+                    schematic=name in SCHEMATIC)
     log = kit.run_ngspice(deck, folder)
     return figures(folder, log, kit.corner(corner)["vdd"])
 

@@ -30,7 +30,7 @@ The code is D = 64·D1 + D2 − 32, clamped to 0 to 1023 (offset binary, 1.953 m
 | IREF | in | 10 uA bias reference into an NMOS diode; on at least 100 ns before EN rises and for at least eight CLK periods (500 ns) after EN falls |
 | CLK | in | 16 MHz sample clock, sampling on the rising edge; may run or stop in power-down |
 | EN | in | high runs, low powers down; asynchronous |
-| TRIM[4:0] | in | gain trim code; 20 is the code picked at typical |
+| TRIM[4:0] | in | gain trim code; 24 is the code picked at typical |
 | DOUT[9:0], DVALID | out | code of the last sample; DVALID pulses once per conversion |
 | VDD, VSS | supply | 1.2 V ± 10% |
 
@@ -113,12 +113,10 @@ dummies, whole rows of one ramp in the order ABBABAAB. signoff/core.toml checks 
 (KLayout DRC, LVS through Magic and Netgen, one row on each block alone) on their extraction,
 reduced by tools/reduce_extracted.py (fingers merged, couplings under 1 fF grounded).
 
-The channel's benches still simulate the schematics. With the mirrored amplifier, 20 C_D units
-and trim code 7, the extracted core converted the test set at typical within 1.1 LSB against
-the 1 LSB of function_typical, and at slow its window and release outlast the residue bench's
-37 ns cycle (signoff/pending, layout_put_back; doc/attempts/put_back_extracted_core.patch).
-doc/design_notes.rst, sections Drawn core to Put back on the mirrored amplifier, tells what
-the extraction changed.
+Every channel and residue bench simulates this extracted core, with 20 C_D units a ramp and
+trim code 24. Each amplifier output takes the quiet track nearest its row, apart from its inner
+node, which swings after release (design notes, Outputs after release). doc/design_notes.rst,
+sections Drawn core to Put back with the outputs apart, tells what the extraction changed.
 
 ![residue_amp layout](doc/layout_residue_amp.png)
 
