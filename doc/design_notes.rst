@@ -125,7 +125,11 @@ CPU per run
    by side and picked 20, while the second round of ramp segments, the wake decks and the
    power deck shared the machine at a load of 17. The run of 1c326b6 took 64 minutes, and the
    run of d3ea146, with the spacing co-simulation shell, 47 minutes: its ramps took 3579 CPU-s
-   at fast (eight segments, four at a time), and no bench came near its time limit.
+   at fast (eight segments, four at a time), and no bench came near its time limit. The run of
+   937cfb3, the first on the extracted core with the 47 ns residue deck, took 77 minutes and
+   30,843 CPU-s of user time, with up to two ngspice runs of another task beside it. Its ramps
+   took 4672 to 4722 CPU-s a corner, the convert runs 1324 to 1498 s, the wake runs 1840 to
+   1905 s and the power run 2531 s, each as ngspice counts it, on a machine loaded to about 13.
 
 Ramp in segments
    The ramp now runs as eight segments of eight steps side by side (tools/ramp.py, four ngspice
@@ -335,8 +339,9 @@ Operating points of the mismatch samples
    In the CI run of d3ea146 sample 9 gave 8.554, but sample 21, which had converged from zero
    before, failed the transient's operating point after the op, and a plain transient of its
    deck converges. A deck that retries cannot help under signoff, which counts the first
-   attempt's error lines, so sample 21 stands as an error in the pending list with the
-   mismatch rows.
+   attempt's error lines, so sample 21 stood as an error in the pending list with the
+   mismatch rows. On the extracted core with the 47 ns deck every one of the 30 samples
+   converged after the op (CI run of 937cfb3, sample 21 at 9.505 and 4.18 mV), so the op stays.
 
 Tolerance of the code-only benches
    One ramp segment at reltol = 1e-3 took 182 to 207 CPU-s against 940 to 983 s at 1e-5 (make
@@ -392,7 +397,7 @@ Gain at the channel's own alpha
    the trim at the top of its range. C_D went from 34 to 36 units; the trim search at typical
    then reads 7.36 at code 0, 8.37 at code 31 and picked code 20 (sign-off run of the trim bench
    at typical, schematic). With the 10 Gohm shunt in the residue deck the same search reads
-   7.997 at code 19 and 8.020 at code 20 and picks 19, which is now the committed code
+   7.997 at code 19 and 8.020 at code 20 and picks 19, which was then the committed code
    (`signoff sim` of the trim bench at typical, schematic, 2026-12-20).
 
 Trim search on the bench's own integrations
@@ -539,9 +544,9 @@ Gain budgets
 The residue gain is G = alpha1 (Gm/Gm_r) (C_D/C_A2) (VDD/V_X), so every share below is a ratio
 of like parts. The budgets come first, and the measured column names the run. The measured
 figures are block runs (tools/blocks.py, schematic) of the rebuilt amplifier and window
-described under Rebuilt amplifier and window, which is not in the design: it corrupted the
-channel's samples (see Memory of the rebuilt amplifier), so the channel still has the first
-cut's amplifier and window, whose drift is described under Gain tracking over corners.
+described under Rebuilt amplifier and window. The memory they left in the channel is removed
+(Inner tie of the rebuilt amplifier), but they are not drawn yet, so the design still has the
+first cut's amplifier and window, whose drift is described under Gain tracking over corners.
 
 The degeneration follows gm R/2 >= drift/0.8% - 1. The sizing tables (``make tables``,
 gm_ratio_summary.csv) give a drift of -3.21% to +2.32% over the nine points for a 0.5 um
@@ -632,6 +637,7 @@ Gain tracking over corners
                                        slow -40 C +6.7%
    rebuilt, 4 uA fixed sink            7.37 to 8.53         17.9 mV (slow)      5 of 9
    rebuilt, 16 uA sink, reset fixes    7.47 to 8.70         6.5 mV              6 of 9
+   rebuilt, PMOS inner tie, code 20    7.448 to 8.695       7.01 mV             5 of 9
    ==================================  ===================  ==================  ==========
 
 Crossed corners
@@ -641,9 +647,13 @@ Crossed corners
    ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with bcs passives at -40 C and ff with
    wcs passives at 85 C. Every block works there. The residue gain with code 19 is 8.505,
    7.153, 8.579 and 7.843, so it misses the specification's 7.76 to 8.24 at three of the four,
-   the worst at ff and 1.08 V, 3.5% below the 7.41 of the fast corner at 1.32 V. Deviation is 2.1 to 3.3 mV, the common-mode loop keeps 89 to 102
-   degrees and the held lines move under 0.07 mV in 20 us (schematic). The misses stand in the
-   pending list with the gain rows.
+   the worst at ff and 1.08 V, 3.5% below the 7.41 of the fast corner at 1.32 V. Deviation is
+   2.1 to 3.3 mV, the common-mode loop keeps 89 to 102 degrees and the held lines move under
+   0.07 mV in 20 us (schematic). On the extracted core with code 24 and the 47 ns deck (make
+   crossed on commit 937cfb3, 616 CPU-s for the twelve runs, three at a time) the gain is
+   8.286, 7.359, 8.217 and 7.700, inside only with the bcs passives, within 2.37 to 3.51 mV,
+   with 92.0 to 108.4 degrees and under 0.08 mV of droop. Every block works at the crossings,
+   and the misses stand in the pending list with the gain rows.
 
 Rebuilt amplifier and window
    The amplifier and window were rebuilt to the degeneration rule: a 40u/0.5u pair at 150 uA a
@@ -669,10 +679,91 @@ Memory of the rebuilt amplifier
    had missed it because it holds RST2 high from the end of each integration to the next GO,
    which resets the amplifier's inner nodes before every sample, while the control raises RST2
    only at the sampling edge. A tie between the two inner nodes while the core is off and
-   released cut the error only to 6.7 mV, so the path is elsewhere (the input pair has 5.5
-   times the first cut's gate area, and its floating source and drain nodes are the next
-   suspects). The rebuilt amplifier and window are kept out of the design until this is found,
-   and doc/attempts holds them as a patch against this revision.
+   released cut the error only to 6.7 mV, and the input pair's floating source and drain nodes
+   (5.5 times the first cut's gate area) were the next suspects. The cause and the fix are under
+   Inner tie of the rebuilt amplifier, and doc/attempts holds the blocks with that fix as a
+   patch against the current revision.
+
+Inner tie of the rebuilt amplifier
+   The memory came through the pair's drains, not its sources. After DONE, stage one's code is
+   cleared, and until ARM the top plates carry the uncoded input (-232 mV for +0.3 V). The tails
+   are off and the pair's sources float at about 0.59 V, so the side with the higher gate
+   conducts and pulls its fold node, and through the fold switch its inner node, towards them.
+   After a +0.3 V conversion the two sides were 41 mV apart at the next sampling edge, and 35 mV
+   the other way after -0.3 V. PHI then steps both nodes onto VCM2 just after the sampling edge,
+   and that difference reaches the floating top plates through the pair's drain capacitance. The
+   inner tie was meant to remove it, but once the outputs are released the fold and inner nodes
+   sit at 0.89 V, where the tie's 1u/0.13u NMOS has 19 Mohm. A PMOS of the same size has
+   3.5 kohm there and 41 kohm at VCM2 (operating points at typical). The sources play no part,
+   and at every WIN they are within 0.004 mV of each other.
+
+   In the attempt the tie is now that PMOS, driven by ON. Its old gate, the NOR of CONNECT and
+   ON, was the complement of ON, since ON already covers CONNECT, so the NOR is gone. The two sides now meet
+   within 1 uV at every sampling edge. The table gives stage one's residue on the top plates as
+   WIN rises, from channel probes of six conversions (typical 27 C, schematic). The first cut
+   runs with its own 36 C_D units and code 20, the rebuilt blocks with 72 units and code 19.
+
+   ===================================  ==============================================  ======
+   Amplifier                            Residue (mV) for +0.3, +0.3, +0.3, -0.3,        CPU s
+                                        +0.3 and +0.3 V
+   ===================================  ==============================================  ======
+   first cut                            +10.822, +10.816, +10.816, -10.824, +10.823,    289
+                                        +10.816
+   rebuilt, no tie                      +9.900, +8.486, +8.305, -10.956, +10.537,       316
+                                        +8.627
+   rebuilt, NMOS tie (the attempt)      +9.897, +7.984, +7.857, -11.386, +11.020,       305
+                                        +8.171
+   rebuilt, PMOS tie                    +9.635, +9.620, +9.618, -9.622, +9.620, +9.610  383
+   ===================================  ==============================================  ======
+
+   With the NMOS tie the same probe converted +0.3 V to 666, 666, 664 and 666 and -0.3 V to
+   359, where the first cut and the PMOS tie give 665 and 358 every time. The NMOS tie left the
+   sides 41 mV apart where no tie left 29 to 34 mV, so it did not help. These probes give
+   smaller errors than the figures under Memory of the rebuilt amplifier (1.4 mV in the second
+   conversion without a tie, not 7.3 mV), and the difference was not traced. A PMOS between the
+   two fold nodes beside the NMOS tie also removed the memory (+9.579 to +9.594 mV, 373 CPU-s),
+   but it left the NMOS tie in place doing nothing. The rebuilt pair's gate capacitance lowers
+   stage one's residue by 11% against the first cut, which C_D and the trim take up. At slow
+   -40 C with code 20 the same probe read +9.910, +9.911, -9.917, +9.915 and +9.908 mV from the
+   second conversion on (346 CPU-s). Its first conversion after the operating point read
+   +7.894 mV and gave code 664, which was not traced. The convert set skips its first two
+   conversions.
+
+   The channel's configuration still names the first cut's drawn core, so the figures below are
+   all on the schematics (``signoff sim --schematic``) and the rebuilt blocks still have to be
+   drawn. tools/layout_core.py cannot place the rebuilt amplifier yet, because XMSRCP's 182
+   fingers do not split into its six pieces, and with the patch applied three of the layout
+   tests fail for that reason. The trim search at typical 27 C ran codes 18 to 21 (7.926,
+   7.960, 7.992 and 8.027) and picked code 20, which the patch carries.
+
+   ============  ======================  ==========
+   Point         Gain, deviation         cmfb
+   ============  ======================  ==========
+   typical -40   8.193, 5.42 mV          86.0 deg
+   typical 27    7.992, 4.98 mV          86.4 deg
+   typical 85    7.749, 4.52 mV          86.8 deg
+   slow -40      8.695, 5.35 mV          80.1 deg
+   slow 27       8.194, 3.28 mV          83.9 deg
+   slow 85       7.871, 2.67 mV          85.3 deg
+   fast -40      7.771, 7.01 mV          86.6 deg
+   fast 27       7.700, 6.09 mV          86.7 deg
+   fast 85       7.448, 5.31 mV          87.3 deg
+   ============  ======================  ==========
+
+   Five of the nine points are within 7.76 to 8.24. The convert set at typical 27 C gave every
+   code equal to its ideal code (0.3 LSB, the quantisation of the +-0.4 V inputs), with 25.13 ns
+   of margin to the next sample, and +-0.4 V gave the same codes early and late in the set.
+
+   ===================================================  =====================  ======
+   Run (signoff sim, schematic)                         Result                 CPU s
+   ===================================================  =====================  ======
+   trim at typical 27 C, two codes at a time            code 20                615
+   residue and cmfb at the nine points, two at a time   table above            1371
+   convert at typical 27 C                              0.3 LSB, 25.13 ns      1136
+   ===================================================  =====================  ======
+
+   The CPU figures are the user time of each command, or of ngspice for the probes, with the
+   continuous-integration runs sharing the machine.
 
 Residue bench timing
    Driving the residue bench's RST2 only from the sampling edge to GO, as the control does,
@@ -1044,6 +1135,12 @@ Put back with the outputs apart
    ====================================================  =====================  ======
 
    The CPU figures are the user time of each command; the run marked -- was not timed.
+
+   The CI run of 937cfb3 gave the same nine points and the same convert figures. There the
+   convert set was within 1.3 LSB at slow (-40 C) and 1.0 LSB at fast (85 C), the ramp within
+   0.50 LSB at typical and slow and 1.50 LSB at fast, the 30 mismatch samples within 0.79 to
+   7.65 mV of their lines (gain 5.953 to 12.324), and function_corners, ramp_corners and
+   residue_linearity_mismatch are met on the extracted core.
 
 Trim plates
    When the trim rows held more units than one row, the plates' wiring ran to switches in

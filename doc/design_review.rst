@@ -110,13 +110,13 @@ is still open, the case stands in signoff/pending.
    * - R15
      - With one trim code the residue gain spans 7.41 (fast 85 C) to 8.93 (slow -40 C), because the replica follows the amplifier's Gm only in part and gm R/2 = 0.4 passes 71% of each difference.
      - blocking
-     - Attempted: degeneration from the measured drift (gm R/2 = 3.2 for a 0.5 um pair against 2 um replica devices, whose gm ratio drifts -3.21% to +2.32%), a replica of pair, degeneration and tail switches at 1/5 of the current. It gave 7.47 to 8.70 (6 of 9 points) but carried each conversion into the next sample in the channel, so it is not in the design (design notes, Memory of the rebuilt amplifier).
-     - Sizing tables print the gm ratio at the nine points; ``make blocks``; residue bench at every corner and temperature (first cut 7.41 to 8.93, signoff sim, schematic). Open in signoff/pending.
+     - Attempted: degeneration from the measured drift (gm R/2 = 3.2 for a 0.5 um pair against 2 um replica devices, whose gm ratio drifts -3.21% to +2.32%), a replica of pair, degeneration and tail switches at 1/5 of the current. It gave 7.47 to 8.70 (6 of 9 points) but carried each conversion into the next sample in the channel. A PMOS inner tie removed that memory (7.448 to 8.695, 5 of 9, every code of the convert set at typical equal to its ideal code, signoff sim, schematic), but the rebuilt blocks are not drawn yet, so they stay a patch (design notes, Inner tie of the rebuilt amplifier).
+     - Sizing tables print the gm ratio at the nine points; ``make blocks``; residue bench at every corner and temperature (first cut 7.41 to 8.93 on the schematic; 7.209 to 8.419 extracted, CI run of 937cfb3). Open in signoff/pending.
    * - R16
      - Over 30 mismatch samples the gain spans 6.0 to 13.8, because the replica pair of one 1u/0.3u finger a side has an offset of about 10 mV against a V_X of 60 mV.
      - blocking
      - Attempted with the rebuilt window: 32u/2u replica devices (0.69 mV sigma) against V_X = 0.21 V and a sigma budget per device group; 30 samples gave 7.556 to 8.468 (sigma 2.9%), the split tail sinks and the starving reference being the largest shares. Not in the design, as for R15.
-     - 30-sample window block run (2.48% sigma) and residue_gain_mismatch (signoff sim, schematic). Open in signoff/pending.
+     - 30-sample window block run (2.48% sigma) and residue_gain_mismatch (signoff sim, schematic; 5.953 to 12.324 over the 30 samples on the extracted first cut, CI run of 937cfb3). Open in signoff/pending.
    * - R17
      - The comparator's offset sigma is 4.8 mV against the 2 mV that stage one's redundancy allows.
      - serious
@@ -126,7 +126,7 @@ is still open, the case stands in signoff/pending.
      - The channel cost 22 to 27 CPU-minutes per microsecond, so one ramp corner needed 100 CPU-minutes and CI took 104 of its 120 minutes with 8 of 21 rows met.
      - serious
      - CPU counted per run in the design notes; the ramp as eight segments of ten conversions, four at a time; seven integrations in the residue bench; series rppd merged where no ratio depends on it.
-     - Every channel run and the ramp command print their CPU time; the whole ``.ci/run`` prints its minutes (commit 41c62c7: 81 minutes on 8 cores, against 104 for commit 315374d; commit c9b2b6e: 79 minutes with the drawn core's checks; commit d3ea146: 47 minutes; the ramps end at 0.50 LSB at typical).
+     - Every channel run and the ramp command print their CPU time; the whole ``.ci/run`` prints its minutes (commit 41c62c7: 81 minutes on 8 cores, against 104 for commit 315374d; commit c9b2b6e: 79 minutes with the drawn core's checks; commit d3ea146: 47 minutes; the ramps end at 0.50 LSB at typical; commit 937cfb3, the first on the extracted core: 77 minutes with another task's simulations beside it).
    * - R19
      - On a fresh machine ``make test`` stopped at a missing pytest, and ``make convert`` ran three temperatures for 23.5 minutes and printed no codes.
      - minor
@@ -151,7 +151,7 @@ is still open, the case stands in signoff/pending.
      - TIMED1 carries 12.9 to 18.5 fF of MOS capacitance beside 84.7 fF of MIM, so C_D moves 8.4% at the capacitor corners.
      - serious
      - Attempted in the rebuilt window: C_D of 72 units, detectors halved to 1u/0.5u, PMOS starving device 20u/2u with its switch at the source. The MOS capacitance stayed at 1.4 to 11.7% of C_D. Not in the design.
-     - cap block run at five ramp voltages and nine points. Open. The drawn core adds 50 to 54 fF of wiring to VSS on each timed node (extraction of tools/layout_core.py's layout), which is metal and follows neither the MIM nor the MOS corner. With 20 units a side the extracted core reads 8.009 at typical with code 7, but 6.67 to 8.42 over the nine points, and the channel stays on the schematics with 36 units (design notes, Drawn core and Put back on the mirrored amplifier).
+     - cap block run at five ramp voltages and nine points. Open. The drawn core adds 50 to 54 fF of wiring to VSS on each timed node (extraction of tools/layout_core.py's layout), which is metal and follows neither the MIM nor the MOS corner. The channel now simulates the extracted core with 20 units a side and code 24: 7.209 to 8.419 over the nine points, with slow lowest and fast highest where the schematic had them the other way round (CI run of 937cfb3; design notes, Put back with the outputs apart).
    * - R24
      - Degeneration of 19 squares in 1 um rppd has 0.46% sigma, and the detectors' trip points differ by 5.4 mV.
      - minor

@@ -39,59 +39,62 @@ its held bias voltages have been refreshed, for up to six CLK periods after EN f
 
 ## Results
 
-Every channel figure below is from the schematic (kit devices, estimated wire loads), from the
-whole `.ci/run` of commit d3ea146 on a clean clone with an empty HOME on 2026-12-21. That run
-took 47 minutes on 8 cores and ended SIGNOFF OPEN for both configurations, with every row that
-is not met standing in signoff/pending with its reason. The drawn core's own figures are under
-Drawn core; the model, the logic bench and the flow come later.
+Every channel figure below simulates the extracted residue amplifier and window generator with
+the other blocks from their schematics (kit devices, estimated wire loads between blocks), from
+the whole `.ci/run` of commit 937cfb3 on a clean clone with an empty HOME on 2026-12-21. That
+run took 77 minutes on 8 cores with another task's simulations beside it, and ended with the
+akipipe configuration failing only because three rows of signoff/pending were met and so had
+to go. With those rows removed, every row that is not met stands in signoff/pending with its
+reason. The model, the logic bench and the flow come later.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
-| function_corners: code error, convert set | 2 LSB | 3.3 LSB at slow | open |
-| conversion_timing: margin to the next sampling edge | 5 ns at slow | 11.37 ns at 85 C, 15.21 ns at -40 C | met |
-| residue_gain: end-point gain, trim code 20 | 7.76 to 8.24 | 7.412 to 8.918 over the nine points, 4 inside | open |
-| residue_linearity: deviation from the end-point line | 10 mV | 1.83 to 4.11 mV | met |
-| residue_trim: committed code against the best at typical | 0 codes | 0 (19, 20 and 21 run side by side, 20 picked) | met |
-| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 6.119 to 13.657 over 29 samples; sample 21 failed its operating point | open |
-| residue_linearity_mismatch, 30 samples | 10 mV | 1.86 to 178.3 mV over the same 29 | open |
-| residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.433 to 8.916 (low) and 7.381 to 8.782 (high) | open |
-| cmfb_stability: common-mode loop phase margin | 60 deg | 87.9 to 121.4 deg | met |
+| function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB, every code equal to its ideal code | met |
+| function_corners: code error, convert set | 2 LSB | 1.3 LSB at slow, 1.0 LSB at fast | met |
+| conversion_timing: margin to the next sampling edge | 5 ns at slow | 7.73 ns at 85 C, 11.97 ns at -40 C | met |
+| residue_gain: end-point gain, trim code 24 | 7.76 to 8.24 | 7.209 to 8.419 over the nine points, 3 inside | open |
+| residue_linearity: deviation from the end-point line | 10 mV | 1.36 to 4.92 mV | met |
+| residue_trim: committed code against the best at typical | 0 codes | 0 (23, 24 and 25 run side by side, 24 picked) | met |
+| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 5.953 to 12.324, 4 inside | open |
+| residue_linearity_mismatch, 30 samples | 10 mV | 0.79 to 7.65 mV | met |
+| residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.244 to 8.573 (low) and 7.173 to 8.573 (high) | open |
+| cmfb_stability: common-mode loop phase margin | 60 deg | 91.0 to 131.2 deg | met |
 | ramp_typical: 64-step ramp | 1 LSB at typical | 0.50 LSB | met |
-| ramp_corners: 64-step ramp | 2 LSB | 1.50 LSB at fast, 2.50 LSB at slow | open |
-| power at 16 MS/s | 0.7 mW at typical | 0.476 mW | met |
-| sleep_current | 5 uA at fast 85 C | 3.96 uA | met |
-| wake_up: enable to the first code within 2 LSB | 250 ns | 159.2 to 170.8 ns | met |
+| ramp_corners: 64-step ramp | 2 LSB | 0.50 LSB at slow, 1.50 LSB at fast | met |
+| power at 16 MS/s | 0.7 mW at typical | 0.513 mW | met |
+| sleep_current | 5 uA at fast 85 C | 3.99 uA | met |
+| wake_up: enable to the first code within 2 LSB | 250 ns | 161.6 to 173.9 ns | met |
 | model, logic and flow rows | | not built yet | open |
+
+The convert set at slow 85 C, run for conversion_timing, came out 3.0 LSB off, because a gain
+of 7.21 there puts the codes either side of a stage-one threshold 3 apart.
 
 Drawn core, extracted (signoff/core.toml in the same CI run):
 
 | Row or check | Limit | Result | Status |
 |---|---|---|---|
 | DRC, LVS of residue_amp and window_gen | zero errors, match | clean, match | met |
-| window_width: window generator alone | 12.5 ns | 15.54 to 18.35 ns with the schematic's 36 C_D units; 11.13 to 12.69 ns with 20 units (scratch, 20 units) | open |
+| window_width: window generator alone | 12.5 ns | 11.32 to 13.01 ns (13.01 at slow), 20 C_D units and code 24 | open |
 | amplifier_cmfb: amplifier alone | 60 deg at every corner | 92.8 to 93.8 deg | met |
 | planted fault: input pair's cross-coupling miswired | fails lvs | fails lvs:residue_amp | caught |
 
-Residue gain at the nine points, schematic against extracted. The schematic column is the CI
-run above (36 C_D units, code 20); the extracted one is a scratch run of the residue bench
-with its cycle stretched from 37 to 47 ns, which the drawn core needs at slow, on the mirrored
-amplifier with 20 units and code 7 (design notes, Put back on the mirrored amplifier). The
-schematic with 20 units gives 4.33 to 5.20 (``make review``, schematic_gain).
+Residue gain at the nine points. The first column is the CI run of 0f30e02, when the channel
+simulated the schematics (36 C_D units, code 20, 37 ns residue cycle). The second is the CI
+run above (20 units, code 24, 47 ns cycle). The third is the rebuilt amplifier and window with
+the inner tie that removes their memory, on the schematics with code 20 (signoff sim, design
+notes, Inner tie of the rebuilt amplifier). It tracks better but is not drawn yet, so it stays
+a patch in doc/attempts.
 
-| Point | Schematic | Extracted |
-|---|---|---|
-| typical -40, 27, 85 C | 8.360, 8.003, 7.598 | 8.236, 7.865, 7.444 |
-| slow -40, 27, 85 C | 8.918, 8.209, 7.668 | 7.983, 7.496, 7.068 |
-| fast -40, 27, 85 C | 8.109, 7.819, 7.412 | 8.388, 8.072, 7.654 |
-
-A rebuilt amplifier and window that tracked better (7.47 to 8.70 over the nine points and
-7.556 to 8.468 over the 30 samples, signoff sim, schematic) carried part of each conversion
-into the next sample in the channel, so it is not in the design; doc/design_notes.rst tells
-its figures and failures, and doc/attempts keeps it as a patch.
+| Point | Schematic, first cut | Extracted, first cut | Schematic, rebuilt |
+|---|---|---|---|
+| typical -40, 27, 85 C | 8.360, 8.003, 7.598 | 8.346, 7.973, 7.557 | 8.193, 7.992, 7.749 |
+| slow -40, 27, 85 C | 8.918, 8.209, 7.668 | 8.143, 7.648, 7.209 | 8.695, 8.194, 7.871 |
+| fast -40, 27, 85 C | 8.109, 7.819, 7.412 | 8.419, 8.100, 7.681 | 7.771, 7.700, 7.448 |
 
 Runs for the design review that no row needs are `make review` and `make crossed` (results in
-build/review), schematic, this revision:
+build/review). The crossed corners are from commit 937cfb3 on the extracted core, the others from
+the schematics before the channel moved to the extracted core (runs between commits 41c62c7 and
+0f30e02):
 
 | Run | Result |
 |---|---|
@@ -99,8 +102,8 @@ build/review), schematic, this revision:
 | last stage-one step up and down to one residue (codes 8 and 9) | within 0.006 LSB at typical, 0.15 LSB at slow -40 C |
 | trim plates at TRIM 0, 16 and 31, slow -40 C and fast 85 C | -0.099 V to VDD + 0.069 V |
 | 7.75 MHz sine, whole channel at slow -40 C | 3.20 LSB at the fitted aperture delay (-210 ps), as the static error there |
-| crossed corners, residue bench with code 19 | 8.505 (ss 1.32 V -40 C), 7.153 (ff 1.08 V 85 C), 8.579 (ss, bcs passives), 7.843 (ff, wcs passives) |
-| crossed corners, cmfb and hold droop | 89 to 102 deg, under 0.07 mV in 20 us |
+| crossed corners, residue bench with code 24 | 8.286 (ss 1.32 V -40 C), 7.359 (ff 1.08 V 85 C), 8.217 (ss, bcs passives), 7.700 (ff, wcs passives) |
+| crossed corners, cmfb and hold droop | 92.0 to 108.4 deg, under 0.08 mV in 20 us |
 
 ## Drawn core
 
@@ -124,12 +127,11 @@ sections Drawn core to Put back with the outputs apart, tells what the extractio
 
 | Block | Area | Wiring capacitance | DRC, LVS |
 |---|---|---|---|
-| residue_amp | 22,308 um2 | 1,083 fF | clean, match |
-| window_gen | 142,044 um2 | 3,370 fF | clean, match |
+| residue_amp | 22,308 um2 | 1,089 fF | clean, match |
+| window_gen | 142,044 um2 | 3,361 fF | clean, match |
 
 Areas are the drawn outlines and the wiring capacitance is the sum of the capacitors in each
-reduced extraction (make layout of this revision, window_gen with the schematic's 36 C_D units).
-DRC and LVS are from signoff/core.toml in the CI run named under Results.
+reduced extraction, from signoff/core.toml in the CI run named under Results, as are DRC and LVS.
 
 ## Use
 
