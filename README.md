@@ -136,9 +136,9 @@ reduced extraction, from signoff/core.toml in the CI run named under Results, as
 ## Use
 
 Two commands set up everything on a fresh machine with the tools listed below. The first builds
-the control and converts the test input set once at typical 27 C, printing the input, code,
-ideal code and error of each conversion and plotting the codes against the ideal line in
-build/convert/codes.png (about 15 minutes of one core). The second installs the Python packages
+the control, draws and extracts the core, and converts the test input set once at typical
+27 C, printing the input, code, ideal code and error of each conversion and plotting the codes
+against the ideal line in build/convert/codes.png (about 19 minutes of one core). The second installs the Python packages
 of requirements.txt and runs the tests.
 
 ```
