@@ -130,6 +130,11 @@ CPU per run
    30,843 CPU-s of user time, with up to two ngspice runs of another task beside it. Its ramps
    took 4672 to 4722 CPU-s a corner, the convert runs 1324 to 1498 s, the wake runs 1840 to
    1905 s and the power run 2531 s, each as ngspice counts it, on a machine loaded to about 13.
+   The run of 44af851 held the convert set at -40 and 85 C at every corner and at fast 1.08 V
+   85 C, eight convert runs against four, and took 99 minutes; its power run had not ended
+   after its 45 minutes, the only check that failed outside the pending list. On the design the
+   power run took 1283 CPU-s and 40 minutes of wall time beside sixteen other ngspice runs
+   (signoff sim), so the power bench now has 90 minutes and the convert and wake benches 60.
 
 Ramp in segments
    The ramp now runs as eight segments of eight steps side by side (tools/ramp.py, four ngspice
@@ -542,61 +547,40 @@ Gain budgets
 ------------
 
 The residue gain is G = alpha1 (Gm/Gm_r) (C_D/C_A2) (VDD/V_X), so every share below is a ratio
-of like parts. The budgets come first, and the measured column names the run. The measured
-figures are block runs (tools/blocks.py, schematic) of the rebuilt amplifier and window
-described under Rebuilt amplifier and window. The memory they left in the channel is removed
-(Inner tie of the rebuilt amplifier), but they are not drawn yet, so the design still has the
-first cut's amplifier and window, whose drift is described under Gain tracking over corners.
-
-The degeneration follows gm R/2 >= drift/0.8% - 1. The sizing tables (``make tables``,
-gm_ratio_summary.csv) give a drift of -3.21% to +2.32% over the nine points for a 0.5 um
-amplifier device at 3.75 uA/um against a 2 um replica device at 0.94 uA/um, the same inversion
-level, so the rule asks for 3.0 and the amplifier has 3.2. The first cut's pairing (0.3 um
-against 1 um) drifted -5.2% to +3.7% and had gm R/2 = 0.4.
+of like parts. The replica in window_gen is the amplifier's input stage, fold and cascodes at one
+eighth of its current, on the amplifier's own bias lines (Gain falling with temperature, below).
+The budgets come first, and the measured column names the run. The block runs are
+tools/blocks.py at the nine points on the schematics; the total is the residue bench on the
+extracted core with code 21.
 
 Over process, voltage and temperature, after the trim at typical:
 
 =====================================  =========  ==================================================
-Share                                  Budget     Measured (schematic)
+Share                                  Budget     Measured
 =====================================  =========  ==================================================
-trim step                              +-0.25%    +-0.2% (steps of about 0.45%, trim search)
-Gm/Gm_r                                +-0.8%     +0.67% (typical -40 C) to -1.69% (fast 85 C),
-                                                  gm block run at nine points
-alpha1 and C_D/C_A2                    +-0.5%     C_D/C_A2 at 0.6 V from -4.7% (slow -40 C) to
-                                                  +11.6% (fast -40 C), cap block run, because
-                                                  MOS capacitance on the timed nodes is 1.4 to
-                                                  11.7% of C_D; alpha1 not measured apart
-VDD/V_X and the detector               +-0.4%     V_X/VDD 0.1750 to 0.1751 at every point
-window edges, switch steps, settling   +-0.5%     T I_diff/(VDD C_A2) +3.51% (slow -40 C) to
-                                                  -1.40% (slow 85 C), window block run
-total                                  +-2.45%    residue bench of the rebuilt attempt: +8.8%
-                                                  (slow -40 C) to -6.6% (fast 85 C), code 19
+trim step                              +-0.25%    steps of 0.2 to 0.5%, not monotonic
+                                                  (layout_trim_steps in the pending list)
+Gm/Gm_r                                +-0.8%     gm block run: 7.966 (slow 85 C) to 8.074 (fast
+                                                  -40 and 27 C) against 8.030 at typical 27 C,
+                                                  -0.8% to +0.5%
+alpha1 and C_D/C_A2                    +-0.5%     the window bench's T I_diff/VDD moves +5.5%
+                                                  at slow and -5.6% at fast with the MIM corner,
+                                                  and C_A2 with it; on the extracted core the
+                                                  timed nodes are about 70% MIM against 87%
+                                                  on stage one's top plate
+VDD/V_X and the detector               +-0.4%     V_X/VDD 0.04557 at every point
+window edges, switch steps, settling   +-0.5%     T I_diff/VDD over temperature: typical +-0.2%,
+                                                  fast +0.8%, slow -1.3% (window block run);
+                                                  starving ratio 17.97 to 18.25 against 18
+total                                  +-2.45%    residue bench, extracted: 7.845 (slow 85 C)
+                                                  to 8.211 (slow -40 C), -2.1% to +2.5%
+                                                  of 8.014 at typical 27 C (signoff sim)
 =====================================  =========  ==================================================
 
-Over mismatch at typical, one sigma:
-
-=======================================  ======  ====================================================
-Group                                    Budget  Measured or from the kit's models
-=======================================  ======  ====================================================
-replica offset against V_X               0.4%    32u/2u pair, 0.69 mV over 0.21 V: 0.33%
-replica tail sinks (split tails)         --      15u/1u, 1.4% a device, times I_r R_r/2 / V_X = 1.1:
-                                                 2.2%
-replica loads and difference mirrors     0.25%   0.38% the loads, 0.44% the 2:1 mirror: 0.58%
-amplifier and replica degeneration       0.2%    rppd 2.5 um wide, 0.18% and 0.08%: 0.15%
-detectors' trip difference               0.15%   dynamic trip difference sigma 7.98 mV
-starving mirrors                         0.2%    about 1.2% (reference units at 1.6% a device)
-C_D/C_A2 and alpha1                      0.15%   about 0.1% (MIM)
-total                                    0.6%    2.48% in the 30-sample window run (window
-                                                 8.759 ns, 8.31 to 9.16 ns); residue bench over
-                                                 30 samples 7.556 to 8.468, sigma 2.9%
-=======================================  ======  ====================================================
-
-The kit's sigmas come from ``make tables`` (mismatch_typical.csv, 30 seeds of the kit's
-mismatch models). Two groups break the mismatch budget. The split tails turn a tail current
-mismatch dI into an input offset dI R/2, so in the replica each percent of tail mismatch is
-about 1.1% of gain. Longer tail sinks (56u/4u) brought the window's sigma to 1.82% but moved
-the replica's current 26% at slow -40 C and the gain to 7.27, so they were not kept. The
-starving reference units are the other. Both want a change of topology that is not made yet.
+Over mismatch the replica's pair is two 1u/0.3u fingers a side against a V_X of 55 mV, so its
+offset (about 7 mV sigma) is the largest share by far, as in R16; the 30-sample figures are in
+the pending list. The budget of the architecture (0.6% sigma) wants a replica matched by area,
+which this design does not have yet.
 
 Residue amplifier and window
 ----------------------------
@@ -623,10 +607,9 @@ Gain tracking over corners
    switch step on TIMED1, the replica's diode loads, the fold nodes, the fold's current
    transfer and the output conductance. A long difference diode and the ramp switch under the
    cascode held typical within +0.8% and -1.3% in block runs but left fast 85 C at -3.2% and
-   slow -40 C at +6.7%. The design still has this amplifier and window, with the divider merged
-   into three elements and the resized comparator, and the trim search now picks code 20. Each
-   attempt below is the residue bench at the nine points (signoff sim, schematic; the code 20
-   row is the whole CI run of this revision).
+   slow -40 C at +6.7%. Each attempt below is the residue bench at the nine points (signoff
+   sim, schematic; the code 20 row is the whole CI run of commit 0f30e02). The window and
+   replica that replaced them are under Gain falling with temperature.
 
    ==================================  ===================  ==================  ==========
    Attempt                             Gain, nine points    Worst deviation     Points met
@@ -640,6 +623,99 @@ Gain tracking over corners
    rebuilt, PMOS inner tie, code 20    7.448 to 8.695       7.01 mV             5 of 9
    ==================================  ===================  ==================  ==========
 
+Gain falling with temperature
+   With code 24 trimmed at typical 27 C, the first cut's residue gain on the extracted core fell
+   9.9% at typical, 11.5% at slow and 8.8% at fast from -40 to 85 C (7.209 to 8.419 over the nine
+   points), and 7.359 at fast 1.08 V 85 C. With one bit of redundancy a gain error e moves the
+   codes next to every stage-one threshold by about 32 e LSB, so the convert set came out 3.0 LSB
+   off at slow 85 C, fast -40 C and fast 1.08 V 85 C, and 2.0 LSB at typical -40 and 85 C. The
+   benches had judged the convert set only at slow -40 C and fast 1.32 V 85 C.
+
+   Probes of the residue deck split the drift at typical into the amplifier's Gm against the
+   replica's (-6.1% from -40 to 85 C) and the window's T I_diff/VDD (-3.6%). The replica's pair
+   with its diode loads and the amplifier's pair into its fold differed in their drain voltages
+   and in what the fold loses; two ideal pairs at the same densities tracked within 0.3%. In the
+   window, the ramp switch sat above the cascode and the starving devices started up inside the
+   window, the timed nodes were 45% MIM, and the falling ramp's capacitance moved with its MOS
+   part. At the capacitor corners a timed node that is 45% MIM moves the gain by about 4% against
+   stage two's array, which alpha1 (87% MIM) offsets only in part. At fast 1.08 V the replica's
+   V_X of VDD/20 (54 to 66 mV) drove it further into its curve than the amplifier's 54 mV.
+
+   The repair, each part measured before the next:
+
+   * The replica is the amplifier's input stage, fold, fold switch and PMOS cascodes at one
+     eighth of its current, on VBP, VBPC and VBNC, which window_gen now takes as ports. The P
+     side's cascode current is mirrored, cascoded, off the N side, and the difference goes
+     straight into the NMOS starving reference. In the gm block run Gm/Gm_r then holds within
+     -0.8% and +0.5% at the nine points, against about 6% before.
+   * V_X is VDD/22 (55 mV at 1.2 V), the amplifier's largest input at the end points.
+   * The amplifier's tail is 32 uA (Gm up 17%, so the window is shorter at slow), and its fold
+     sources carry 24 uA above the tail, so that neither the amplifier's cascodes nor the
+     replica's run out of current at the end points. With 16 uA the replica's cascode at fast
+     -40 C was nearly off and Gm/Gm_r rose 6%.
+   * The inner-node switches are four times wider. The signal current through them before
+     CONNECT leaves i R on the inner nodes, which CONNECT adds to the integration: at 3 um they
+     added 4% of gain at slow -40 C and 2% at typical.
+   * C_D is 33 units of 2 um by 2 um, so the timed nodes are about 70% MIM with their drawn
+     wiring (77 and 67 fF) and the ramps carry 42 uA from eighteen reference units.
+   * Each starving current flows all the time, through an idle path while its ramp is off, and
+     is steered into the timed node from the start of the ramp until its detector has fired.
+     Started inside the window, the cascode and starving nodes took about 0.8 ns to settle and
+     the mean ramp current was 85% of its steady value. Run on to the rail, the ramp emptied the
+     cascode and kicked the held line by a charge that took about 300 ns to return, so the
+     window shrank 20 ps a conversion.
+   * The starving references are cascoded on VBNC and VBPC at the densities those lines are made
+     for, with 1 um cascodes: at 0.5 um the cascodes' drain voltages moved their sources through
+     DIBL by 15 mV and the NMOS ratio by 1.8% at fast 85 C.
+   * The start delay is built from the detection paths' cells (detector, inverters, 97 fF MIM
+     loads). A chain of minimum inverters took 0.65 ns longer than detection at slow, drawn.
+
+   ========================================  =====================  =================  ========
+   Attempt (extracted, scratch probes of     Gain over the nine     fast 1.08 V 85 C   Spread
+   the residue deck at code 24)              points                                    
+   ========================================  =====================  =================  ========
+   first cut (CI run of 937cfb3)             7.209 to 8.419         7.359              +-7.7%
+   replica with fold, steered ramps          8.373 to 8.750         8.371              +-2.2%
+   and the ramps stopped at detection,       8.903 to 9.551         8.834              +-3.9%
+   gated by added logic and a copied chain
+   and the start by START, the stop by a     8.406 to 8.806         8.382              +-2.5%
+   second switch, 97 fF start delay
+   the design, code 21 (signoff sim;         7.845 to 8.211         7.868              -2.1%, +2.5%
+   fast 1.08 V 85 C from make crossed)
+   ========================================  =====================  =================  ========
+
+   What is left is the slow corner's fall over temperature, about 4.5% from -40 to 85 C. At
+   ss, 1.08 V and -40 C the detectors' inverters are near weak inversion at their trip point,
+   and the time they take to resolve a slow ramp does not scale with the window. A copy of
+   each gate in the start delay cancels only the gates. Tried on the schematic window bench
+   and not kept: small replicas of the two ramps started at their detectors' trip point, held
+   there by the detector itself (T I_diff/VDD still moved +1.8% and -2.0% from 27 C to -40
+   and 85 C at typical, and a detector held at its trip point draws tens of uA), and class-A
+   and Schmitt detectors (the detection took 21% to 51% of the window). Five inverter
+   detector sizes gave detection delays of 5% to 26% of the window over the corners.
+
+   ====================================================  ========================  ========
+   Run (extracted unless named)                          Result                    CPU s
+   ====================================================  ========================  ========
+   convert at fast 1.08 V 85 C, first cut                3.0 LSB                   1078
+   convert at typical -40 C and 85 C, fast -40 C,        2.0, 2.0 and 3.0 LSB      1054 to
+   first cut                                                                       1198
+   gm block runs at eleven points, each attempt          Gm/Gm_r                   about 10
+   residue deck probes at eleven points, each attempt    table above               about 1500
+   convert at the eight points, the design               0.3 to 1.3 LSB            1270 to
+                                                                                   1507
+   ramp at slow 1.08 V 85 C, the design                  0.50 LSB                  5184
+   ramp at fast 1.08 V 85 C, the design                  0.50 LSB                  5314
+   trim at typical 27 C, the design                      code 21: 7.965, 8.014     640
+                                                         and 8.047 at 20 to 22
+   power at typical 27 C, the design                     0.669 mW                  1283
+   sleep at fast 85 C, the design                        4.03 uA                   264
+   ====================================================  ========================  ========
+
+   The CPU figures are ngspice's analysis time, or the user time of the command, with up to
+   eight of our runs on the 8 cores for the first cut and up to seventeen ngspice runs for the
+   design.
+
 Crossed corners
    The locked corners pair slow devices with low supply and cold, and fast devices with high
    supply and hot. ``make crossed`` runs each block's shortest bench (residue bench, cmfb
@@ -652,8 +728,11 @@ Crossed corners
    0.07 mV in 20 us (schematic). On the extracted core with code 24 and the 47 ns deck (make
    crossed on commit 937cfb3, 616 CPU-s for the twelve runs, three at a time) the gain is
    8.286, 7.359, 8.217 and 7.700, inside only with the bcs passives, within 2.37 to 3.51 mV,
-   with 92.0 to 108.4 degrees and under 0.08 mV of droop. Every block works at the crossings,
-   and the misses stand in the pending list with the gain rows.
+   with 92.0 to 108.4 degrees and under 0.08 mV of droop, and the convert set came out 3.0 LSB
+   off at fast 1.08 V 85 C. With the repair under Gain falling with temperature and code 21
+   (make crossed on the netlists of this repair, 850 CPU-s) the gain is 7.927, 7.868, 8.201 and
+   8.047, inside at all four, within 0.67 to 4.85 mV of the line, with 90.8 to 96.9 degrees
+   and under 0.08 mV of droop in 20 us; the convert set at fast 1.08 V 85 C is 0.7 LSB off.
 
 Rebuilt amplifier and window
    The amplifier and window were rebuilt to the degeneration rule: a 40u/0.5u pair at 150 uA a
@@ -681,8 +760,9 @@ Memory of the rebuilt amplifier
    only at the sampling edge. A tie between the two inner nodes while the core is off and
    released cut the error only to 6.7 mV, and the input pair's floating source and drain nodes
    (5.5 times the first cut's gate area) were the next suspects. The cause and the fix are under
-   Inner tie of the rebuilt amplifier, and doc/attempts holds the blocks with that fix as a
-   patch against the current revision.
+   Inner tie of the rebuilt amplifier. The blocks with that fix were kept as a patch in
+   doc/attempts until the repair under Gain falling with temperature replaced them; the patch
+   is in commit 3129b39.
 
 Inner tie of the rebuilt amplifier
    The memory came through the pair's drains, not its sources. After DONE, stage one's code is
@@ -877,8 +957,8 @@ pair's row, each net is drawn in halves: the P net's left half shares a track wi
 net's right half, and the two halves of each net meet on a short link track of their own next
 to the axis. The bias and common-mode lines take isolated tracks and lanes as the pairs do.
 The control logic of the amplifier has rows of its own above. The replica pair is an ABBA row
-with its twelve degeneration units beside it, the same 1 um by 7 um rppd unit as the
-amplifier's. C_D of both ramps is one MIM array with a row of dummies above and below and a
+with its eight degeneration units beside it, the same 1 um by 7 um rppd unit as the
+amplifier's, and the rest of the replica (fold, cascodes, mirror) sits in the mixed rows. C_D of both ramps is one MIM array with a row of dummies above and below and a
 dummy at each row end: whole rows of one ramp in the order ABBABAAB share one centroid, and the
 two trim rows, each with its own plate switches, sit in the middle. Units of one net pair form
 a bank under one TopMetal1 strip. The other transistors and the capacitors up to 40 um2 sit in
@@ -933,7 +1013,8 @@ C_D with the drawn wiring
    the nine points (``make review``, schematic_gain, with code 7), so the wiring
    is about 42% of the timed nodes' capacitance. While the channel ran on the schematics
    (Offset of the drawn amplifier) the netlist kept 36 units and code 20; with the put back
-   (Put back with the outputs apart) it has 20 units and code 24.
+   (Put back with the outputs apart) it had 20 units and code 24, and since the repair under
+   Gain falling with temperature it has 33 units of 2 um by 2 um and code 21.
 
 Stage two on a connected amplifier
    The first conversions on the extracted core came out 3.7 LSB high at +0.4 V and 5.7 LSB
@@ -1089,9 +1170,9 @@ Put back with the outputs apart
    With the outputs apart and the 47 ns deck, the trim search at typical 27 C ran codes 6, 7
    and 8 (7.748, 7.808, 7.723), a scan ran 11, 16, 20 and 24 (7.886, 7.846, 7.920, 7.973), and
    the search from 24 ran 23 and 25 (8.072, 8.047) and kept 24. The steps are still compressed
-   and not monotonic (Trim plates). The channel's benches now simulate the extracted
-   residue_amp and window_gen (signoff/akipipe.toml, cell entries), with 20 C_D units a ramp
-   and code 24. The convert set at typical gave every code equal to its ideal code (0.3 LSB,
+   and not monotonic (Trim plates). The channel's benches have simulated the extracted
+   residue_amp and window_gen (signoff/akipipe.toml, cell entries) since then, at that time with
+   20 C_D units a ramp and code 24. The convert set at typical gave every code equal to its ideal code (0.3 LSB,
    the worst of them the +-0.4 V inputs at 0.3 LSB of quantisation), where the first put back
    gave 1.1 LSB, and +-0.4 V gave the same codes early and late in the set.
 

@@ -5,7 +5,7 @@ The plan was reviewed before design work. Each finding below
 keeps its failing case, its severity, the fix that went into the design and the run or test that
 covers it. Findings R1 to R14 came from the first review of the architecture; C1 to C4 from a
 second reading of the plan and the specification; R15 to R24 from the review of the first
-transistor cut and of the revised plan. Where the covering part is not built yet, or a finding
+transistor cut and of the revised plan; F1 from a failure of the channel found after them. Where the covering part is not built yet, or a finding
 is still open, the case stands in signoff/pending.
 
 .. list-table::
@@ -65,8 +65,8 @@ is still open, the case stands in signoff/pending.
    * - R10
      - Every row, corner, sample and fault costs 225 to 340 CPU-minutes.
      - serious
-     - Residue bench with a static stage-one code and back-to-back integrations; minutes = 45 on ramp and wake.
-     - CPU time printed by every channel run; the first convert run's rate is in the design notes. The ramp needs about 100 CPU-minutes at each corner and does not end inside its 45 minutes (pending).
+     - Residue bench with a static stage-one code and back-to-back integrations; the ramp in eight segments; minutes = 60 on convert, ramp and wake, 90 on power.
+     - CPU time printed by every channel run and by the ramp command; the CPU table of the design notes.
    * - R11
      - Stage one's comparator sat at the input common mode with a 0.13 um pair and no overdrive at slow.
      - minor
@@ -110,13 +110,13 @@ is still open, the case stands in signoff/pending.
    * - R15
      - With one trim code the residue gain spans 7.41 (fast 85 C) to 8.93 (slow -40 C), because the replica follows the amplifier's Gm only in part and gm R/2 = 0.4 passes 71% of each difference.
      - blocking
-     - Attempted: degeneration from the measured drift (gm R/2 = 3.2 for a 0.5 um pair against 2 um replica devices, whose gm ratio drifts -3.21% to +2.32%), a replica of pair, degeneration and tail switches at 1/5 of the current. It gave 7.47 to 8.70 (6 of 9 points) but carried each conversion into the next sample in the channel. A PMOS inner tie removed that memory (7.448 to 8.695, 5 of 9, every code of the convert set at typical equal to its ideal code, signoff sim, schematic), but the rebuilt blocks are not drawn yet, so they stay a patch (design notes, Inner tie of the rebuilt amplifier).
-     - Sizing tables print the gm ratio at the nine points; ``make blocks``; residue bench at every corner and temperature (first cut 7.41 to 8.93 on the schematic; 7.209 to 8.419 extracted, CI run of 937cfb3). Open in signoff/pending.
+     - The replica is the amplifier's input stage, fold and PMOS cascodes at one eighth of its current on the amplifier's bias lines, so Gm/Gm_r holds within -0.8% and +0.5% at the nine points (gm block run). Degeneration was tried first and not kept (design notes, Gain tracking over corners).
+     - ``make blocks``; residue bench at every corner and temperature: 7.845 to 8.211 over the nine points with code 21 (signoff sim, extracted core), against 7.209 to 8.419 for the first cut (CI run of 937cfb3).
    * - R16
      - Over 30 mismatch samples the gain spans 6.0 to 13.8, because the replica pair of one 1u/0.3u finger a side has an offset of about 10 mV against a V_X of 60 mV.
      - blocking
-     - Attempted with the rebuilt window: 32u/2u replica devices (0.69 mV sigma) against V_X = 0.21 V and a sigma budget per device group; 30 samples gave 7.556 to 8.468 (sigma 2.9%), the split tail sinks and the starving reference being the largest shares. Not in the design, as for R15.
-     - 30-sample window block run (2.48% sigma) and residue_gain_mismatch (signoff sim, schematic; 5.953 to 12.324 over the 30 samples on the extracted first cut, CI run of 937cfb3). Open in signoff/pending.
+     - Attempted in a rebuilt window, not kept: 32u/2u replica devices (0.69 mV sigma) against V_X = 0.21 V gave 7.556 to 8.468 over 30 samples (schematic). The design's replica pair is 2u/0.3u a side in two fingers against V_X = VDD/22.
+     - residue_gain_mismatch: 5.480 to 12.210 over the 29 samples that ran, sample 4's operating point having failed (signoff sim, extracted core, code 21). Open in signoff/pending.
    * - R17
      - The comparator's offset sigma is 4.8 mV against the 2 mV that stage one's redundancy allows.
      - serious
@@ -135,8 +135,8 @@ is still open, the case stands in signoff/pending.
    * - R20
      - Matching the replica with 0.3 um devices would take 110 um of width and 0.56 mA; 3 um devices drift -5.7% to +4.2% against the amplifier's.
      - blocking
-     - The rebuilt replica uses 2 um devices at the amplifier's inversion level, and the degeneration rule absorbs their drift. Not in the design, as for R15.
-     - gm_ratio tables and the gm block run (Gm/Gm_r +0.67% to -1.69% over the nine points on the rebuilt attempt).
+     - The replica copies the amplifier's 0.3 um pair, fold and cascodes at one eighth of the width and current, so both sit at one inversion level and drain voltage.
+     - gm_ratio tables and the gm block run (Gm/Gm_r -0.8% to +0.5% over the nine points, schematic).
    * - R21
      - A chopped replica alternates the window by the replica's offset over V_X, 5 to 11% per sigma between integrations.
      - serious
@@ -150,10 +150,15 @@ is still open, the case stands in signoff/pending.
    * - R23
      - TIMED1 carries 12.9 to 18.5 fF of MOS capacitance beside 84.7 fF of MIM, so C_D moves 8.4% at the capacitor corners.
      - serious
-     - Attempted in the rebuilt window: C_D of 72 units, detectors halved to 1u/0.5u, PMOS starving device 20u/2u with its switch at the source. The MOS capacitance stayed at 1.4 to 11.7% of C_D. Not in the design.
-     - cap block run at five ramp voltages and nine points. Open. The drawn core adds 50 to 54 fF of wiring to VSS on each timed node (extraction of tools/layout_core.py's layout), which is metal and follows neither the MIM nor the MOS corner. The channel now simulates the extracted core with 20 units a side and code 24: 7.209 to 8.419 over the nine points, with slow lowest and fast highest where the schematic had them the other way round (CI run of 937cfb3; design notes, Put back with the outputs apart).
+     - C_D of 33 units a side, so each timed node is about 70% MIM with its drawn wiring (77 and 67 fF); detectors 2u/1u with L = 0.3 um.
+     - cap block run at five ramp voltages and the nine points (schematic, code 21): TIMED1 is 264 fF at 0.2 V and 290 fF at 0.6 V, near the detectors' trip point, at typical 27 C, and 241 and 306 fF at fast 27 C. Open in signoff/pending.
    * - R24
      - Degeneration of 19 squares in 1 um rppd has 0.46% sigma, and the detectors' trip points differ by 5.4 mV.
      - minor
-     - Attempted in the rebuilt amplifier and window: rppd 2.5 um wide in both (0.18% and 0.08% sigma). Not in the design.
+     - Attempted in a rebuilt amplifier and window, not kept: rppd 2.5 um wide in both (0.18% and 0.08% sigma).
      - mismatch tables; the 30-sample window run prints the dynamic trip difference apart (7.98 mV sigma on the rebuilt window).
+   * - F1
+     - Code 24's gain fell 10% from -40 to 85 C; codes 3 LSB off at slow 85 C, fast 1.08 V 85 C.
+     - serious
+     - Replica with the amplifier's fold; steered ramps; code 21.
+     - function_corners, function_fast_low_supply.

@@ -16,7 +16,7 @@ Xcomp1 TOPN TOPP CLKC1 CMP1 CMP1_B RDY1 VDD VSS comparator
 
 * residue amplifier and window
 Xamp TOPN TOPP TOP2N TOP2P WIN RST2 VBN VBNC VBP VBPC VCM2 VDD VSS AMPCM AMPCM residue_amp
-Xwindow GO WIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS window_gen
+Xwindow GO WIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VBP VBPC VBNC VDD VSS window_gen
 
 * stage two
 Xcdac2 TOP2P TOP2N UP2_6 UP2_5 UP2_4 UP2_3 UP2_2 UP2_1 DN2_6 DN2_5 DN2_4 DN2_3 DN2_2 DN2_1

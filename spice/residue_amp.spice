@@ -47,32 +47,32 @@ XIPHI1 PHI PHIB VDD VSS residue_amp_inv wn=0.3u wp=0.6u
 XIPHI2 PHIB REFRESH VDD VSS residue_amp_inv wn=0.3u wp=0.6u
 
 * input pair, split tails
-XMINP FOLDN INP SOURCEP VSS sg13_lv_nmos w=12u l=0.3u ng=12 ; 2 uA/um, gm/ID 19, Cgg 10 fF
-XMINN FOLDP INN SOURCEN VSS sg13_lv_nmos w=12u l=0.3u ng=12
-XRDEG SOURCEP SOURCEN VSS rppd w=1u l=7u b=0 ; 1.9 kohm, gm*R/2 = 0.4, Gm 290 uS
-XSTAILP SOURCEP ON TAILP VSS sg13_lv_nmos w=6u l=0.13u ng=6 ; 3 mV at 24 uA, in the drain so VBN sees no drop
-XSTAILN SOURCEN ON TAILN VSS sg13_lv_nmos w=6u l=0.13u ng=6
-XMTAILP TAILP VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12 ; 24 uA at 2 uA/um
-XMTAILN TAILN VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12
+XMINP FOLDN INP SOURCEP VSS sg13_lv_nmos w=16u l=0.3u ng=16 ; 2 uA/um, gm/ID 19, Cgg 13 fF
+XMINN FOLDP INN SOURCEN VSS sg13_lv_nmos w=16u l=0.3u ng=16
+XRDEG SOURCEP SOURCEN VSS rppd w=1u l=7u b=0 ; 1.9 kohm, gm*R/2 = 0.55, Gm 350 uS for a window near 10 ns
+XSTAILP SOURCEP ON TAILP VSS sg13_lv_nmos w=8u l=0.13u ng=8 ; 3 mV at 32 uA, in the drain so VBN sees no drop
+XSTAILN SOURCEN ON TAILN VSS sg13_lv_nmos w=8u l=0.13u ng=8
+XMTAILP TAILP VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=16 ; 32 uA at 2 uA/um
+XMTAILN TAILN VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=16
 
 * fold sources and cascodes
-XMSRCP SOURCEFP VBP VDD VDD sg13_lv_pmos w=42u l=1u ng=42 ; 42 uA at 1 uA/um, tail plus sink
-XMSRCN SOURCEFN VBP VDD VDD sg13_lv_pmos w=42u l=1u ng=42
-XSSRCP FOLDP ONB SOURCEFP VDD sg13_lv_pmos w=12u l=0.13u ng=2 ; 5 mV at 42 uA
-XSSRCN FOLDN ONB SOURCEFN VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XMSRCP SOURCEFP VBP VDD VDD sg13_lv_pmos w=56u l=1u ng=56 ; 56 uA at 1 uA/um, tail plus a cascode current well above the signal's
+XMSRCN SOURCEFN VBP VDD VDD sg13_lv_pmos w=56u l=1u ng=56
+XSSRCP FOLDP ONB SOURCEFP VDD sg13_lv_pmos w=16u l=0.13u ng=2 ; 5 mV at 56 uA
+XSSRCN FOLDN ONB SOURCEFN VDD sg13_lv_pmos w=16u l=0.13u ng=2
 XSFOLD FOLDP ON FOLDN VDD sg13_lv_pmos w=1u l=0.13u ; ties the fold nodes while off, no residue carried over
-XMPCP INNERP VBPC FOLDP VDD sg13_lv_pmos w=24u l=0.5u ng=24 ; 0.75 uA/um, lowers the fold node below the VBPC point
+XMPCP INNERP VBPC FOLDP VDD sg13_lv_pmos w=24u l=0.5u ng=24 ; 1 uA/um, as VBPC is made for
 XMPCN INNERN VBPC FOLDN VDD sg13_lv_pmos w=24u l=0.5u ng=24
 
 * output sinks
-XMNCP INNERP VBNC CASCODEP VSS sg13_lv_nmos w=8u l=0.5u ng=8 ; 16 uA at 2 uA/um
-XMNCN INNERN VBNC CASCODEN VSS sg13_lv_nmos w=8u l=0.5u ng=8
-XSSINKP CASCODEP ON SINKP VSS sg13_lv_nmos w=4u l=0.13u ; 3 mV at 16 uA
-XSSINKN CASCODEN ON SINKN VSS sg13_lv_nmos w=4u l=0.13u
-XMSINKP SINKP VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=2 ; 4 uA fixed share of the sink
-XMSINKN SINKN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=2
-XMCMP SINKP CMC VSS VSS sg13_lv_nmos w=6u l=1u ng=6 ; 12 uA, gm 170 uS, common-mode control
-XMCMN SINKN CMC VSS VSS sg13_lv_nmos w=6u l=1u ng=6
+XMNCP INNERP VBNC CASCODEP VSS sg13_lv_nmos w=12u l=0.5u ng=12 ; 24 uA at 2 uA/um
+XMNCN INNERN VBNC CASCODEN VSS sg13_lv_nmos w=12u l=0.5u ng=12
+XSSINKP CASCODEP ON SINKP VSS sg13_lv_nmos w=6u l=0.13u ; 3 mV at 24 uA
+XSSINKN CASCODEN ON SINKN VSS sg13_lv_nmos w=6u l=0.13u
+XMSINKP SINKP VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=4 ; 8 uA fixed share of the sink
+XMSINKN SINKN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=4
+XMCMP SINKP CMC VSS VSS sg13_lv_nmos w=8u l=1u ng=8 ; 16 uA, gm 230 uS, common-mode control
+XMCMN SINKN CMC VSS VSS sg13_lv_nmos w=8u l=1u ng=8
 
 * output switches and inner reset
 XSOUTPN INNERP CONNECT OUTP VSS sg13_lv_nmos w=3u l=0.3u ; L=0.3u passes 0.55 V at ss, -40 C
@@ -80,18 +80,20 @@ XSOUTPP INNERP CONNECTB OUTP VDD sg13_lv_pmos w=3u l=0.13u
 XSOUTNN INNERN CONNECT OUTN VSS sg13_lv_nmos w=3u l=0.3u
 XSOUTNP INNERN CONNECTB OUTN VDD sg13_lv_pmos w=3u l=0.13u
 * The inner nodes sit on VCM2 only while the core runs unconnected, so the amplifier
-* leaks nothing into VCM2 in power-down.
+* leaks nothing into VCM2 in power-down. The signal current through these switches before
+* CONNECT leaves i R on the inner nodes, which CONNECT adds to the integration, so they are
+* wide: at 3 um they added 4% of gain at slow -40 C and 2% at typical.
 XNINNER CONNECT COREB HOLDINNER VDD VSS residue_amp_nor
-XSINNERP INNERP HOLDINNER VCM2 VSS sg13_lv_nmos w=3u l=0.5u ; 6 kohm at 0.55 V, ss -40 C
-XSINNERN INNERN HOLDINNER VCM2 VSS sg13_lv_nmos w=3u l=0.5u
+XSINNERP INNERP HOLDINNER VCM2 VSS sg13_lv_nmos w=12u l=0.5u ng=4 ; 1.5 kohm at 0.55 V, ss -40 C
+XSINNERN INNERN HOLDINNER VCM2 VSS sg13_lv_nmos w=12u l=0.5u ng=4
 
 * turn-on charge balance
 * Each switched current source takes gate charge from its line when it turns on. These
 * MOS capacitors give back the same charge on the same edge, so VBN, VBP and CMC stay
 * within 1 mV during the window.
-XMDVBN ONB VBN ONB VSS sg13_lv_nmos w=5.5u l=1u
-XMDVBP ON VBP ON VDD sg13_lv_pmos w=19u l=1u
-XMDCMC ONB CMC ONB VSS sg13_lv_nmos w=2.2u l=1u
+XMDVBN ONB VBN ONB VSS sg13_lv_nmos w=7.9u l=1u
+XMDVBP ON VBP ON VDD sg13_lv_pmos w=25.3u l=1u ng=2
+XMDCMC ONB CMC ONB VSS sg13_lv_nmos w=2.9u l=1u
 
 * common-mode feedback
 XCCMP OUTP CMSENSE cap_cmim w=6.3u l=6.3u ; 60 fF each, CMC follows 0.6 of the output common mode

@@ -516,7 +516,7 @@ SENSITIVE = {
     "residue_amp": {"INP", "INN", "SOURCEP", "SOURCEN", "FOLDP", "FOLDN", "INNERP", "INNERN", "OUTP", "OUTN",
                     "SOURCEFP", "SOURCEFN", "TAILP", "TAILN", "CASCODEP", "CASCODEN", "SINKP", "SINKN",
                     "VBN", "VBP", "VBNC", "VBPC", "CMC", "CMSENSE", "VCM2"},
-    "window_gen": {"TIMED1", "TIMED2", "TAPP", "TAPN", "REPSP", "REPSN", "REPD1", "REPD2",
+    "window_gen": {"TIMED1", "TIMED2", "TAPP", "TAPN", "REPSP", "REPSN", "FOLDRP", "FOLDRN",
                    "HALF1_0", "HALF1_1", "HALF2_1", "PLATE1_2", "PLATE1_3", "PLATE1_4",
                    "PLATE2_2", "PLATE2_3", "PLATE2_4"},
 }
@@ -626,7 +626,8 @@ def plan(block, devices):
         # replica pair ABBA with dummies and its degeneration string, the divider above it;
         # the devices on the timed nodes come last, under the C_D array
         pair = common_centroid(get("XMRP"), get("XMRN"), 2)
-        string = pieces(*[f"XRR{i}" for i in range(1, 13)])
+        string = pieces(*sorted((d.name for d in devices if re.fullmatch(r"XRR\d+", d.name)),
+                                key=lambda name: int(name[3:])))
         first.append(("mos", [end_dummy(pair[0])] + pair + [end_dummy(pair[0])] + string))
         first += default_rows([get(n) for n in ("XRDTOP", "XRDMID", "XRDBOT")], set(), ROW_WIDTH)
         after_mos = capacitor_array(get)
@@ -662,13 +663,13 @@ def mirrored_plan(block, devices, get, pieces):
     # The input pair in eight pieces, ABBABAAB with dummies, keeps one centroid for both
     # devices and makes each piece the mirror image of its twin.
     a, b = split(get("XMINP"), 4), split(get("XMINN"), 4)
-    sources = split(get("XMSRCP"), 6)
+    sources = split(get("XMSRCP"), 4)
     rows = [
         row(pieces("XMTAILP", "XSTAILP") + [end_dummy(a[0]), a[0], b[0], b[1], a[1]]),
         row(pieces("XMCMP", "XMSINKP", "XSSINKP", "XMNCP", "XSINNERP", "XSOUTPN"), pieces("XRDEG")),
         row(pieces("XMPCP", "XSOUTPP", "XCCMP"), pieces("XSFOLD")),
-        row(sources[:3] + pieces("XSSRCP")),
-        row(sources[3:]),
+        row(sources[:2] + pieces("XSSRCP")),
+        row(sources[2:]),
     ]
     placed = {piece.device for _, mirrored in rows for piece in members(mirrored)}
     return rows + default_rows(devices, placed, ROW_WIDTH)

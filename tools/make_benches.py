@@ -392,7 +392,7 @@ Xcomp1 TOPN TOPP CLKC1 CMP1 CMP1_B RDY1 VDD VSS comparator
 
 * amplifier, window and stage two
 Xamp TOPN TOPP TOP2N TOP2P WIN RST2 VBN VBNC VBP VBPC VCM2 VDD VSS AMPCM AMPCM residue_amp
-Xwindow GO WIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS window_gen
+Xwindow GO WIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VBP VBPC VBNC VDD VSS window_gen
 Xcdac2 TOP2P TOP2N UP2_6 UP2_5 UP2_4 UP2_3 UP2_2 UP2_1 DN2_6 DN2_5 DN2_4 DN2_3 DN2_2 DN2_1
 + RST2 VCM2 VREFP VREFN VDD VSS cdac2
 Xcomp2 TOP2N TOP2P CLKC2 CMP2 CMP2_B RDY2 VDD VSS comparator
@@ -408,9 +408,6 @@ Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 .control
 set num_threads=1
 save v(STROBE) v(RESIDUE) v(COMMON) v(TOP2P) v(TOP2N)
-* A plain op first: without it the transient's operating point failed on mismatch sample 9,
-* though with it sample 21 fails there.
-op
 tran 200p {stop:.1f}n
 let output = v(TOP2P) - v(TOP2N)
 wrdata residue.txt v(STROBE) v(RESIDUE) v(COMMON) output

@@ -22,7 +22,7 @@ Vgo GO 0 0
 Xamp VCM1 VCM1 OUTN OUTP WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS AMPCM AMPCM residue_amp
 Cload_p OUTP VSS 0.5p
 Cload_n OUTN VSS 0.5p
-Xwindow GO WINDOW DONE PD VSS VSS VSS VSS VSS VBW VDD VSS window_gen
+Xwindow GO WINDOW DONE PD VSS VSS VSS VSS VSS VBW VBP VBPC VBNC VDD VSS window_gen
 Cwindow WINDOW VSS 10f
 
 * Stage two's top plates and the amplifier's inner nodes float while asleep.

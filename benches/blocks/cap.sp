@@ -11,11 +11,17 @@ Vhold HOLD 0 {vdd}
 Vpd PD 0 0
 Vgo GO 0 {vdd}
 Vrst RST2 0 0
-Vtrim4 TRIM4 0 {vdd}
-Vtrim3 TRIM3 0 0
-Vtrim2 TRIM2 0 0
-Vtrim1 TRIM1 0 {vdd}
-Vtrim0 TRIM0 0 {vdd}
+* the committed trim code
+.param trim4={vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
+.param trim3={vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+.param trim2={vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+.param trim1={vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+.param trim0={vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+Vtrim4 TRIM4 0 {trim4}
+Vtrim3 TRIM3 0 {trim3}
+Vtrim2 TRIM2 0 {trim2}
+Vtrim1 TRIM1 0 {trim1}
+Vtrim0 TRIM0 0 {trim0}
 Vlow LOW 0 0
 
 * both timed nodes held at one ramp voltage, stage two's top plate at VCM2
@@ -24,7 +30,7 @@ Vtimed1 xwindow.timed1 0 dc {ramp} ac 1
 Vtimed2 xwindow.timed2 0 dc {ramp} ac 1
 Vtop TOP2P 0 dc 0.55 ac 1
 
-Xwindow GO WIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS window_gen
+Xwindow GO WIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VBP VBPC VBNC VDD VSS window_gen
 Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 Xcdac2 TOP2P TOP2N LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW RST2 VCM2 VREFP VREFN VDD VSS cdac2
 Cwin WIN VSS 30f

@@ -27,23 +27,26 @@ Eoutp SENSEP 0 vol='v(VCM2)'
 Eoutn SENSEN 0 vol='v(VCM2)'
 
 Xamp INP INN OUTP OUTN WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS AMPCM AMPCM residue_amp
-Xwindow GO DWIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS window_gen
+Xwindow GO DWIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VBP VBPC VBNC VDD VSS window_gen
 Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 Cdwin DWIN VSS 10f
 
+* The replica's and the amplifier's inner nodes have no DC path at the operating point.
+.option rshunt=1e10
+
 .control
 set num_threads=1
-save i(Voutp) i(Voutn) @n.xamp.xcore.xminp.nsg13_lv_nmos[ids] @n.xamp.xcore.xminn.nsg13_lv_nmos[ids] v(xwindow.tapp) v(xwindow.tapn) @n.xwindow.xmpd3.nsg13_lv_pmos[ids]
+save i(Voutp) i(Voutn) @n.xamp.xminp.nsg13_lv_nmos[ids] @n.xamp.xminn.nsg13_lv_nmos[ids] v(xwindow.tapp) v(xwindow.tapn) @n.xwindow.xmnr.nsg13_lv_nmos[ids]
 tran 100p 45n
 meas tran ipos find i(Voutp) at=24n
 meas tran ineg find i(Voutn) at=24n
 meas tran jpos find i(Voutp) at=44n
 meas tran jneg find i(Voutn) at=44n
-meas tran dpos find @n.xamp.xcore.xminp.nsg13_lv_nmos[ids] at=24n
-meas tran dneg find @n.xamp.xcore.xminn.nsg13_lv_nmos[ids] at=24n
-meas tran epos find @n.xamp.xcore.xminp.nsg13_lv_nmos[ids] at=44n
-meas tran eneg find @n.xamp.xcore.xminn.nsg13_lv_nmos[ids] at=44n
-meas tran idiff find @n.xwindow.xmpd3.nsg13_lv_pmos[ids] at=24n
+meas tran dpos find @n.xamp.xminp.nsg13_lv_nmos[ids] at=24n
+meas tran dneg find @n.xamp.xminn.nsg13_lv_nmos[ids] at=24n
+meas tran epos find @n.xamp.xminp.nsg13_lv_nmos[ids] at=44n
+meas tran eneg find @n.xamp.xminn.nsg13_lv_nmos[ids] at=44n
+meas tran idiff find @n.xwindow.xmnr.nsg13_lv_nmos[ids] at=24n
 meas tran tapp find v(xwindow.tapp) at=24n
 meas tran tapn find v(xwindow.tapn) at=24n
 let gm_a = ((ipos - ineg) - (jpos - jneg)) / 0.04

@@ -28,7 +28,7 @@ Eoutp SENSEP 0 vol='v(VCM2) + v(SWING)'
 Eoutn SENSEN 0 vol='v(VCM2) - v(SWING)'
 
 Xamp INP INN OUTP OUTN WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS AMPCM AMPCM residue_amp
-Xwindow GO DWIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS window_gen
+Xwindow GO DWIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VBP VBPC VBNC VDD VSS window_gen
 Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 Cdwin DWIN VSS 10f
 

@@ -22,21 +22,24 @@ Vtrim2 TRIM2 0 {trim2}
 Vtrim1 TRIM1 0 {trim1}
 Vtrim0 TRIM0 0 {trim0}
 
-Xwindow GO WIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VDD VSS window_gen
+Xwindow GO WIN DONE PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBW VBP VBPC VBNC VDD VSS window_gen
 Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 Cwin WIN VSS 30f
 Cdone DONE VSS 5f
 Cwvbw VBW VSS 20f
 
+* The replica's and the amplifier's inner nodes have no DC path at the operating point.
+.option rshunt=1e10
+
 .control
 set num_threads=1
-save v(WIN) v(GO) v(xwindow.timed1) v(xwindow.timed2) v(xwindow.sense1) v(xwindow.sense2) v(xwindow.tapp) v(xwindow.tapn) v(VDD) @n.xwindow.xmpd3.nsg13_lv_pmos[ids] @n.xwindow.xmst1.nsg13_lv_nmos[ids]
+save v(WIN) v(GO) v(xwindow.timed1) v(xwindow.timed2) v(xwindow.sense1) v(xwindow.sense2) v(xwindow.tapp) v(xwindow.tapn) v(VDD) @n.xwindow.xmnr.nsg13_lv_nmos[ids] @n.xwindow.xmst1.nsg13_lv_nmos[ids]
 tran 100p 100n
 let half = v(VDD)[0] / 2
 meas tran window trig v(WIN) val=$&half rise=2 targ v(WIN) val=$&half fall=2
 meas tran trip1 find v(xwindow.timed1) when v(xwindow.sense1)=$&half rise=2
 meas tran trip2 find v(xwindow.timed2) when v(xwindow.sense2)=$&half fall=2
-meas tran idiff find @n.xwindow.xmpd3.nsg13_lv_pmos[ids] at=55n
+meas tran idiff find @n.xwindow.xmnr.nsg13_lv_nmos[ids] at=55n
 meas tran istarve find @n.xwindow.xmst1.nsg13_lv_nmos[ids] at=60n
 meas tran vx find v(xwindow.tapp) at=55n
 meas tran vxn find v(xwindow.tapn) at=55n

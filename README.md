@@ -6,7 +6,7 @@ hundred nanoseconds of waking. A 4-bit bottom-plate-sampled SAR resolves the top
 open-loop integrating residue amplifier then integrates the stage-one residue onto stage two's
 7-bit array for a window made by two current-starved inverters whose current comes from a replica
 of the amplifier's input stage, so the gain of 8 is a ratio of like devices and one trim code
-is meant to hold over process, voltage and temperature (it does not yet, see Results).
+holds it over process, voltage and temperature (over mismatch not yet, see Results).
 Outside its window the amplifier draws no current, and its bias is held on MIM capacitors
 through power-down.
 
@@ -30,7 +30,7 @@ The code is D = 64·D1 + D2 − 32, clamped to 0 to 1023 (offset binary, 1.953 m
 | IREF | in | 10 uA bias reference into an NMOS diode; on at least 100 ns before EN rises and for at least eight CLK periods (500 ns) after EN falls |
 | CLK | in | 16 MHz sample clock, sampling on the rising edge; may run or stop in power-down |
 | EN | in | high runs, low powers down; asynchronous |
-| TRIM[4:0] | in | gain trim code; 24 is the code picked at typical |
+| TRIM[4:0] | in | gain trim code; 21 is the code picked at typical |
 | DOUT[9:0], DVALID | out | code of the last sample; DVALID pulses once per conversion |
 | VDD, VSS | supply | 1.2 V ± 10% |
 
@@ -41,58 +41,55 @@ its held bias voltages have been refreshed, for up to six CLK periods after EN f
 
 Every channel figure below simulates the extracted residue amplifier and window generator with
 the other blocks from their schematics (kit devices, estimated wire loads between blocks), from
-the whole `.ci/run` of commit 937cfb3 on a clean clone with an empty HOME on 2026-12-21. That
-run took 77 minutes on 8 cores with another task's simulations beside it, and ended with the
-akipipe configuration failing only because three rows of signoff/pending were met and so had
-to go. With those rows removed, every row that is not met stands in signoff/pending with its
-reason. The model, the logic bench and the flow come later.
+`signoff sim` of each bench at each point on the netlists of this commit (33 C_D units a ramp,
+trim code 21), run on 2026-12-22 with up to seventeen ngspice runs on the 8 cores. The whole
+`.ci/run` has not run on this commit. Every row that is not met stands in signoff/pending with
+its reason. The model, the logic bench and the flow come later.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB, every code equal to its ideal code | met |
-| function_corners: code error, convert set | 2 LSB | 1.3 LSB at slow, 1.0 LSB at fast | met |
-| conversion_timing: margin to the next sampling edge | 5 ns at slow | 7.73 ns at 85 C, 11.97 ns at -40 C | met |
-| residue_gain: end-point gain, trim code 24 | 7.76 to 8.24 | 7.209 to 8.419 over the nine points, 3 inside | open |
-| residue_linearity: deviation from the end-point line | 10 mV | 1.36 to 4.92 mV | met |
-| residue_trim: committed code against the best at typical | 0 codes | 0 (23, 24 and 25 run side by side, 24 picked) | met |
-| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 5.953 to 12.324, 4 inside | open |
-| residue_linearity_mismatch, 30 samples | 10 mV | 0.79 to 7.65 mV | met |
-| residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.244 to 8.573 (low) and 7.173 to 8.573 (high) | open |
-| cmfb_stability: common-mode loop phase margin | 60 deg | 91.0 to 131.2 deg | met |
+| function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
+| function_corners: code error, convert set | 2 LSB at -40 and 85 C | 0.3 LSB at typical, 1.3 and 1.0 LSB at slow -40 and 85 C, 1.0 and 1.12 LSB at fast -40 and 85 C | met |
+| function_fast_low_supply (own row): convert set | 2 LSB at fast 1.08 V 85 C | 0.7 LSB | met |
+| conversion_timing: margin to the next sampling edge | 5 ns at slow | 5.28 ns at 85 C, 11.06 ns at -40 C | met |
+| residue_gain: end-point gain, trim code 21 | 7.76 to 8.24 | 7.845 to 8.211 over the nine points | met |
+| residue_linearity: deviation from the end-point line | 10 mV | 0.47 to 3.74 mV, residues in ascending order | met |
+| residue_trim: committed code against the best at typical | 0 codes | 0 (20, 21 and 22 give 7.965, 8.014 and 8.047) | met |
+| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 5.480 to 12.210 over the 29 samples that ran, 5 inside; sample 4's operating point failed | open |
+| residue_linearity_mismatch, 30 samples | 10 mV | sample 4 gave no value | open |
+| residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.873 to 8.231 (low) and 7.814 to 8.157 (high) | met |
+| cmfb_stability: common-mode loop phase margin | 60 deg | 90.9 to 112.4 deg | met |
 | ramp_typical: 64-step ramp | 1 LSB at typical | 0.50 LSB | met |
-| ramp_corners: 64-step ramp | 2 LSB | 0.50 LSB at slow, 1.50 LSB at fast | met |
-| power at 16 MS/s | 0.7 mW at typical | 0.513 mW | met |
-| sleep_current | 5 uA at fast 85 C | 3.99 uA | met |
-| wake_up: enable to the first code within 2 LSB | 250 ns | 161.6 to 173.9 ns | met |
+| ramp_corners: 64-step ramp | 2 LSB | 0.50 LSB at slow -40 C and fast 85 C | met |
+| power at 16 MS/s | 0.7 mW at typical | 0.669 mW | met |
+| sleep_current | 5 uA at fast 85 C | 4.03 uA | met |
+| wake_up: enable to the first code within 2 LSB | 250 ns | 162.8 to 181.3 ns | met |
 | model, logic and flow rows | | not built yet | open |
 
-The convert set at slow 85 C, run for conversion_timing, came out 3.0 LSB off, because a gain
-of 7.21 there puts the codes either side of a stage-one threshold 3 apart.
+The 64-step ramp, run once at slow 1.08 V 85 C and at fast 1.08 V 85 C, is 0.50 LSB off at
+both. The crossed corners (make crossed) give a residue gain of 7.927, 7.868, 8.201 and 8.047.
 
-Drawn core, extracted (signoff/core.toml in the same CI run):
+Drawn core, extracted (signoff run of signoff/core.toml on this commit's layout, SIGNOFF PASS):
 
 | Row or check | Limit | Result | Status |
 |---|---|---|---|
 | DRC, LVS of residue_amp and window_gen | zero errors, match | clean, match | met |
-| window_width: window generator alone | 12.5 ns | 11.32 to 13.01 ns (13.01 at slow), 20 C_D units and code 24 | open |
-| amplifier_cmfb: amplifier alone | 60 deg at every corner | 92.8 to 93.8 deg | met |
+| window_width: window generator alone | 12.5 ns | 11.44 to 11.84 ns, 33 C_D units and code 21 | met |
+| amplifier_cmfb: amplifier alone | 60 deg at every corner | 88.8 to 94.4 deg | met |
 | planted fault: input pair's cross-coupling miswired | fails lvs | fails lvs:residue_amp | caught |
 
-Residue gain at the nine points. The first column is the CI run of 0f30e02, when the channel
-simulated the schematics (36 C_D units, code 20, 37 ns residue cycle). The second is the CI
-run above (20 units, code 24, 47 ns cycle). The third is the rebuilt amplifier and window with
-the inner tie that removes their memory, on the schematics with code 20 (signoff sim, design
-notes, Inner tie of the rebuilt amplifier). It tracks better but is not drawn yet, so it stays
-a patch in doc/attempts.
+Residue gain at the nine points. The first column is the CI run of 937cfb3 (first cut,
+extracted, 20 C_D units, code 24). The second is the design (extracted, 33 units, code 21,
+signoff sim of the residue bench on this commit's netlists).
 
-| Point | Schematic, first cut | Extracted, first cut | Schematic, rebuilt |
-|---|---|---|---|
-| typical -40, 27, 85 C | 8.360, 8.003, 7.598 | 8.346, 7.973, 7.557 | 8.193, 7.992, 7.749 |
-| slow -40, 27, 85 C | 8.918, 8.209, 7.668 | 8.143, 7.648, 7.209 | 8.695, 8.194, 7.871 |
-| fast -40, 27, 85 C | 8.109, 7.819, 7.412 | 8.419, 8.100, 7.681 | 7.771, 7.700, 7.448 |
+| Point | Extracted, first cut | Extracted, the design |
+|---|---|---|
+| typical -40, 27, 85 C | 8.346, 7.973, 7.557 | 8.029, 8.014, 7.952 |
+| slow -40, 27, 85 C | 8.143, 7.648, 7.209 | 8.211, 8.028, 7.845 |
+| fast -40, 27, 85 C | 8.419, 8.100, 7.681 | 8.025, 8.083, 8.071 |
 
 Runs for the design review that no row needs are `make review` and `make crossed` (results in
-build/review). The crossed corners are from commit 937cfb3 on the extracted core, the others from
+build/review). The crossed corners are from this commit's netlists on the extracted core, the others from
 the schematics before the channel moved to the extracted core (runs between commits 41c62c7 and
 0f30e02):
 
@@ -102,8 +99,8 @@ the schematics before the channel moved to the extracted core (runs between comm
 | last stage-one step up and down to one residue (codes 8 and 9) | within 0.006 LSB at typical, 0.15 LSB at slow -40 C |
 | trim plates at TRIM 0, 16 and 31, slow -40 C and fast 85 C | -0.099 V to VDD + 0.069 V |
 | 7.75 MHz sine, whole channel at slow -40 C | 3.20 LSB at the fitted aperture delay (-210 ps), as the static error there |
-| crossed corners, residue bench with code 24 | 8.286 (ss 1.32 V -40 C), 7.359 (ff 1.08 V 85 C), 8.217 (ss, bcs passives), 7.700 (ff, wcs passives) |
-| crossed corners, cmfb and hold droop | 92.0 to 108.4 deg, under 0.08 mV in 20 us |
+| crossed corners, residue bench with code 21 | 7.927 (ss 1.32 V -40 C), 7.868 (ff 1.08 V 85 C), 8.201 (ss, bcs passives), 8.047 (ff, wcs passives) |
+| crossed corners, cmfb and hold droop | 90.8 to 96.9 deg, under 0.08 mV in 20 us |
 
 ## Drawn core
 
@@ -116,8 +113,8 @@ dummies, whole rows of one ramp in the order ABBABAAB. signoff/core.toml checks 
 (KLayout DRC, LVS through Magic and Netgen, one row on each block alone) on their extraction,
 reduced by tools/reduce_extracted.py (fingers merged, couplings under 1 fF grounded).
 
-Every channel and residue bench simulates this extracted core, with 20 C_D units a ramp and
-trim code 24. Each amplifier output takes the quiet track nearest its row, apart from its inner
+Every channel and residue bench simulates this extracted core, with 33 C_D units a ramp and
+trim code 21. Each amplifier output takes the quiet track nearest its row, apart from its inner
 node, which swings after release (design notes, Outputs after release). doc/design_notes.rst,
 sections Drawn core to Put back with the outputs apart, tells what the extraction changed.
 
@@ -127,11 +124,11 @@ sections Drawn core to Put back with the outputs apart, tells what the extractio
 
 | Block | Area | Wiring capacitance | DRC, LVS |
 |---|---|---|---|
-| residue_amp | 22,308 um2 | 1,089 fF | clean, match |
-| window_gen | 142,044 um2 | 3,361 fF | clean, match |
+| residue_amp | 22,439 um2 | 1,179 fF | clean, match |
+| window_gen | 128,280 um2 | 4,029 fF | clean, match |
 
 Areas are the drawn outlines and the wiring capacitance is the sum of the capacitors in each
-reduced extraction, from signoff/core.toml in the CI run named under Results, as are DRC and LVS.
+reduced extraction, from the same signoff run of signoff/core.toml, as are DRC and LVS.
 
 ## Use
 
@@ -181,5 +178,5 @@ stalled conversion is never left out of the error figure.
 | benches/ | ngspice decks; the channel decks are written by tools/make_benches.py |
 | tools/ | sizing tables, bench generator, measurements, trim search, power and sleep steps, review runs, the drawn core and its netlist reduction |
 | signoff/ | the channel's configuration (akipipe.toml), the drawn core's (core.toml), the locked rows and the pending list |
-| doc/ | design notes, the design review, and doc/attempts with a design attempt kept as a patch |
+| doc/ | design notes, the design review and the layout pictures |
 | tests/ | tests of the measurement and layout code; tests/cases holds the inputs we wrote, tests/faults the planted faults |
