@@ -28,7 +28,7 @@ Cwin WIN VSS 30f
 Cdone DONE VSS 5f
 Cwvbw VBW VSS 20f
 
-* The replica's and the amplifier's inner nodes have no DC path at the operating point.
+* The replica's fold and inner nodes have no DC path at the operating point.
 .option rshunt=1e10
 
 .control
