@@ -29,7 +29,7 @@ The code is D = 64·D1 + D2 − 32, clamped to 0 to 1023 (offset binary, 1.953 m
 | VREFP, VREFN | in | 1.0 V reference, decoupled on chip |
 | IREF | in | 10 uA bias reference into an NMOS diode; on at least 100 ns before EN rises and for at least eight CLK periods (500 ns) after EN falls |
 | CLK | in | 16 MHz sample clock, sampling on the rising edge; may run or stop in power-down |
-| EN | in | high runs, low powers down; asynchronous |
+| EN | in | high runs, low powers down; asynchronous. After the supply comes up, EN must be low, with CLK running, for at least six CLK periods before the first burst, because the control has no power-on reset |
 | TRIM[4:0] | in | gain trim code; 21 is the code picked at typical |
 | DOUT[9:0], DVALID | out | code of the last sample; DVALID pulses once per conversion |
 | VDD, VSS | supply | 1.2 V ± 10% |
