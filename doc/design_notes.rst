@@ -368,8 +368,10 @@ Missing codes near stage-one thresholds
 Memory between integrations
    On one netlist the residue bench read a gain of 7.604 and 6.22 mV of deviation with eleven
    residues, and 7.641 and 3.94 mV with six (scratch runs at typical 27 C, schematic). Only the
-   order and size of the steps between integrations changed, so consecutive integrations are
-   not independent. The cause is not known yet and stands in the pending list.
+   order and size of the steps between integrations changed, so consecutive integrations were
+   not independent; the cause on the schematic was not traced. On the drawn core the two read
+   within 0.05% of each other, and what one integration leaves to the next is under Residue
+   memory on the drawn core.
 
 Series rppd in one element
    LVS merges series resistors, so a string of equal rppd units may be one element in the
@@ -733,6 +735,9 @@ Crossed corners
    (make crossed on the netlists of this repair, 850 CPU-s) the gain is 7.927, 7.868, 8.201 and
    8.047, inside at all four, within 0.67 to 4.85 mV of the line, with 90.8 to 96.9 degrees
    and under 0.08 mV of droop in 20 us; the convert set at fast 1.08 V 85 C is 0.7 LSB off.
+   With the inner hold also closed while RST2 is high (Residue memory on the drawn core; make
+   crossed, 1555 CPU-s for the twelve runs) the gain is 7.941, 7.852, 8.189 and 8.061, within
+   0.45 to 4.60 mV of the line, with 90.5 to 96.9 degrees and under 0.08 mV of droop.
 
 Rebuilt amplifier and window
    The amplifier and window were rebuilt to the degeneration rule: a 40u/0.5u pair at 150 uA a
@@ -1160,6 +1165,62 @@ Outputs after release
    stopped the drift in a probe (an ideal switch from the deck), but it kicked the output by
    2.3% as it closed and would hold the inner nodes on VCM2 in power-down too, where they
    leak into that hold, so the layout carries the fix.
+
+Residue memory on the drawn core
+   With the residues in alternating full-scale steps (+62.5, -62.5, +37.5, -37.5, +12.5 and
+   -12.5 mV, warm-up at +62.5 mV) the residue deck read 10.71 mV from the end-point line at
+   fast -40 C, 9.24 and 7.71 mV at fast 27 and 85 C, and 0.94 to 4.79 mV at typical and slow
+   (signoff sim of the residue_alternating bench at the nine points on the netlists of
+   a585f80, extracted core, code 21). The residue bench steps its residues upward by 25 mV, so
+   what one integration left to the next read there as gain. After release the inner nodes
+   kept the residue's level until the core turned on for the next window, when the inner hold
+   returned them to VCM2. RST2 had released stage two's top plates at GO by then, and each
+   output's drawn track couples 2.6 fF to its inner node, so the floating top plates followed
+   the return and the integration kept that step. The inner hold now also closes while PHI,
+   which is RST2, is high: the inner nodes return to VCM2 while stage two is held, and nothing
+   moves its top plates after RST2 falls. The hold's gate is an AOI of CONNECT, COREB and PHIB;
+   PHI is low in power-down, so the hold leaks nothing into VCM2 there.
+
+   ===========  =======================  =======================  =======================
+   Point        Alternating, before      Alternating, after       Ascending, after
+   ===========  =======================  =======================  =======================
+   typical -40  8.048, 1.59 mV           8.033, 0.67 mV           8.032, 0.55 mV
+   typical 27   8.022, 1.19 mV           8.013, 0.72 mV           8.012, 0.35 mV
+   typical 85   7.953, 0.94 mV           7.946, 0.72 mV           7.947, 0.49 mV
+   slow -40     8.168, 4.79 mV           8.134, 4.87 mV           8.209, 4.60 mV
+   slow 27      8.036, 2.09 mV           8.011, 1.73 mV           8.018, 2.01 mV
+   slow 85      7.847, 0.99 mV           7.849, 1.24 mV           7.848, 1.00 mV
+   fast -40     8.097, 10.71 mV          8.080, 1.83 mV           8.077, 1.93 mV
+   fast 27      8.134, 9.24 mV           8.122, 1.97 mV           8.123, 1.74 mV
+   fast 85      8.113, 7.71 mV           8.088, 1.80 mV           8.090, 1.57 mV
+   ===========  =======================  =======================  =======================
+
+   Gain and deviation in stage-two units, signoff sim of the residue_alternating and residue
+   benches at the nine points (extracted core, code 21), about 390 CPU-s a run. At fast -40 C
+   every residue now lands within 0.2 mV of where it lands in the ascending order, and two
+   other orders, +62.5, -62.5, +12.5, -37.5, +37.5, -12.5 and -62.5, +62.5, -12.5,
+   +37.5, -37.5, +12.5 mV, give 1.79 mV each (scratch runs of the residue deck, 391 and
+   374 CPU-s).
+
+   At slow -40 C a smaller step is left, and it comes from stage two. Its top-plate reset
+   (7.8 kohm a side there) settles with about 2.5 ns, so at GO, after 14 ns of RST2, stage two
+   still holds 0.3 to 2.9 mV of differential from its last level, where fast leaves under
+   0.01 mV (probes of the residue deck at slow and fast -40 C). Stage one's residue on its top
+   plates before WIN is the same in every order within 3 uV, and the inner nodes sit within
+   2.6 mV of each other at WIN. With the residues alternating from -62.5 mV the deck reads 7.82
+   mV from the line at slow -40 C (scratch run, 362 CPU-s). A 3u/0.13u PMOS between stage
+   two's top plates during RST2, tried in a copy of cdac2, cut the differential left at GO
+   about three times and that figure to 5.01 mV (339 CPU-s); it was not kept, because cdac2
+   moves every channel figure and its runs did not fit this repair. This stands in the
+   pending list.
+
+   On the repaired netlists the six residues of the residue bench and eleven residues in
+   12.5 mV steps read 8.012 and 8.007 at typical 27 C, and on the netlists before the repair
+   8.014 and 8.010 (scratch runs, 646 and 612 CPU-s for eleven). The convert set at slow 85 C
+   is 1.0 LSB off with 5.15 ns of margin against 5.28 ns before the repair (signoff sim,
+   2733 CPU-s beside eight other runs). Over the 30 mismatch samples at typical 27 C the gain
+   is 5.871 to 10.902 and the deviation 0.30 to 2.64 mV over the 29 that ran; sample 2's
+   operating point failed where sample 4's had before (signoff sim of the residue bench).
 
 Residue cycle for the drawn core
    The residue deck's cycle is now 47 ns: it reads stage two 41 ns into the cycle, which leaves

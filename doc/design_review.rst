@@ -5,7 +5,7 @@ The plan was reviewed before design work. Each finding below
 keeps its failing case, its severity, the fix that went into the design and the run or test that
 covers it. Findings R1 to R14 came from the first review of the architecture; C1 to C4 from a
 second reading of the plan and the specification; R15 to R24 from the review of the first
-transistor cut and of the revised plan; F1 from a failure of the channel found after them. Where the covering part is not built yet, or a finding
+transistor cut and of the revised plan; F1 and F2 from failures of the channel found after them. Where the covering part is not built yet, or a finding
 is still open, the case stands in signoff/pending.
 
 .. list-table::
@@ -162,3 +162,8 @@ is still open, the case stands in signoff/pending.
      - serious
      - Replica with the amplifier's fold; steered ramps; code 21.
      - function_corners, function_fast_low_supply.
+   * - F2
+     - Inner nodes returned to VCM2 only at core-on, after RST2 released stage two: 10.7 mV off the line at fast -40 C, residues alternating.
+     - minor
+     - Inner hold also closes while RST2 is high.
+     - residue_linearity_alternating at the nine points.

@@ -85,6 +85,34 @@ def test_residue_deck_deviation_from_inner_points(inner):
     assert figures["deviation_mv"] == pytest.approx(7.0, rel=1e-6)
 
 
+def carried(cycles, share):
+    """Stage-two error of an integration that keeps share of the residue before it."""
+    residues = [res for res, _ in cycles]
+    return [share * prev for prev in [residues[0]] + residues[:-1]]
+
+
+def test_alternating_deck_same_residues_in_alternating_signs():
+    cycles = make_benches.alternating_cycles()
+    residues = [res for res, _ in cycles]
+    assert sorted(residues) == pytest.approx(sorted(res for res, _ in make_benches.residue_cycles()))
+    assert residues[0] == pytest.approx(0.0625)
+    assert all(a * b < 0 for a, b in zip(residues, residues[1:]))
+    assert all(common == 0.5 for _, common in cycles)
+
+
+@pytest.mark.parametrize("order, gain, deviation_mv", [
+    ("alternating", 8.0, 6.25),
+    ("ascending", 8.04, 1.0),
+])
+def test_carried_residue_reads_as_deviation_only_when_alternating(order, gain, deviation_mv):
+    cycles = (make_benches.alternating_cycles() if order == "alternating"
+              else make_benches.residue_cycles())
+    columns = deck_columns(cycles, [8.0] * len(cycles), carried(cycles, 0.05))
+    figures = measure.residue_bench_figures(measure.residue_samples(columns, VDD))
+    assert figures["gain"] == pytest.approx(gain, rel=1e-6)
+    assert figures["deviation_mv"] == pytest.approx(deviation_mv, rel=1e-6)
+
+
 def test_common_mode_deck_output_known_gains(tmp_path, capsys):
     cycles = make_benches.common_mode_cycles()
     gains = [7.6 if common < 0.5 else 8.3 for _, common in cycles]

@@ -296,6 +296,12 @@ def residue_cycles():
     return [(-0.0625 + 0.025 * k, 0.5) for k in range(6)]
 
 
+def alternating_cycles():
+    """The same residues in full-scale steps of alternating sign, largest first, so that an
+    integration carried into the next one reads as deviation rather than gain."""
+    return [(sign * res, 0.5) for res in (0.0625, 0.0375, 0.0125) for sign in (1, -1)]
+
+
 def common_mode_cycles():
     """The end residues at the two ends of the input common-mode range."""
     return [(res, common) for common in (0.45, 0.55) for res in (-0.0625, 0.0625)]
@@ -455,6 +461,8 @@ def main(argv=None):
     (out / "power.sp").write_text(power_deck())
     (out / "sleep.sp").write_text(sleep_deck())
     (out / "residue.sp").write_text(residue_deck())
+    (out / "residue_alternating.sp").write_text(
+        residue_deck(alternating_cycles(), title="residue_alternating"))
     (out / "residue_cm.sp").write_text(residue_deck(common_mode_cycles(), title="residue_cm"))
     return 0
 
