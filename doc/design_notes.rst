@@ -135,6 +135,14 @@ CPU per run
    after its 45 minutes, the only check that failed outside the pending list. On the design the
    power run took 1283 CPU-s and 40 minutes of wall time beside sixteen other ngspice runs
    (signoff sim), so the power bench now has 90 minutes and the convert and wake benches 60.
+   The residue_alternating bench adds nine runs of about 390 CPU-s (signoff sim, eight runs
+   side by side). The CI run of ff73432, which held attempt 1 of Residue memory on the drawn
+   core, was stopped after 83 minutes once its convert set at slow -40 C had failed: its other
+   six convert runs took 2658 to 3394 CPU-s as ngspice counts them, all eight ngspice runs
+   side by side, and the ramp, wake and power benches had only started. The CI run of a585f80
+   took 86 minutes (5173 s); nine more runs of about 390 CPU-s on 8 cores add about 7, so a
+   whole run with the new bench is estimated at about 93 minutes, over the 90-minute aim.
+   None has run whole yet.
 
 Ramp in segments
    The ramp now runs as eight segments of eight steps side by side (tools/ramp.py, four ngspice
@@ -735,9 +743,6 @@ Crossed corners
    (make crossed on the netlists of this repair, 850 CPU-s) the gain is 7.927, 7.868, 8.201 and
    8.047, inside at all four, within 0.67 to 4.85 mV of the line, with 90.8 to 96.9 degrees
    and under 0.08 mV of droop in 20 us; the convert set at fast 1.08 V 85 C is 0.7 LSB off.
-   With the inner hold also closed while RST2 is high (Residue memory on the drawn core; make
-   crossed, 1555 CPU-s for the twelve runs) the gain is 7.941, 7.852, 8.189 and 8.061, within
-   0.45 to 4.60 mV of the line, with 90.5 to 96.9 degrees and under 0.08 mV of droop.
 
 Rebuilt amplifier and window
    The amplifier and window were rebuilt to the degeneration rule: a 40u/0.5u pair at 150 uA a
@@ -1168,21 +1173,23 @@ Outputs after release
 
 Residue memory on the drawn core
    With the residues in alternating full-scale steps (+62.5, -62.5, +37.5, -37.5, +12.5 and
-   -12.5 mV, warm-up at +62.5 mV) the residue deck read 10.71 mV from the end-point line at
+   -12.5 mV, warm-up at +62.5 mV) the residue deck reads 10.71 mV from the end-point line at
    fast -40 C, 9.24 and 7.71 mV at fast 27 and 85 C, and 0.94 to 4.79 mV at typical and slow
-   (signoff sim of the residue_alternating bench at the nine points on the netlists of
-   a585f80, extracted core, code 21). The residue bench steps its residues upward by 25 mV, so
-   what one integration left to the next read there as gain. After release the inner nodes
-   kept the residue's level until the core turned on for the next window, when the inner hold
-   returned them to VCM2. RST2 had released stage two's top plates at GO by then, and each
-   output's drawn track couples 2.6 fF to its inner node, so the floating top plates followed
-   the return and the integration kept that step. The inner hold now also closes while PHI,
-   which is RST2, is high: the inner nodes return to VCM2 while stage two is held, and nothing
-   moves its top plates after RST2 falls. The hold's gate is an AOI of CONNECT, COREB and PHIB;
-   PHI is low in power-down, so the hold leaks nothing into VCM2 there.
+   (signoff sim of the residue_alternating bench at the nine points, extracted core, code 21,
+   about 390 CPU-s a run beside seven others). The residue bench steps its residues upward by
+   25 mV, so what one integration leaves to the next reads there as gain. After release the
+   inner nodes keep the residue's level until the core turns on for the next window, when the
+   inner hold returns them to VCM2. RST2 has released stage two's top plates at GO by then, and
+   each output's drawn track couples 2.6 fF to its inner node, so the floating top plates
+   follow the return and the integration keeps that step. This stands in the pending list.
+
+   Inner hold during PHI (attempt 1). The hold's gate became an AOI of CONNECT, COREB and PHIB,
+   so that the inner nodes also return to VCM2 while PHI, which is RST2, holds stage two; PHI
+   is low in power-down. The table gives gain and deviation in stage-two units (signoff sim of
+   the residue_alternating and residue benches at the nine points, extracted core, code 21).
 
    ===========  =======================  =======================  =======================
-   Point        Alternating, before      Alternating, after       Ascending, after
+   Point        Alternating, the design  Alternating, attempt 1   Ascending, attempt 1
    ===========  =======================  =======================  =======================
    typical -40  8.048, 1.59 mV           8.033, 0.67 mV           8.032, 0.55 mV
    typical 27   8.022, 1.19 mV           8.013, 0.72 mV           8.012, 0.35 mV
@@ -1195,32 +1202,36 @@ Residue memory on the drawn core
    fast 85      8.113, 7.71 mV           8.088, 1.80 mV           8.090, 1.57 mV
    ===========  =======================  =======================  =======================
 
-   Gain and deviation in stage-two units, signoff sim of the residue_alternating and residue
-   benches at the nine points (extracted core, code 21), about 390 CPU-s a run. At fast -40 C
-   every residue now lands within 0.2 mV of where it lands in the ascending order, and two
-   other orders, +62.5, -62.5, +12.5, -37.5, +37.5, -12.5 and -62.5, +62.5, -12.5,
-   +37.5, -37.5, +12.5 mV, give 1.79 mV each (scratch runs of the residue deck, 391 and
-   374 CPU-s).
+   With attempt 1 every residue at fast -40 C landed within 0.2 mV of where it lands in the
+   ascending order, and two other orders, +62.5, -62.5, +12.5, -37.5, +37.5, -12.5 and -62.5,
+   +62.5, -12.5, +37.5, -37.5, +12.5 mV, gave 1.79 mV each (scratch runs of the residue deck,
+   391 and 374 CPU-s). The mismatch samples at typical 27 C gave 5.871 to 10.902 and 0.30 to
+   2.64 mV over the 29 that ran (sample 2's operating point failed, sample 4's runs), the
+   crossed corners 7.941, 7.852, 8.189 and 8.061 within 0.45 to 4.60 mV (make crossed, 1555
+   CPU-s), and the convert set at slow 85 C 1.0 LSB with 5.15 ns of margin against 5.28 ns
+   (signoff sim, 2733 CPU-s). The CI run of ff73432, which holds attempt 1, then stopped the
+   convert set at slow -40 C at its operating point: dynamic gmin, true gmin and source
+   stepping all failed ("Timestep too small; initial timepoint"), with the amplifier's
+   degeneration resistor far past its vmax. With the design's amplifier the same deck reaches
+   its operating point only by source stepping, after both gmin methods fail (signoff sim of
+   both, stopped after the operating point), so the channel's operating point at slow -40 C is
+   marginal in both and attempt 1 tipped it. Attempt 1 is not kept; its blocks are in commit
+   ff73432. The channel deck wants an operating point that does not rest on the amplifier's
+   floating nodes before the inner hold can change again.
 
-   At slow -40 C a smaller step is left, and it comes from stage two. Its top-plate reset
-   (7.8 kohm a side there) settles with about 2.5 ns, so at GO, after 14 ns of RST2, stage two
-   still holds 0.3 to 2.9 mV of differential from its last level, where fast leaves under
-   0.01 mV (probes of the residue deck at slow and fast -40 C). Stage one's residue on its top
-   plates before WIN is the same in every order within 3 uV, and the inner nodes sit within
-   2.6 mV of each other at WIN. With the residues alternating from -62.5 mV the deck reads 7.82
-   mV from the line at slow -40 C (scratch run, 362 CPU-s). A 3u/0.13u PMOS between stage
-   two's top plates during RST2, tried in a copy of cdac2, cut the differential left at GO
-   about three times and that figure to 5.01 mV (339 CPU-s); it was not kept, because cdac2
-   moves every channel figure and its runs did not fit this repair. This stands in the
-   pending list.
+   At slow -40 C a second, smaller step comes from stage two. Its top-plate reset (7.8 kohm a
+   side there) settles with about 2.5 ns, so at GO, after 14 ns of RST2, stage two still holds
+   0.3 to 2.9 mV of differential from its last level, where fast leaves under 0.01 mV (probes
+   of the residue deck with attempt 1 at slow and fast -40 C). Stage one's residue on its top
+   plates before WIN was the same in every order within 3 uV. With attempt 1 and the residues
+   alternating from -62.5 mV the deck read 7.82 mV from the line at slow -40 C (scratch run,
+   362 CPU-s); a 3u/0.13u PMOS between stage two's top plates during RST2, tried in a copy of
+   cdac2, cut the differential left at GO about three times and that figure to 5.01 mV
+   (339 CPU-s). It is not built.
 
-   On the repaired netlists the six residues of the residue bench and eleven residues in
-   12.5 mV steps read 8.012 and 8.007 at typical 27 C, and on the netlists before the repair
-   8.014 and 8.010 (scratch runs, 646 and 612 CPU-s for eleven). The convert set at slow 85 C
-   is 1.0 LSB off with 5.15 ns of margin against 5.28 ns before the repair (signoff sim,
-   2733 CPU-s beside eight other runs). Over the 30 mismatch samples at typical 27 C the gain
-   is 5.871 to 10.902 and the deviation 0.30 to 2.64 mV over the 29 that ran; sample 2's
-   operating point failed where sample 4's had before (signoff sim of the residue bench).
+   Six residues of the residue bench and eleven in 12.5 mV steps read 8.014 and 8.010 at
+   typical 27 C with the design, and 8.012 and 8.007 with attempt 1 (scratch runs, 612 and
+   646 CPU-s for eleven).
 
 Residue cycle for the drawn core
    The residue deck's cycle is now 47 ns: it reads stage two 41 ns into the cycle, which leaves

@@ -163,7 +163,7 @@ is still open, the case stands in signoff/pending.
      - Replica with the amplifier's fold; steered ramps; code 21.
      - function_corners, function_fast_low_supply.
    * - F2
-     - Inner nodes returned to VCM2 only at core-on, after RST2 released stage two: 10.7 mV off the line at fast -40 C, residues alternating.
+     - Inner nodes returned to VCM2 after RST2 released stage two: 10.7 mV off the line at fast -40 C, residues alternating.
      - minor
-     - Inner hold also closes while RST2 is high.
-     - residue_linearity_alternating at the nine points.
+     - Hold during RST2 tried; it broke the channel's operating point at slow -40 C. Pending.
+     - residue_linearity_alternating, nine points.

@@ -41,11 +41,9 @@ its held bias voltages have been refreshed, for up to six CLK periods after EN f
 
 Every channel figure below simulates the extracted residue amplifier and window generator with
 the other blocks from their schematics (kit devices, estimated wire loads between blocks), from
-`signoff sim` of each bench at each point (33 C_D units a ramp, trim code 21), run on
-2026-12-22 with up to seventeen ngspice runs on the 8 cores. The residue rows and the margin at
-slow 85 C come from the netlists of this commit; the other channel rows from those of a585f80,
-before the amplifier's inner hold also closed while RST2 is high. The whole `.ci/run` has not
-run on this commit. Every row that is not met stands in signoff/pending with
+`signoff sim` of each bench at each point on the netlists of this commit (33 C_D units a ramp,
+trim code 21), run on 2026-12-22 with up to seventeen ngspice runs on the 8 cores. The whole
+`.ci/run` has not run on this commit. Every row that is not met stands in signoff/pending with
 its reason. The model, the logic bench and the flow come later.
 
 | Row | Limit | Result | Status |
@@ -53,13 +51,13 @@ its reason. The model, the logic bench and the flow come later.
 | function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
 | function_corners: code error, convert set | 2 LSB at -40 and 85 C | 0.3 LSB at typical, 1.3 and 1.0 LSB at slow -40 and 85 C, 1.0 and 1.12 LSB at fast -40 and 85 C | met |
 | function_fast_low_supply (own row): convert set | 2 LSB at fast 1.08 V 85 C | 0.7 LSB | met |
-| conversion_timing: margin to the next sampling edge | 5 ns at slow | 5.15 ns at 85 C, 11.06 ns at -40 C | met |
-| residue_gain: end-point gain, trim code 21 | 7.76 to 8.24 | 7.848 to 8.209 over the nine points | met |
-| residue_linearity: deviation from the end-point line | 10 mV | 0.35 to 4.60 mV with the residues in ascending order | met |
-| residue_linearity_alternating (own row): the same, residues in alternating full-scale steps | 10 mV | 0.67 to 4.87 mV (+62.5, -62.5, +37.5, -37.5, +12.5, -12.5 mV) | met |
+| conversion_timing: margin to the next sampling edge | 5 ns at slow | 5.28 ns at 85 C, 11.06 ns at -40 C | met |
+| residue_gain: end-point gain, trim code 21 | 7.76 to 8.24 | 7.845 to 8.211 over the nine points | met |
+| residue_linearity: deviation from the end-point line | 10 mV | 0.47 to 3.74 mV for residues in ascending order, as the residue bench runs them; with residues in alternating full-scale steps the row fails at fast -40 C (10.71 mV, next row) | not met |
+| residue_linearity_alternating (own row): the same, residues in alternating full-scale steps (+62.5, -62.5, +37.5, -37.5, +12.5, -12.5 mV) | 10 mV | 10.71, 9.24 and 7.71 mV at fast -40, 27 and 85 C, 0.94 to 4.79 mV at typical and slow | not met |
 | residue_trim: committed code against the best at typical | 0 codes | 0 (20, 21 and 22 give 7.965, 8.014 and 8.047) | met |
-| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 5.871 to 10.902 over the 29 samples that ran, 5 inside; sample 2's operating point failed | open |
-| residue_linearity_mismatch, 30 samples | 10 mV | 0.30 to 2.64 mV over 29 samples; sample 2 gave no value | open |
+| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 5.480 to 12.210 over the 29 samples that ran, 5 inside; sample 4's operating point failed | open |
+| residue_linearity_mismatch, 30 samples | 10 mV | sample 4 gave no value | open |
 | residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.873 to 8.231 (low) and 7.814 to 8.157 (high) | met |
 | cmfb_stability: common-mode loop phase margin | 60 deg | 90.9 to 112.4 deg | met |
 | ramp_typical: 64-step ramp | 1 LSB at typical | 0.50 LSB | met |
@@ -70,7 +68,7 @@ its reason. The model, the logic bench and the flow come later.
 | model, logic and flow rows | | not built yet | open |
 
 The 64-step ramp, run once at slow 1.08 V 85 C and at fast 1.08 V 85 C, is 0.50 LSB off at
-both. The crossed corners (make crossed) give a residue gain of 7.941, 7.852, 8.189 and 8.061.
+both. The crossed corners (make crossed) give a residue gain of 7.927, 7.868, 8.201 and 8.047.
 
 Drawn core, extracted (signoff run of signoff/core.toml on this commit's layout, SIGNOFF PASS):
 
@@ -87,9 +85,9 @@ signoff sim of the residue bench on this commit's netlists).
 
 | Point | Extracted, first cut | Extracted, the design |
 |---|---|---|
-| typical -40, 27, 85 C | 8.346, 7.973, 7.557 | 8.032, 8.012, 7.947 |
-| slow -40, 27, 85 C | 8.143, 7.648, 7.209 | 8.209, 8.018, 7.848 |
-| fast -40, 27, 85 C | 8.419, 8.100, 7.681 | 8.077, 8.123, 8.090 |
+| typical -40, 27, 85 C | 8.346, 7.973, 7.557 | 8.029, 8.014, 7.952 |
+| slow -40, 27, 85 C | 8.143, 7.648, 7.209 | 8.211, 8.028, 7.845 |
+| fast -40, 27, 85 C | 8.419, 8.100, 7.681 | 8.025, 8.083, 8.071 |
 
 Runs for the design review that no row needs are `make review` and `make crossed` (results in
 build/review). The crossed corners are from this commit's netlists on the extracted core, the others from
@@ -102,8 +100,8 @@ the schematics before the channel moved to the extracted core (runs between comm
 | last stage-one step up and down to one residue (codes 8 and 9) | within 0.006 LSB at typical, 0.15 LSB at slow -40 C |
 | trim plates at TRIM 0, 16 and 31, slow -40 C and fast 85 C | -0.099 V to VDD + 0.069 V |
 | 7.75 MHz sine, whole channel at slow -40 C | 3.20 LSB at the fitted aperture delay (-210 ps), as the static error there |
-| crossed corners, residue bench with code 21 | 7.941 (ss 1.32 V -40 C), 7.852 (ff 1.08 V 85 C), 8.189 (ss, bcs passives), 8.061 (ff, wcs passives), within 0.45 to 4.60 mV of the line |
-| crossed corners, cmfb and hold droop | 90.5 to 96.9 deg, under 0.08 mV in 20 us |
+| crossed corners, residue bench with code 21 | 7.927 (ss 1.32 V -40 C), 7.868 (ff 1.08 V 85 C), 8.201 (ss, bcs passives), 8.047 (ff, wcs passives) |
+| crossed corners, cmfb and hold droop | 90.8 to 96.9 deg, under 0.08 mV in 20 us |
 
 ## Drawn core
 
@@ -127,7 +125,7 @@ sections Drawn core to Put back with the outputs apart, tells what the extractio
 
 | Block | Area | Wiring capacitance | DRC, LVS |
 |---|---|---|---|
-| residue_amp | 22,439 um2 | 1,188 fF | clean, match |
+| residue_amp | 22,439 um2 | 1,179 fF | clean, match |
 | window_gen | 128,280 um2 | 4,029 fF | clean, match |
 
 Areas are the drawn outlines and the wiring capacitance is the sum of the capacitors in each
@@ -148,7 +146,7 @@ make test
 
 | Target | Runs |
 |---|---|
-| `make signoff` | the whole sign-off, every row at every corner (about an hour on 8 cores) |
+| `make signoff` | the whole sign-off, every row at every corner (about 90 minutes on 8 cores) |
 | `make layout` | the drawn core into build/layout, its pictures into doc, and the extracted netlists |
 | `make tables` | gm/ID, off-current, delay, gm-ratio and mismatch tables into build/tables |
 | `make blocks` | block runs of the gain's shares at the nine points, and the window over 30 samples |
