@@ -1206,7 +1206,7 @@ Residue memory on the drawn core
    ascending order, and two other orders, +62.5, -62.5, +12.5, -37.5, +37.5, -12.5 and -62.5,
    +62.5, -12.5, +37.5, -37.5, +12.5 mV, gave 1.79 mV each (scratch runs of the residue deck,
    391 and 374 CPU-s). The mismatch samples at typical 27 C gave 5.871 to 10.902 and 0.30 to
-   2.64 mV over the 29 that ran (sample 2's operating point failed, sample 4's runs), the
+   2.64 mV over the 29 that ran (sample 2's operating point failed, and sample 4 ran), the
    crossed corners 7.941, 7.852, 8.189 and 8.061 within 0.45 to 4.60 mV (make crossed, 1555
    CPU-s), and the convert set at slow 85 C 1.0 LSB with 5.15 ns of margin against 5.28 ns
    (signoff sim, 2733 CPU-s). The CI run of ff73432, which holds attempt 1, then stopped the
