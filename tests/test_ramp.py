@@ -83,7 +83,7 @@ def test_segment_deck_order_and_tolerance():
     top = lines.index(f".include {ramp.ROOT}/spice/akipipe.spice")
     assert top > 2
     tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
-    assert lines[tran - 1] == "option reltol=0.001"
+    assert [line for line in lines[:tran] if line.startswith("option reltol")] == ["option reltol=0.001"]
     assert 'sim_args=["./akipipe_ctrl_cosim"]' in part.deck
     assert part.steps == 8
 
@@ -202,6 +202,17 @@ def test_no_processes_is_an_error():
 def test_compare_rejects_an_unknown_segment(capsys):
     assert ramp.main(["compare", "--segment", "8", "--out", str(pathlib.Path("/nonexistent"))]) == 1
     assert "segment 8" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("candidate", ["1e-5", "1e-6", "0.5"])
+def test_compare_rejects_a_candidate_outside_the_reference_and_0_1(candidate, capsys):
+    assert ramp.main(["compare", "--candidate", candidate, "--out", "/nonexistent"]) == 1
+    assert "candidate reltol" in capsys.readouterr().err
+
+
+def test_compare_rejects_a_garbled_candidate():
+    with pytest.raises(SystemExit):
+        ramp.main(["compare", "--candidate", "tight", "--out", "/nonexistent"])
 
 
 def test_garbled_process_count_fails(monkeypatch, capsys):

@@ -81,9 +81,17 @@ OUTPUTS = ("v(DVALID) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DO
            "v(DOUT1) v(DOUT0)")
 
 
+# The channel benches print codes, code times and pin charge. Against one ramp segment at 1e-5
+# (make reltol) 3e-4 kept every code at slow and fast and moved one code at typical, where the
+# step lies on the transition; against the 1e-4 sign-off runs it kept every code of the convert
+# set at slow 85 C and fast -40 C and put DVALID up to 0.13 ns later, and it runs 1.4 to 1.5
+# times faster. The residue benches keep the configuration's 1e-4: 3e-4 moved their gain 0.13%.
+CHANNEL_RELTOL = 3e-4
+
+
 def channel_deck(title, positive, negative, control, enable="{vdd}", reference="10u",
                  clock=None, vcd=False, note="", root=None,
-                 cosim="$ROOT/build/rtl/akipipe_ctrl_cosim"):
+                 cosim="$ROOT/build/rtl/akipipe_ctrl_cosim", reltol=CHANNEL_RELTOL):
     """The channel with its bench: sources through their impedances, the committed trim code.
 
     A deck that a command writes and runs in its own folder passes the project folder as root;
@@ -143,6 +151,7 @@ set num_threads=1
 * ngspice cuts trtol to 1 for XSPICE devices; the default of 7 keeps the analog step control.
 * The tran step is also ngspice's largest step, so it stays well above the edges.
 set xtrtol=7
+option reltol={reltol:g}
 {control}
 .endc
 .end
@@ -150,17 +159,17 @@ set xtrtol=7
 
 
 def conversion_deck(title, inputs, note="", root=None, cosim="$ROOT/build/rtl/akipipe_ctrl_cosim",
-                    reltol=None):
+                    reltol=CHANNEL_RELTOL):
     positive, negative, edge = input_pwl(inputs)
     stop = edge[-1] + PERIOD_NS + 2
-    tolerance = "" if reltol is None else f"option reltol={reltol:g}\n"
     control = f"""save v(CLK_SOURCE) v(VINP_SOURCE) v(VINN_SOURCE) {OUTPUTS}
-{tolerance}tran 100p {stop:.1f}n
+tran 100p {stop:.1f}n
 let vin = v(VINP_SOURCE) - v(VINN_SOURCE)
 wrdata conversions.txt v(CLK_SOURCE) vin {OUTPUTS}
 * CPU time of this run, for the sign-off budget
 rusage time"""
-    return channel_deck(title, positive, negative, control, note=note, root=root, cosim=cosim)
+    return channel_deck(title, positive, negative, control, note=note, root=root, cosim=cosim,
+                        reltol=reltol)
 
 
 # wake: cold start, a run, 20 us down, a burst shorter than the settle count, 20 us down, wake

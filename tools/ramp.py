@@ -19,13 +19,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "rtl" / "akipipe_ctrl_cosim"
 CELLS = ["sample_switch", "cdac1", "comparator", "residue_amp", "window_gen", "cdac2", "bias"]
 
-# The ramp prints only codes, but against 1e-5 references of one segment (make reltol) 1e-3
-# moved a code at typical and at slow, and on a later netlist lost four DVALID pulses at fast.
-# So the ramp keeps 1e-4 as every other bench does.
-RELTOL = 1e-4
+# The ramp prints only codes, at the channel benches' tolerance (make_benches.CHANNEL_RELTOL).
+# Against 1e-5 references of one segment (make reltol) 1e-3 moved a code at typical and at
+# slow, and on a later netlist lost four DVALID pulses at fast.
+RELTOL = make_benches.CHANNEL_RELTOL
 JOBS = 4                      # ngspice processes at once
 REFERENCE_RELTOL = 1e-5
-CANDIDATE_RELTOL = 1e-3
+CANDIDATE_RELTOL = make_benches.CHANNEL_RELTOL
 COMPARE_SEGMENT = 4
 COMPARE_CORNERS = ("typical", "slow", "fast")
 
@@ -246,6 +246,8 @@ def main(argv=None):
     check = sub.add_parser("compare", help="one segment at two tolerances, at each corner")
     check.add_argument("--out", default="build/reltol")
     check.add_argument("--segment", type=int, default=COMPARE_SEGMENT)
+    check.add_argument("--candidate", type=float, default=CANDIDATE_RELTOL,
+                       help=f"tolerance set against the reference (else {CANDIDATE_RELTOL:g})")
     args = parser.parse_args(argv)
     try:
         if args.jobs is None:
@@ -257,7 +259,10 @@ def main(argv=None):
             if not 0 <= args.segment < make_benches.RAMP_SEGMENTS:
                 raise RampError(f"segment {args.segment} is not one of 0 to "
                                 f"{make_benches.RAMP_SEGMENTS - 1}")
-            compare(args.out, args.jobs, args.segment)
+            if not REFERENCE_RELTOL < args.candidate < 0.1:
+                raise RampError(f"candidate reltol {args.candidate:g} is not above the reference "
+                                f"{REFERENCE_RELTOL:g} and below 0.1")
+            compare(args.out, args.jobs, args.segment, low=args.candidate)
         else:
             bench(args.jobs)
     except (RampError, kit.KitError, measure.MeasureError) as error:
