@@ -70,79 +70,64 @@ A late code and its sample
    is taken to the edge after its own sample, so it goes negative.
 
 Simulation time
-   The first sign-off convert run at typical (18 conversions, 1.07 us) took 1531 s of one core
-   with seven other runs sharing the machine, about 24 CPU-minutes per microsecond; the same run
-   at -40 C and 85 C took 1587 s and 1524 s. ngspice cuts trtol to 1 whenever XSPICE devices
-   are present, and it takes the tran step as its largest step: a 20 ps step gave 8787 points
-   for a four-integration residue run and 200 ps gives 3033, with the gain within 0.01 and the
-   deviation within 0.04 mV (scratch runs, typical). ``set xtrtol=7`` restores the
-   default step control and took a 45 ns channel run from 103 s to 75 s; reltol=1e-3 would
-   have taken it to 52 s, but we keep 1e-4 for the sampled charges. The channel has about 650
-   transistors and runs at about 27 CPU-minutes per microsecond of converting, so the 64-step
-   ramp (4.2 us) cannot finish inside its 45-minute limit. The first sign-off convert run prints
-   its own CPU time in its log.
+   ngspice cuts trtol to 1 whenever XSPICE devices are present, and it takes the tran step as
+   its largest step: ``set xtrtol=7`` restores the default step control and took a 45 ns
+   channel run from 103 s to 75 s (first cut). A largest step of 100 ps, 500 ps or 2 ns gave
+   the same codes in 530, 518 and 514 s: the busy stretches set the step.
 
-   Four conversions at typical (270 ns, scratch runs sharing the machine) took 530 s with a
-   100 ps largest step, 518 s with 500 ps and 514 s with 2 ns, with the same codes and DVALID
-   within 0.03 ns: the busy stretches set the step, about 35 accepted points per nanosecond at
-   four to five Newton iterations each, and loading the 650 PSP devices takes 450 of the 527 s.
-   reltol=1e-3 ran the same four conversions in 219 s with the same codes, but DVALID came
-   2.5 ns earlier, so 1e-4 stays. The ramp therefore needs about 100 CPU-minutes at each corner.
-   Split into segments that run side by side it would need the whole machine for 40 minutes
-   for its three corners alone, so the ramp rows stay open until the channel simulates faster.
+   On the netlists of commit a394204 (extracted core) a scratch run of four inputs at typical
+   27 C, reltol = 1e-4, took 671 CPU-s (636 in a repeat), about 125 s a conversion: 11334
+   accepted and 4556 rejected time points, about 2000 accepted a conversion and spread evenly
+   over it, 5.2 Newton iterations each, 3511 equations. The matrix load took 557 s (83%), most
+   of it the PSP model's evaluation (perf: eval in psp103.osdi and libm's pow, log and exp),
+   the factor 69 s and the solve 19 s. ``itl4 = 30`` changed nothing, so the rejected points
+   are truncation-error rejections, not failed Newton loops; abstol = 1e-10 saved 3%.
+   reltol = 3e-4 took 454 s and 1e-5 1275 s (see Tolerance of the code-only benches).
 
 CPU per run
-   Every figure is schematic at reltol = 1e-4 and counts user plus system time of the ngspice
-   process. The channel now costs about 44 s a conversion at typical (11.6 CPU-minutes per
-   microsecond), against 22 to 27 for the first cut, which ran eight to a machine.
+   The channel decks print ngspice's "Total analysis time", which this build counts as elapsed
+   time, so it exceeds the process's CPU time when runs outnumber the cores: the wake at
+   typical (3e-4) gave 909 s beside up to eleven other runs and 2267 s in the CI run below,
+   where seventeen ngspice runs shared the 8 cores and each had about 47% of a core (ps). The
+   ramp bench prints its segments' CPU time from rusage, as the scratch runs count theirs.
 
-   ============  =====================  ============================  ==========  ===================================
-   Bench         Corner                 Conversions or integrations   CPU s       Run
-   ============  =====================  ============================  ==========  ===================================
-   convert       typical 27 C           21 conversions                917         make convert, clean clone
-   convert       slow -40 C             21 conversions                1013        signoff sim convert at slow
-   ramp          typical                8 segments of 10              3568, 4104  signoff sim ramp (two netlists)
-   ramp segment  typical, slow, fast    10, reltol 1e-5               940 to 983  make reltol
-   ramp segment  typical, slow, fast    10, reltol 1e-3               182 to 207  make reltol
-   residue       typical 27 C           7 integrations                112         scratch run through tools/kit.py
-   residue       typical 27 C           12 integrations               192         same netlist
-   cmfb          typical 27 C           AC                            5           signoff sim cmfb
-   wake          each corner            44 clock periods, 57 us       2000        estimated at 44 s a period
-   power         typical                18 conversions                800         estimated
-   ============  =====================  ============================  ==========  ===================================
+   The whole ``.ci/run`` of 0dc87e4 on a clean clone took 131 minutes on 8 cores, channel
+   benches at reltol 3e-4, residue benches at 1e-4:
 
-   A whole sign-off holds 72 runs (convert 4, ramp 3 of eight segments, wake 3, power 1, sleep
-   1, residue 39, residue_cm 9, trim 1, cmfb 9), about 448 CPU-minutes by this table: converts
-   61, ramps 178, wake 100, power 13, residue 73, residue_cm 12, trim 12, the rest 3. On 8
-   cores that is at least 56 minutes. The longest single runs are the wake decks (about 33
-   minutes each) and a ramp corner, two rounds of four segments. The whole ``.ci/run`` of
-   commit 41c62c7 took 81 minutes on 8 cores; its ramps took 5487 to 5550 CPU-s a corner, and
-   its trim search, seven runs of seven integrations with the machine loaded, passed the
-   30-minute default of a bench, so the trim bench now has 60 minutes, and the search now
-   starts from the committed code with its two neighbours side by side (three runs, about
-   2 minutes of wall time on an idle machine, instead of seven in a row). The whole ``.ci/run``
-   of commit c9b2b6e took 79 minutes on 8 cores: its trim search ran codes 19, 20 and 21 side
-   by side and picked 20, while the second round of ramp segments, the wake decks and the
-   power deck shared the machine at a load of 17. The run of 1c326b6 took 64 minutes, and the
-   run of d3ea146, with the spacing co-simulation shell, 47 minutes: its ramps took 3579 CPU-s
-   at fast (eight segments, four at a time), and no bench came near its time limit. The run of
-   937cfb3, the first on the extracted core with the 47 ns residue deck, took 77 minutes and
-   30,843 CPU-s of user time, with up to two ngspice runs of another task beside it. Its ramps
-   took 4672 to 4722 CPU-s a corner, the convert runs 1324 to 1498 s, the wake runs 1840 to
-   1905 s and the power run 2531 s, each as ngspice counts it, on a machine loaded to about 13.
-   The run of 44af851 held the convert set at -40 and 85 C at every corner and at fast 1.08 V
-   85 C, eight convert runs against four, and took 99 minutes; its power run had not ended
-   after its 45 minutes, the only check that failed outside the pending list. On the design the
-   power run took 1283 CPU-s and 40 minutes of wall time beside sixteen other ngspice runs
-   (signoff sim), so the power bench now has 90 minutes and the convert and wake benches 60.
-   The residue_alternating bench adds nine runs of about 390 CPU-s (signoff sim, eight runs
-   side by side). The CI run of ff73432, which held attempt 1 of Residue memory on the drawn
-   core, was stopped after 83 minutes once its convert set at slow -40 C had failed: its other
-   six convert runs took 2658 to 3394 CPU-s as ngspice counts them, all eight ngspice runs
-   side by side, and the ramp, wake and power benches had only started. The CI run of a585f80
-   took 86 minutes (5173 s); nine more runs of about 390 CPU-s on 8 cores add about 7, so a
-   whole run with the new bench is estimated at about 93 minutes, over the 90-minute aim.
-   None has run whole yet.
+   ====================  ====  =========================  ===================================
+   Bench                 Runs  ngspice time a run (s)     Wall time, what it measured
+   ====================  ====  =========================  ===================================
+   convert               7     1616 to 2032               27 to 34 min beside each other; codes
+                                                          and margin at -40, 27 and 85 C
+   convert, fast 1.08 V  1     2954                       49 min, started at 81 min with
+                                                          seventeen runs on the 8 cores
+   residue               39    not printed                about 6 min each; nine points, 30
+                                                          samples
+   trim                  1     not printed                13 min, codes 20, 21 and 22
+   ramp                  3     --                         ran out of its 60 minutes in the
+                                                          second round of four segments
+   wake                  3     2267 to 2285               38 min each
+   power                 1     3274                       55 min
+   sleep                 1     319                        5 min, then the logic's leakage run
+   residue_cm            9     not printed                4 to 10 min each
+   residue_alternating   9     not printed                5 to 7 min each
+   ====================  ====  =========================  ===================================
+
+   Runs start in the order of their rows, the locked file's first: the seven convert runs and
+   the 39 residue runs filled the first 55 minutes, and the ramp, wake, power and sleep benches
+   started between 54 and 65 minutes. By CPU the run needs about 62,000 s (convert 8 times about
+   1750, residue, residue_cm, residue_alternating and trim about 60 runs of about 350, the ramp
+   7740 to 7868 CPU-s a corner, wake 3 of about 1000, power about 1600), at least 129 minutes on
+   8 cores, so on this machine the whole ``.ci/run`` cannot end within 90 minutes; the ramp is
+   over a third of it and the residue benches a third. The ramp bench now has 120 minutes and
+   the convert bench 90. signoff sim of the ramp at the three corners, twelve segments at a
+   time, then took 54 minutes and gave 0.50 LSB at each.
+
+   Earlier whole runs: a585f80 took 86 minutes (5173 s) on the CI machine, with every channel
+   bench at 1e-4, and a394204, with nine more residue runs, did not end within its 120 minutes
+   there. On this machine the CI run of a394204 had its seven convert runs at 2482 to 3030 s
+   (1e-4) and was stopped after 52 minutes. The run of 937cfb3, the first on the extracted
+   core, took 77 minutes with four convert runs of 1324 to 1498 s of ngspice time each.
 
 Ramp in segments
    The ramp now runs as eight segments of eight steps side by side (tools/ramp.py, four ngspice
@@ -357,12 +342,48 @@ Operating points of the mismatch samples
    converged after the op (CI run of 937cfb3, sample 21 at 9.505 and 4.18 mV), so the op stays.
 
 Tolerance of the code-only benches
-   One ramp segment at reltol = 1e-3 took 182 to 207 CPU-s against 940 to 983 s at 1e-5 (make
-   reltol, typical, slow and fast). Typical and slow gave the reference's codes, but at fast the
-   1e-3 run gave no code for four of the ten samples, so the ramp keeps 1e-4 like every other
-   bench. An earlier comparison on another netlist had also moved one code at typical and one
-   at slow. The ramp's steps lie exactly on code transitions, so such a comparison can flip a
-   code with no change in the error figure.
+   The convert, ramp, wake, power and sleep decks set reltol = 3e-4 for themselves
+   (tools/make_benches.py); the residue benches and the trim search keep the configuration's
+   1e-4. The runs behind the choice, all on the netlists of commit a394204 (extracted core,
+   code 21):
+
+   =======================================  =====================================
+   Run                                      3e-4 against the tighter run
+   =======================================  =====================================
+   ramp segment 4 against 1e-5 (make        codes equal at slow and fast; at
+   reltol)                                  typical +0.04688 V gives 535 against
+                                            536, a step on the transition
+   convert set, slow 85 C, against 1e-4     codes equal, DVALID up to 0.13 ns
+   (signoff sim)                            later, margin 5.188 against 5.281 ns
+   convert set, fast -40 C, against 1e-4    codes equal, DVALID up to 0.05 ns
+   (signoff sim)                            later
+   wake, typical, against 1e-4 (signoff     codes equal, first valid code at
+   sim)                                     166.413 against 166.406 ns, DVALID
+                                            within 0.08 ns, held lines within
+                                            0.8 mV
+   four conversions at typical (scratch,    windows within 2.8 ps of 10.42 to
+   probes) against 1e-5                     10.49 ns, DVALID 0.07 to 0.08 ns
+                                            later
+   residue, slow -40 C, against 1e-4        gain 8.2220 against 8.2114
+   (signoff sim)
+   residue, slow 85 C, fast -40 C and       gain 7.8456, 8.0192 and 8.0102
+   typical 27 C, against 1e-4               against 7.8449, 8.0253 and 8.0136
+   =======================================  =====================================
+
+   The 1e-4 runs are those of the CI run of a394204 or, for the wake, signoff sim beside it.
+   The scratch profile runs, five side by side, took 454 CPU-s at 3e-4 against 636 at 1e-4 and
+   1275 at 1e-5; the ramp segments 822 to 891 CPU-s against 2451 to 2601 at 1e-5, six runs
+   side by side. In the whole CI run of 0dc87e4 the seven convert runs took 1616 to 2032 s of
+   ngspice's analysis time against 2482 to 3030 s in the CI run of a394204, eight runs on the
+   8 cores in both.
+
+   The later DVALID lowers the timing margin, so the tolerance errs toward the limit there. The
+   residue gain moved 0.13% at slow -40 C, a third of its margin to 8.24, so the residue benches
+   stay at 1e-4. In the same scratch runs the trapezoidal method ran 1.3 times faster than gear
+   at 1e-4 and 2 times faster at 3e-4, but DVALID then came 0.1 and 0.3 to 0.4 ns later. Earlier,
+   one segment at reltol = 1e-3 took 182 to 207 CPU-s against 940 to 983 s at 1e-5 and gave no
+   code for four of the ten samples at fast. The ramp's steps lie exactly on code transitions,
+   so such a comparison can flip a code with no change in the error figure.
 
 Missing codes near stage-one thresholds
    The convert measurement read only the codes that came, so a conversion that never raised

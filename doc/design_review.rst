@@ -66,7 +66,7 @@ is still open, the case stands in signoff/pending.
      - Every row, corner, sample and fault costs 225 to 340 CPU-minutes.
      - serious
      - Residue bench with a static stage-one code and back-to-back integrations; the ramp in eight segments; minutes = 60 on convert, ramp and wake, 90 on power.
-     - CPU time printed by every channel run and by the ramp command; the CPU table of the design notes.
+     - ngspice's analysis time, elapsed, printed by every channel run, and CPU time by the ramp command; the CPU table of the design notes. Channel benches at reltol 3e-4 (R22).
    * - R11
      - Stage one's comparator sat at the input common mode with a 0.13 um pair and no overdrive at slow.
      - minor
@@ -145,8 +145,8 @@ is still open, the case stands in signoff/pending.
    * - R22
      - Counted run by run, a whole sign-off needed about 1,070 CPU-minutes.
      - serious
-     - Tolerance by what a bench prints: a reltol = 1e-3 ramp segment lost four codes at fast against a 1e-5 reference, so every bench keeps 1e-4; faults aimed at short benches.
-     - ``make reltol`` (one segment at 1e-5 and 1e-3 at typical, slow and fast, code by code); CPU table in the design notes.
+     - Tolerance by what a bench prints: the channel benches run at reltol 3e-4 (codes equal to a 1e-5 ramp segment at slow and fast, one code on a transition at typical), the residue benches at 1e-4, since 3e-4 moved their gain 0.13%; faults aimed at short benches.
+     - ``make reltol`` (one segment at 1e-5 and 3e-4 at typical, slow and fast, code by code); CPU table in the design notes.
    * - R23
      - TIMED1 carries 12.9 to 18.5 fF of MOS capacitance beside 84.7 fF of MIM, so C_D moves 8.4% at the capacitor corners.
      - serious

@@ -166,7 +166,7 @@ def conversion_deck(title, inputs, note="", root=None, cosim="$ROOT/build/rtl/ak
 tran 100p {stop:.1f}n
 let vin = v(VINP_SOURCE) - v(VINN_SOURCE)
 wrdata conversions.txt v(CLK_SOURCE) vin {OUTPUTS}
-* CPU time of this run, for the sign-off budget
+* ngspice's analysis time of this run: elapsed time, above the CPU time when runs outnumber cores
 rusage time"""
     return channel_deck(title, positive, negative, control, note=note, root=root, cosim=cosim,
                         reltol=reltol)
