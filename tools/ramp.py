@@ -19,13 +19,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "rtl" / "akipipe_ctrl_cosim"
 CELLS = ["sample_switch", "cdac1", "comparator", "residue_amp", "window_gen", "cdac2", "bias"]
 
-# The ramp prints only codes, at the channel benches' tolerance (make_benches.CHANNEL_RELTOL).
-# Against 1e-5 references of one segment (make reltol) 1e-3 moved a code at typical and at
-# slow, and on a later netlist lost four DVALID pulses at fast.
+# The ramp prints only codes, at the channel benches' tolerance, which the tolerance check sets
+# against a 1e-5 reference. There 1e-3 moved a code at typical and at slow, and on a later
+# netlist lost four DVALID pulses at fast.
 RELTOL = make_benches.CHANNEL_RELTOL
 JOBS = 4                      # ngspice processes at once
 REFERENCE_RELTOL = 1e-5
-CANDIDATE_RELTOL = make_benches.CHANNEL_RELTOL
 COMPARE_SEGMENT = 4
 COMPARE_CORNERS = ("typical", "slow", "fast")
 
@@ -183,7 +182,7 @@ def bench(jobs):
 
 # tolerance check
 
-def compare(out, jobs, segment=COMPARE_SEGMENT, corners=COMPARE_CORNERS, low=CANDIDATE_RELTOL,
+def compare(out, jobs, segment=COMPARE_SEGMENT, corners=COMPARE_CORNERS, low=RELTOL,
             reference=REFERENCE_RELTOL):
     """One segment at the reference tolerance and at the low one, at each corner, code by code."""
     if not COSIM.is_file():
@@ -246,8 +245,8 @@ def main(argv=None):
     check = sub.add_parser("compare", help="one segment at two tolerances, at each corner")
     check.add_argument("--out", default="build/reltol")
     check.add_argument("--segment", type=int, default=COMPARE_SEGMENT)
-    check.add_argument("--candidate", type=float, default=CANDIDATE_RELTOL,
-                       help=f"tolerance set against the reference (else {CANDIDATE_RELTOL:g})")
+    check.add_argument("--candidate", type=float, default=RELTOL,
+                       help=f"tolerance set against the reference (else {RELTOL:g})")
     args = parser.parse_args(argv)
     try:
         if args.jobs is None:
