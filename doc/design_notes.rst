@@ -82,7 +82,19 @@ Simulation time
    of it the PSP model's evaluation (perf: eval in psp103.osdi and libm's pow, log and exp),
    the factor 69 s and the solve 19 s. ``itl4 = 30`` changed nothing, so the rejected points
    are truncation-error rejections, not failed Newton loops; abstol = 1e-10 saved 3%.
-   reltol = 3e-4 took 454 s and 1e-5 1275 s (see Tolerance of the code-only benches).
+   reltol = 3e-4 took 454 s and 1e-5 1275 s (see Tolerance of the benches).
+
+   Not taken: KLU (``option klu``) in place of ngspice's default sparse solver. Two inputs at
+   typical 27 C at 3e-4 (scratch runs side by side) gave the same codes, DVALID within 0.03 ns
+   and 24456 against 24485 Newton iterations in 297 against 351 s, the factor falling from 37
+   to 13 s; one input at slow -40 C and at fast 85 C ran 10% and 15% faster, and the residue
+   deck 10 to 16% faster with its gain within 0.003. But with KLU the channel's operating point
+   at slow -40 C failed in three of the four ramp segments: gmin and source stepping both
+   failed, where source stepping completes without KLU (op of ramp segment 0, scratch runs).
+
+   Not taken either: a largest step of 400 ps cut the accepted points of the two inputs by 13%
+   but the Newton iterations by 4%, because the quiet stretches then need more iterations a
+   point.
 
 CPU per run
    The channel decks print ngspice's "Total analysis time", which this build counts as elapsed
@@ -130,10 +142,12 @@ CPU per run
    core, took 77 minutes with four convert runs of 1324 to 1498 s of ngspice time each.
 
 Ramp in segments
-   The ramp now runs as eight segments of eight steps side by side (tools/ramp.py, four ngspice
-   runs at a time), each led by two warm-up conversions. The clock's first edge converts the
-   first input before the input list begins, so a segment repeats its first step once, not
-   twice, or it carries three warm-up conversions. ngspice resolves a relative include from the
+   The ramp runs as four segments of sixteen steps side by side (tools/ramp.py, all four ngspice
+   runs at once), each led by one warm-up conversion at its first step, which the clock's first
+   edge converts before the input list begins. Eight segments of eight steps with two warm-up
+   conversions each took 80 conversions a corner, and four with one take 68. With one warm-up
+   instead of two, segment 4 of the eight (reltol 3e-4, KLU, scratch runs) gave the codes of
+   the 1e-5 reference at typical, slow and fast. ngspice resolves a relative include from the
    run's own folder, so the segment decks name the header, the cells and the channel top by
    absolute path. At typical the 80 conversions took 3568 CPU-s (425 to 459 s a segment), about
    44 s a conversion or 11.6 CPU-minutes per microsecond, and all 64 codes were within 0.50 LSB
@@ -341,11 +355,11 @@ Operating points of the mismatch samples
    mismatch rows. On the extracted core with the 47 ns deck every one of the 30 samples
    converged after the op (CI run of 937cfb3, sample 21 at 9.505 and 4.18 mV), so the op stays.
 
-Tolerance of the code-only benches
-   The convert, ramp, wake, power and sleep decks set reltol = 3e-4 for themselves
-   (tools/make_benches.py); the residue benches and the trim search keep the configuration's
-   1e-4. The runs behind the choice, all on the netlists of commit a394204 (extracted core,
-   code 21):
+Tolerance of the benches
+   The channel decks (convert, ramp, wake, power and sleep), the residue decks and the trim
+   search set reltol = 3e-4 for themselves (tools/make_benches.py); the cmfb bench keeps the
+   configuration's 1e-4. The runs behind the choice for the channel decks, all on the netlists
+   of commit a394204 (extracted core, code 21):
 
    =======================================  =====================================
    Run                                      3e-4 against the tighter run
@@ -377,9 +391,24 @@ Tolerance of the code-only benches
    ngspice's analysis time against 2482 to 3030 s in the CI run of a394204, eight runs on the
    8 cores in both.
 
-   The later DVALID lowers the timing margin, so the tolerance errs toward the limit there. The
-   residue gain moved 0.13% at slow -40 C, a third of its margin to 8.24, so the residue benches
-   stay at 1e-4. In the same scratch runs the trapezoidal method ran 1.3 times faster than gear
+   The later DVALID lowers the timing margin, so the tolerance errs toward the limit there.
+
+   The residue decks first stayed at 1e-4, because 3e-4 moved the gain 0.13% at slow -40 C
+   against the 1e-4 run. Against a 1e-5 reference (scratch runs of the residue deck, each with
+   KLU, on the netlists of this commit) 1e-4 is no closer on the deviation:
+
+   ==============  =========================  =========================  ==================
+   Point           Gain 1e-5, 1e-4, 3e-4      Deviation (mV)             CPU-s 1e-5, 3e-4
+   ==============  =========================  =========================  ==================
+   typical 27 C    8.0153, 8.0133, 8.0099     0.81, 0.79, 0.75           534, 216
+   slow -40 C      8.2091, 8.2087, 8.2198     3.85, 3.64, 3.92           545, 226
+   fast -40 C      8.0271, 8.0223, 8.0173     2.54, 2.57, 2.57           566, 236
+   ==============  =========================  =========================  ==================
+
+   So 3e-4 moves the gain by up to 0.011 (0.13%), against 0.24 from 8 to either limit, and the
+   deviation by up to 0.07 mV, where 1e-4 moved it by 0.21 mV; 3e-4 takes 29% fewer Newton
+   iterations. The largest gain of the nine points (8.211 at slow -40 C at 1e-4) then reads
+   about 0.01 higher. In the same scratch runs the trapezoidal method ran 1.3 times faster than gear
    at 1e-4 and 2 times faster at 3e-4, but DVALID then came 0.1 and 0.3 to 0.4 ns later. Earlier,
    one segment at reltol = 1e-3 took 182 to 207 CPU-s against 940 to 983 s at 1e-5 and gave no
    code for four of the ten samples at fast. The ramp's steps lie exactly on code transitions,

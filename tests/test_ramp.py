@@ -11,6 +11,7 @@ import ramp
 VDD = 1.2
 PERIOD = make_benches.PERIOD_NS * 1e-9
 FIRST_EDGE = make_benches.FIRST_EDGE_NS * 1e-9
+WARM = make_benches.RAMP_WARM_UP
 
 
 def conversion_file(path, inputs, codes, ready_after=50e-9):
@@ -61,10 +62,11 @@ def done_segment(tmp_path, index, inputs, codes):
 
 def test_segments_cover_the_ramp_once():
     parts = make_benches.ramp_segments()
-    assert len(parts) == 8
-    assert all(len(part) == 9 for part in parts)
-    assert all(part[0] == part[1] != part[2] for part in parts)
-    steps = [step for part in parts for step in part[1:]]
+    repeats = make_benches.RAMP_WARM_UP - 1
+    assert len(parts) == 4
+    assert all(len(part) == 16 + repeats for part in parts)
+    assert all(part[0] == part[repeats] != part[repeats + 1] for part in parts)
+    steps = [step for part in parts for step in part[repeats:]]
     assert steps == make_benches.ramp_steps()
     assert steps[0][0] == pytest.approx(-1 + 1 / 64)
     assert steps[-1][0] == pytest.approx(1 - 1 / 64)
@@ -84,26 +86,35 @@ def test_segment_deck_order_and_tolerance():
     assert top > 2
     tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
     assert [line for line in lines[:tran] if line.startswith("option reltol")] == ["option reltol=0.001"]
+    assert [line for line in lines[:tran] if line.startswith("option method")] == ["option method=trap"]
     assert 'sim_args=["./akipipe_ctrl_cosim"]' in part.deck
-    assert part.steps == 8
+    assert part.steps == 16
+
+
+def test_reference_segment_keeps_gear():
+    (part,) = ramp.segments("/h/header.spice", "/n/cells.spice", "/tmp/ramp", VDD, 1e-5, only=[0],
+                            method=None)
+    assert "option method" not in part.deck
+    assert "option reltol=1e-05" in part.deck
 
 
 # codes and merge
 
 def test_merge_reads_each_segment_after_its_warm_up(tmp_path):
-    first = [(-0.5, 0.5)] * 2 + [(-0.5 + 0.03 * k, 0.5) for k in range(3)]
-    second = [(0.2, 0.5)] * 2 + [(0.2 + 0.03 * k, 0.5) for k in range(3)]
+    first = [(-0.5, 0.5)] * WARM + [(-0.5 + 0.03 * k, 0.5) for k in range(3)]
+    second = [(0.2, 0.5)] * WARM + [(0.2 + 0.03 * k, 0.5) for k in range(3)]
     inputs_a = [v for v, _ in first]
     inputs_b = [v for v, _ in second]
-    codes_a = [0, 0] + [ideal(v) for v in inputs_a[2:]]
-    codes_b = [900, 900] + [ideal(v) for v in inputs_b[2:]]
-    codes_b[3] += 2
+    codes_a = [0] * WARM + [ideal(v) for v in inputs_a[WARM:]]
+    codes_b = [900] * WARM + [ideal(v) for v in inputs_b[WARM:]]
+    codes_b[WARM + 1] += 2
     parts = [done_segment(tmp_path, 1, inputs_b, codes_b),
              done_segment(tmp_path, 0, inputs_a, codes_a)]
     error, rows = ramp.merged_error(parts)
     assert len(rows) == 6
     assert [row[1] for row in rows] == sorted(row[1] for row in rows)
-    assert error == pytest.approx(measure.code_error_lsb(inputs_b[3], codes_b[3]), abs=1e-6)
+    assert error == pytest.approx(measure.code_error_lsb(inputs_b[WARM + 1], codes_b[WARM + 1]),
+                                  abs=1e-6)
     assert 1.5 <= error <= 2.5
 
 
@@ -111,16 +122,16 @@ def test_merge_reads_each_segment_after_its_warm_up(tmp_path):
 def test_merge_worst_in_either_segment(tmp_path, worst):
     parts = []
     for index, start in enumerate((-0.4, 0.3)):
-        inputs = [start] * 2 + [start + 0.05 * k for k in range(2)]
+        inputs = [start] * WARM + [start + 0.05 * k for k in range(2)]
         codes = [ideal(v) for v in inputs]
-        codes[2] += 3 if index == worst else -1
+        codes[WARM] += 3 if index == worst else -1
         parts.append(done_segment(tmp_path, index, inputs, codes))
     error, _ = ramp.merged_error(parts)
     assert 2.5 <= error <= 3.5
 
 
 def test_segment_with_too_few_codes_fails(tmp_path):
-    inputs = [0.1] * 2 + [0.1, 0.2]
+    inputs = [0.1] * WARM + [0.1, 0.2]
     conversion_file(tmp_path / "conversions.txt", inputs, [ideal(v) for v in inputs])
     with pytest.raises(measure.MeasureError, match="expected 3"):
         ramp.segment_rows(tmp_path / "conversions.txt", VDD, 3)
@@ -132,7 +143,7 @@ def test_segment_without_codes_fails(tmp_path):
 
 
 def test_failed_segment_stops_the_merge(tmp_path):
-    inputs = [0.1] * 2 + [0.1, 0.2]
+    inputs = [0.1] * WARM + [0.1, 0.2]
     good = done_segment(tmp_path, 0, inputs, [ideal(v) for v in inputs])
     bad = ramp.Segment("segment_1", tmp_path / "segment_1", "", 2, VDD, failure="ngspice failed")
     with pytest.raises(ramp.RampError, match="segment_1: ngspice failed"):
@@ -154,7 +165,7 @@ def stand_in(tmp_path, name="segment_0"):
 
 
 def test_run_reads_codes_and_cpu(tmp_path, monkeypatch):
-    inputs = [0.1] * 2 + [0.1, 0.2]
+    inputs = [0.1] * WARM + [0.1, 0.2]
     conversion_file(tmp_path / "written.txt", inputs, [ideal(v) for v in inputs])
     fake_ngspice(tmp_path, monkeypatch, f"cp {tmp_path / 'written.txt'} conversions.txt\n")
     (part,) = ramp.run_all([stand_in(tmp_path)], jobs=2)

@@ -24,8 +24,12 @@ def redundancy_offset():
 
 
 def convert_inputs():
-    """(differential input, common mode) of every conversion, warm-up first."""
-    warm_up = [(0.3, 0.5)] * 2
+    """(differential input, common mode) of every conversion, warm-up first.
+
+    The clock's first edge converts the first input as well, so one warm-up input gives the two
+    warm-up conversions that the convert bench skips.
+    """
+    warm_up = [(0.3, 0.5)]
     main = [(0.3, 0.5), (-0.3, 0.5), (0.4, 0.5), (-0.4, 0.5), (0.95, 0.5), (-0.95, 0.5)]
     transitions = [(edge + side * LSB / 2, 0.5) for edge in (0.0, 0.5) for side in (-1, 1)]
     redundancy = [(threshold + side * redundancy_offset(), 0.5)
@@ -35,8 +39,8 @@ def convert_inputs():
 
 
 RAMP_STEPS = 64
-RAMP_SEGMENTS = 8
-RAMP_WARM_UP = 2    # conversions before a segment's steps
+RAMP_SEGMENTS = 4
+RAMP_WARM_UP = 1    # conversions before a segment's steps
 
 
 def ramp_steps():
@@ -85,13 +89,18 @@ OUTPUTS = ("v(DVALID) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DO
 # (make reltol) 3e-4 kept every code at slow and fast and moved one code at typical, where the
 # step lies on the transition; against the 1e-4 sign-off runs it kept every code of the convert
 # set at slow 85 C and fast -40 C and put DVALID up to 0.13 ns later, and it runs 1.4 to 1.5
-# times faster. The residue benches keep the configuration's 1e-4: 3e-4 moved their gain 0.13%.
+# times faster.
 CHANNEL_RELTOL = 3e-4
+
+# The residue benches print gain and deviation. Against 1e-5 at typical 27 C, slow -40 C and
+# fast -40 C, 3e-4 moved the gain by -0.005, +0.011 and -0.010 and the deviation by at most
+# 0.07 mV, where 1e-4 moved them by up to 0.005 and 0.21 mV, and it runs 1.5 times faster.
+RESIDUE_RELTOL = 3e-4
 
 
 def channel_deck(title, positive, negative, control, enable="{vdd}", reference="10u",
                  clock=None, vcd=False, note="", root=None,
-                 cosim="$ROOT/build/rtl/akipipe_ctrl_cosim", reltol=CHANNEL_RELTOL):
+                 cosim="$ROOT/build/rtl/akipipe_ctrl_cosim", reltol=CHANNEL_RELTOL, method=None):
     """The channel with its bench: sources through their impedances, the committed trim code.
 
     A deck that a command writes and runs in its own folder passes the project folder as root;
@@ -152,14 +161,14 @@ set num_threads=1
 * The tran step is also ngspice's largest step, so it stays well above the edges.
 set xtrtol=7
 option reltol={reltol:g}
-{control}
+{"" if method is None else f"option method={method}{chr(10)}"}{control}
 .endc
 .end
 """
 
 
 def conversion_deck(title, inputs, note="", root=None, cosim="$ROOT/build/rtl/akipipe_ctrl_cosim",
-                    reltol=CHANNEL_RELTOL):
+                    reltol=CHANNEL_RELTOL, method=None):
     positive, negative, edge = input_pwl(inputs)
     stop = edge[-1] + PERIOD_NS + 2
     control = f"""save v(CLK_SOURCE) v(VINP_SOURCE) v(VINN_SOURCE) {OUTPUTS}
@@ -169,7 +178,7 @@ wrdata conversions.txt v(CLK_SOURCE) vin {OUTPUTS}
 * ngspice's analysis time of this run: elapsed time, above the CPU time when runs outnumber cores
 rusage time"""
     return channel_deck(title, positive, negative, control, note=note, root=root, cosim=cosim,
-                        reltol=reltol)
+                        reltol=reltol, method=method)
 
 
 # wake: cold start, a run, 20 us down, a burst shorter than the settle count, 20 us down, wake
@@ -422,6 +431,9 @@ Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 
 .control
 set num_threads=1
+option reltol={RESIDUE_RELTOL:g}
+* KLU runs these decks 10 to 16% faster; the channel's operating point at slow fails with it.
+option klu
 save v(STROBE) v(RESIDUE) v(COMMON) v(TOP2P) v(TOP2N)
 tran 200p {stop:.1f}n
 let output = v(TOP2P) - v(TOP2N)

@@ -21,11 +21,13 @@ CELLS = ["sample_switch", "cdac1", "comparator", "residue_amp", "window_gen", "c
 
 # The ramp prints only codes, at the channel benches' tolerance, which the tolerance check sets
 # against a 1e-5 reference. There 1e-3 moved a code at typical and at slow, and on a later
-# netlist lost four DVALID pulses at fast.
+# netlist lost four DVALID pulses at fast. The trapezoidal method runs a segment in 0.7 of gear's
+# time; it moves DVALID by up to 0.4 ns, which no ramp figure reads.
 RELTOL = make_benches.CHANNEL_RELTOL
+METHOD = "trap"
 JOBS = 4                      # ngspice processes at once
 REFERENCE_RELTOL = 1e-5
-COMPARE_SEGMENT = 4
+COMPARE_SEGMENT = 2
 COMPARE_CORNERS = ("typical", "slow", "fast")
 
 ERROR_LINE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -53,21 +55,21 @@ class Segment:
 
 # decks
 
-def segment_deck(index, inputs, header, netlist, reltol):
+def segment_deck(index, inputs, header, netlist, reltol, method=METHOD):
     """One segment's channel deck, with the corner's header and the cells ahead of the channel."""
     deck = make_benches.conversion_deck(
         f"akipipe ramp segment {index}", inputs, root=ROOT, cosim="./akipipe_ctrl_cosim",
-        reltol=reltol)
+        reltol=reltol, method=method)
     title, body = deck.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-def segments(header, netlist, folder, vdd, reltol, only=None):
+def segments(header, netlist, folder, vdd, reltol, only=None, method=METHOD):
     parts = make_benches.ramp_segments()
     chosen = range(len(parts)) if only is None else only
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
     return [Segment(f"segment_{index}", pathlib.Path(folder).resolve() / f"segment_{index}",
-                    segment_deck(index, parts[index], header, netlist, reltol),
+                    segment_deck(index, parts[index], header, netlist, reltol, method),
                     make_benches.RAMP_STEPS // len(parts), vdd)
             for index in chosen]
 
@@ -175,7 +177,7 @@ def bench(jobs):
     error, rows = merged_error(parts)
     for _, vin, _, code in rows:
         print(f"* {measure.conversion_line(vin, code)}")
-    print(f"* reltol {RELTOL:g}, {len(parts)} segments, {jobs} at a time")
+    print(f"* reltol {RELTOL:g}, method {METHOD}, {len(parts)} segments, {jobs} at a time")
     print(f"cpu_s = {sum(part.cpu_s for part in parts):.1f}")
     print(f"error_lsb = {error:.6g}")
 
@@ -184,7 +186,8 @@ def bench(jobs):
 
 def compare(out, jobs, segment=COMPARE_SEGMENT, corners=COMPARE_CORNERS, low=RELTOL,
             reference=REFERENCE_RELTOL):
-    """One segment at the reference tolerance and at the low one, at each corner, code by code."""
+    """One segment at the reference tolerance with gear and at the low one with the bench's
+    method, at each corner, code by code."""
     if not COSIM.is_file():
         raise RampError(f"{COSIM} is missing; run make cosim")
     out = pathlib.Path(out).resolve()
@@ -204,7 +207,8 @@ def compare(out, jobs, segment=COMPARE_SEGMENT, corners=COMPARE_CORNERS, low=REL
             header = out / f"header_{corner}.spice"
             header.write_text(kit.header(corner))
             (part,) = segments(header, netlist, out / f"{corner}_{reltol:g}",
-                               kit.corner(corner)["vdd"], reltol, only=[segment])
+                               kit.corner(corner)["vdd"], reltol, only=[segment],
+                               method=None if reltol == reference else METHOD)
             runs[corner, reltol] = part
     done = run_all(list(runs.values()), jobs, kit.spiceinit())
     runs = dict(zip(runs, done))
@@ -212,8 +216,8 @@ def compare(out, jobs, segment=COMPARE_SEGMENT, corners=COMPARE_CORNERS, low=REL
     lines, equal = [], True
     for corner in corners:
         first, second = runs[corner, reference], runs[corner, low]
-        lines.append(f"{corner}: reltol {reference:g} cpu {first.cpu_s:.1f} s, "
-                     f"reltol {low:g} cpu {second.cpu_s:.1f} s")
+        lines.append(f"{corner}: reltol {reference:g} gear cpu {first.cpu_s:.1f} s, "
+                     f"reltol {low:g} {METHOD} cpu {second.cpu_s:.1f} s")
         for part in (first, second):
             if part.failure:
                 lines.append(f"  {part.folder.parent.name}: {part.failure}")
@@ -226,8 +230,8 @@ def compare(out, jobs, segment=COMPARE_SEGMENT, corners=COMPARE_CORNERS, low=REL
         same = [row[3] for row in first.rows] == [row[3] for row in second.rows]
         equal &= same
         lines.append(f"  codes {'equal' if same else 'differ'}")
-    lines.append(f"reltol {low:g} {'keeps' if equal else 'does not keep'} the reference codes "
-                 f"at {', '.join(corners)}")
+    lines.append(f"reltol {low:g} with {METHOD} {'keeps' if equal else 'does not keep'} the "
+                 f"reference codes at {', '.join(corners)}")
     text = "\n".join(lines) + "\n"
     (out / "summary.txt").write_text(f"* Written by tools/ramp.py compare\n{text}")
     print(text, end="")
