@@ -103,7 +103,10 @@ CPU per run
    where seventeen ngspice runs shared the 8 cores and each had about 47% of a core (ps). The
    ramp bench prints its segments' CPU time from rusage, as the scratch runs count theirs.
 
-   The whole ``.ci/run`` of 0dc87e4 on a clean clone took 131 minutes on 8 cores, channel
+   The whole ``.ci/run`` of 89ab8cc on a clean clone took 90 minutes on 8 cores (sign-off's
+   spec group 5344 s): the ramp as four segments with one warm-up each and the trapezoidal
+   method, the residue decks at 3e-4 with KLU, the convert set one conversion shorter. Before
+   that, the whole ``.ci/run`` of 0dc87e4 on a clean clone took 131 minutes on 8 cores, channel
    benches at reltol 3e-4, residue benches at 1e-4:
 
    ====================  ====  =========================  ===================================
@@ -152,6 +155,12 @@ Ramp in segments
    absolute path. At typical the 80 conversions took 3568 CPU-s (425 to 459 s a segment), about
    44 s a conversion or 11.6 CPU-minutes per microsecond, and all 64 codes were within 0.50 LSB
    (signoff sim of the ramp at typical 27 C, schematic, while the amplifier was being rebuilt).
+
+   With the trapezoidal method at 3e-4 the four segments of the whole ramp took 4189 to 4362
+   CPU-s a corner against 7740 to 7868 with gear and eight segments, and gave 0.50 LSB at
+   typical, slow and fast (scratch runs, twelve side by side). Against the 1e-5 gear reference
+   segment, trap kept the codes at slow and typical and moved the step that lies on a
+   transition at fast, as gear at 3e-4 does at typical.
 
 Stale codes at fast
    At fast the steps at -0.922, -0.891 and -0.859 V of ramp segment 0 gave code 24, the code of

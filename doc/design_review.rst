@@ -65,8 +65,8 @@ is still open, the case stands in signoff/pending.
    * - R10
      - Every row, corner, sample and fault costs 225 to 340 CPU-minutes.
      - serious
-     - Residue bench with a static stage-one code and back-to-back integrations; the ramp in eight segments; minutes = 60 on convert, ramp and wake, 90 on power.
-     - ngspice's analysis time, elapsed, printed by every channel run, and CPU time by the ramp command; the CPU table of the design notes. Channel benches at reltol 3e-4 (R22).
+     - Residue bench with a static stage-one code and back-to-back integrations; the ramp in four segments; minutes = 90 on convert and power, 120 on the ramp, 60 on wake.
+     - ngspice's analysis time, elapsed, printed by every channel run, and CPU time by the ramp command; the CPU table of the design notes. Channel benches at reltol 3e-4 (R22); whole ``.ci/run`` of 89ab8cc 90 minutes.
    * - R11
      - Stage one's comparator sat at the input common mode with a 0.13 um pair and no overdrive at slow.
      - minor
@@ -145,7 +145,7 @@ is still open, the case stands in signoff/pending.
    * - R22
      - Counted run by run, a whole sign-off needed about 1,070 CPU-minutes.
      - serious
-     - Tolerance by what a bench prints: the channel benches run at reltol 3e-4 (codes equal to a 1e-5 ramp segment at slow and fast, one code on a transition at typical), the residue benches at 1e-4, since 3e-4 moved their gain 0.13%; faults aimed at short benches.
+     - Tolerance by what a bench prints: the channel benches run at reltol 3e-4 (codes equal to a 1e-5 ramp segment at slow and fast, one code on a transition at typical), the ramp with the trapezoidal method, the residue benches at 3e-4 with KLU (gain within 0.011 of a 1e-5 run); faults aimed at short benches.
      - ``make reltol`` (one segment at 1e-5 and 3e-4 at typical, slow and fast, code by code); CPU table in the design notes.
    * - R23
      - TIMED1 carries 12.9 to 18.5 fF of MOS capacitance beside 84.7 fF of MIM, so C_D moves 8.4% at the capacitor corners.

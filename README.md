@@ -42,32 +42,31 @@ its held bias voltages have been refreshed, for up to six CLK periods after EN f
 Every channel figure below simulates the extracted residue amplifier and window generator with
 the other blocks from their schematics (kit devices, estimated wire loads between blocks), on
 the netlists of this commit (33 C_D units a ramp, trim code 21), with the channel benches at
-reltol 3e-4 and the residue benches at 1e-4. They come from the whole `.ci/run` of commit
-0dc87e4 on a clean clone on 2026-12-23 (8 cores, 131 minutes), except the ramp rows: there the
-ramp bench ran out of its 60 minutes, so they come from `signoff sim` of the ramp bench at the
-three corners on the same day, with the bench's limit at 120 minutes. The whole `.ci/run` has
-not run on this commit. Every row that is not met stands in signoff/pending with its reason.
+reltol 3e-4 (the ramp with the trapezoidal method) and the residue benches at 3e-4 with KLU.
+They come from the whole `.ci/run` of commit 89ab8cc on a clean clone on 2026-12-23 (8 cores,
+90 minutes); that run differs from this commit only in signoff/pending and the documents.
+Every row that is not met stands in signoff/pending with its reason.
 The model, the logic bench and the flow come later.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
-| function_corners: code error, convert set | 2 LSB at -40 and 85 C | 0.3 LSB at typical, 1.3 and 1.0 LSB at slow -40 and 85 C, 1.0 and 1.12 LSB at fast -40 and 85 C | met |
+| function_corners: code error, convert set | 2 LSB at -40 and 85 C | 0.3 to 1.3 LSB, the largest at slow -40 C | met |
 | function_fast_low_supply (own row): convert set | 2 LSB at fast 1.08 V 85 C | 0.7 LSB | met |
-| conversion_timing: margin to the next sampling edge | 5 ns at slow | 5.19 ns at 85 C, 10.97 ns at -40 C | met |
-| residue_gain: end-point gain, trim code 21 | 7.76 to 8.24 | 7.845 to 8.211 over the nine points | met |
-| residue_linearity: deviation from the end-point line | 10 mV | 0.47 to 3.74 mV for residues in ascending order, as the residue bench runs them; with residues in alternating full-scale steps the row fails at fast -40 C (10.71 mV, next row) | not met |
-| residue_linearity_alternating (own row): the same, residues in alternating full-scale steps (+62.5, -62.5, +37.5, -37.5, +12.5, -12.5 mV) | 10 mV | 10.71, 9.24 and 7.71 mV at fast -40, 27 and 85 C, 0.94 to 4.79 mV at typical and slow | not met |
+| conversion_timing: margin to the next sampling edge | 5 ns at slow | 5.30 ns at 85 C, 11.03 ns at -40 C | met |
+| residue_gain: end-point gain, trim code 21 | 7.76 to 8.24 | 7.846 to 8.220 over the nine points | met |
+| residue_linearity: deviation from the end-point line | 10 mV | 0.50 to 3.92 mV for residues in ascending order, as the residue bench runs them; with residues in alternating full-scale steps the row fails at fast -40 C (10.80 mV, next row) | not met |
+| residue_linearity_alternating (own row): the same, residues in alternating full-scale steps (+62.5, -62.5, +37.5, -37.5, +12.5, -12.5 mV) | 10 mV | 0.90 to 10.80 mV over the nine points, 10.80 mV at fast -40 C | not met |
 | residue_trim: committed code against the best at typical | 0 codes | 0 (20, 21 and 22 give 7.965, 8.014 and 8.047) | met |
-| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 5.480 to 12.210 over the 29 samples that ran, 5 inside; sample 4's operating point failed | open |
-| residue_linearity_mismatch, 30 samples | 10 mV | sample 4 gave no value | open |
-| residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.873 to 8.231 (low) and 7.814 to 8.157 (high) | met |
+| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 5.481 to 12.196 over the 30 samples, 4 inside | open |
+| residue_linearity_mismatch, 30 samples | 10 mV | 0.10 to 4.16 mV | met |
+| residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.868 to 8.236 (low) and 7.806 to 8.146 (high) | met |
 | cmfb_stability: common-mode loop phase margin | 60 deg | 90.9 to 112.4 deg | met |
 | ramp_typical: 64-step ramp | 1 LSB at typical | 0.50 LSB | met |
 | ramp_corners: 64-step ramp | 2 LSB | 0.50 LSB at typical, slow and fast | met |
 | power at 16 MS/s | 0.7 mW at typical | 0.669 mW | met |
 | sleep_current | 5 uA at fast 85 C | 4.03 uA | met |
-| wake_up: enable to the first code within 2 LSB | 250 ns | 162.8 to 181.3 ns | met |
+| wake_up: enable to the first code within 2 LSB | 250 ns | 162.8 to 181.4 ns | met |
 | model, logic and flow rows | | not built yet | open |
 
 The 64-step ramp, run once at slow 1.08 V 85 C and at fast 1.08 V 85 C, is 0.50 LSB off at
@@ -149,7 +148,7 @@ make test
 
 | Target | Runs |
 |---|---|
-| `make signoff` | the whole sign-off, every row at every corner (about 130 minutes on 8 cores) |
+| `make signoff` | the whole sign-off, every row at every corner (about 90 minutes on 8 cores) |
 | `make layout` | the drawn core into build/layout, its pictures into doc, and the extracted netlists |
 | `make tables` | gm/ID, off-current, delay, gm-ratio and mismatch tables into build/tables |
 | `make blocks` | block runs of the gain's shares at the nine points, and the window over 30 samples |
