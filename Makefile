@@ -84,7 +84,7 @@ convert: cosim layout
 	$(PYTHON) tools/measure.py convert $(CONVERT_OUT)/spec/convert/typical_temp_27*/conversions.txt \
 		--skip 2 --vdd 1.2 --plot $(CONVERT_OUT)/codes.png
 
-# one ramp segment at reltol 1e-5 and at the channel benches' 3e-4 at each corner, codes side by side
+# one ramp segment at reltol 1e-5 with gear and at the ramp bench's 3e-4 with trap at each corner
 RELTOL_OUT  ?= build/reltol
 RELTOL_JOBS ?= 3
 

@@ -154,7 +154,7 @@ make test
 | `make blocks` | block runs of the gain's shares at the nine points, and the window over 30 samples |
 | `make review` | the design-review runs that no row needs, results in build/review |
 | `make crossed` | each block's shortest bench at the crossed corners, results in build/review |
-| `make reltol` | one ramp segment at reltol 1e-5 and at the channel benches' 3e-4 at three corners, code by code |
+| `make reltol` | one ramp segment at reltol 1e-5 with gear and at the ramp bench's 3e-4 with trap at three corners, code by code |
 
 The convert and ramp benches fail when a sampling edge after the warm-up gives no code, so a
 stalled conversion is never left out of the error figure.
