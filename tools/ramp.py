@@ -202,13 +202,12 @@ def compare(out, jobs, segment=COMPARE_SEGMENT, corners=COMPARE_CORNERS, low=REL
     netlist.write_text("".join(path.read_text() for path in paths))
 
     runs = {}
-    for reltol in (reference, low):
+    for reltol, method in ((reference, None), (low, METHOD)):
         for corner in corners:
             header = out / f"header_{corner}.spice"
             header.write_text(kit.header(corner))
             (part,) = segments(header, netlist, out / f"{corner}_{reltol:g}",
-                               kit.corner(corner)["vdd"], reltol, only=[segment],
-                               method=None if reltol == reference else METHOD)
+                               kit.corner(corner)["vdd"], reltol, only=[segment], method=method)
             runs[corner, reltol] = part
     done = run_all(list(runs.values()), jobs, kit.spiceinit())
     runs = dict(zip(runs, done))
