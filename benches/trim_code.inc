@@ -1,2 +1,2 @@
 * committed trim code, picked by the trim search at typical
-.param trim_code=24
+.param trim_code=21

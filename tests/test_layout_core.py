@@ -127,44 +127,18 @@ def test_unknown_block_fails():
         layout_core.main(["nokit_block"])
 
 
-def test_amplifier_inner_nodes_sit_nearest_the_row_and_a_bias_line_below_them(tmp_path):
-    # The inner nodes return to VCM2 while the outputs float, so no inner-node drop may cross an
-    # output track, and a bias line of neither half lies between the two tracks.
+def test_amplifier_outputs_sit_apart_from_the_inner_nodes(tmp_path):
+    # After release the inner nodes swing about 200 mV, so each output takes the quiet slot
+    # nearest its row, with other quiet tracks between it and its inner node.
     _, drawing = layout_core.draw("residue_amp", tmp_path)
     shared = 0
     for _, chosen in drawing.assignments:
         slots = {key: number for key, (number, _, _) in chosen.items() if isinstance(key, str)}
-        if "INNERP" not in slots:
+        if "OUTP" not in slots:
             continue
         quiet = [number for key, number in slots.items() if key in layout_core.SENSITIVE["residue_amp"]]
-        assert slots["INNERP"] == slots["INNERN"] == max(quiet)
-        if "OUTP" in slots:
+        assert slots["OUTP"] == max(quiet)
+        if "INNERP" in slots:
             shared += 1
-            between = [key for key, number in slots.items() if number == slots["INNERP"] - 2]
-            assert slots["OUTP"] == slots["INNERP"] - 4
-            assert between and all(key not in drawing.twins for key in between)
+            assert slots["OUTP"] - slots["INNERP"] >= 4
     assert shared >= 1
-
-
-def test_spacer_is_the_longest_bias_line():
-    drawing = layout_core.Drawing.__new__(layout_core.Drawing)
-    drawing.block, drawing.twins = "residue_amp", layout_core.twin_nets("residue_amp")
-    quiet = [[(-5, 5, "VBN")], [(-9, -1, "INNERP"), (1, 9, "INNERN")], [(-30, 30, "VBPC")],
-             [(-40, -1, "FOLDP"), (1, 40, "FOLDN")], [(-8, -2, "OUTP"), (2, 8, "OUTN")]]
-    order = [shared[0][2] for shared in drawing.near_row(quiet)]
-    assert order == ["VBN", "FOLDP", "OUTP", "VBPC", "INNERP"]
-    quiet[0], quiet[2] = [(-30, 30, "VBN")], [(-5, 5, "VBPC")]
-    assert [shared[0][2] for shared in drawing.near_row(quiet)] == ["VBPC", "FOLDP", "OUTP", "VBN", "INNERP"]
-
-
-def test_output_switches_go_down_apart(tmp_path):
-    _, drawing = layout_core.draw("residue_amp", tmp_path)
-    found = 0
-    for row in drawing.rows:
-        for footprint in row.footprints:
-            sides = {t.net: t.x for t in footprint.terminals if t.layer == "metal2"}
-            if set(sides) in layout_core.APART["residue_amp"]:
-                found += 1
-                assert abs(sides["OUTP" if "OUTP" in sides else "OUTN"] - sides["INNERP" if "INNERP" in sides
-                                                                                 else "INNERN"]) >= 2 * layout_core.SWITCH_APART
-    assert found == 4

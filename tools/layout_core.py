@@ -522,15 +522,9 @@ SENSITIVE = {
 }
 
 
-# Groups of nets that take the quiet slots nearest their row, the last group nearest, with the
-# longest bias line (a quiet net of neither half) between two groups. The inner nodes lie
-# nearest, so that none of their drops crosses an output track, and each output lies below a bias
-# line: its floating top plates see little of the inner node's return to VCM2.
-NEAR_ROW = {"residue_amp": (("OUTP", "OUTN"), ("INNERP", "INNERN"))}
-
-# switches whose two sides go down SWITCH_APART outside their strips, so that the drops lie apart
-APART = {"residue_amp": [{"INNERP", "OUTP"}, {"INNERN", "OUTN"}]}
-SWITCH_APART = 2.0
+# A net whose neighbour swings after the amplifier releases it takes the quiet slot nearest its row,
+# so that its drops are short and bias lines lie between it and the swinging net's track.
+NEAR_ROW = {"residue_amp": {"OUTP", "OUTN"}}
 
 
 def twin_nets(block):
@@ -672,9 +666,8 @@ def mirrored_plan(block, devices, get, pieces):
     sources = split(get("XMSRCP"), 4)
     rows = [
         row(pieces("XMTAILP", "XSTAILP") + [end_dummy(a[0]), a[0], b[0], b[1], a[1]]),
-        row(pieces("XMCMP", "XMSINKP", "XSSINKP", "XMNCP", "XSINNERP"), pieces("XRDEG")),
-        # both output switches in one row: each output reaches one channel and needs no trunk
-        row(pieces("XMPCP", "XSOUTPP", "XSOUTPN", "XCCMP"), pieces("XSFOLD")),
+        row(pieces("XMCMP", "XMSINKP", "XSSINKP", "XMNCP", "XSINNERP", "XSOUTPN"), pieces("XRDEG")),
+        row(pieces("XMPCP", "XSOUTPP", "XCCMP"), pieces("XSFOLD")),
         row(sources[:2] + pieces("XSSRCP")),
         row(sources[2:]),
     ]
@@ -761,8 +754,6 @@ class Drawing:
             # a switch between a P net and its twin sits on the axis, and its two sides go down
             # far enough apart for each net's track to stop short of the axis
             return mos_footprint(name, piece.kind, pcell, piece.nets, apart=0.35)
-        if piece.kind in ("nmos", "pmos") and {piece.nets[0], piece.nets[2]} in APART.get(self.block, []):
-            return mos_footprint(name, piece.kind, pcell, piece.nets, apart=SWITCH_APART)
         if piece.kind in ("nmos", "pmos"):
             return mos_footprint(name, piece.kind, pcell, piece.nets)
         if piece.kind == "rppd" and self.twins.get(piece.nets[0]) == piece.nets[1]:
@@ -923,25 +914,6 @@ class Drawing:
         quiet.sort(key=lambda shared: shared[0][0])
         return groups + quiet, jogs
 
-    def near_row(self, quiet):
-        """Quiet track shares in slot order, with NEAR_ROW's groups last and a spacer between."""
-        groups = NEAR_ROW.get(self.block, ())
-
-        def rank(shared):
-            keys = {key for *_, key in shared}
-            return max((2 * number_ + 2 for number_, group in enumerate(groups) if keys & set(group)), default=0)
-
-        quiet = sorted(quiet, key=rank)
-        found = sorted({rank(shared) for shared in quiet} - {0})
-        bias = [shared for shared in quiet
-                if rank(shared) == 0 and all(isinstance(key, str) and key not in self.twins for *_, key in shared)]
-        others = sorted(bias, key=lambda shared: max(s[1] for s in shared) - min(s[0] for s in shared))
-        spacers = others[len(others) - (len(found) - 1):] if len(found) > 1 else []
-        for spacer, below in zip(spacers, found[1:]):
-            quiet.remove(spacer)
-            quiet.insert(next(i for i, shared in enumerate(quiet) if rank(shared) == below), spacer)
-        return quiet
-
     def route(self):
         rows = self.rows
         sensitive = SENSITIVE.get(self.block, set())
@@ -1022,7 +994,7 @@ class Drawing:
                 quiet, jogs = self.twin_tracks(index, intervals, trunk_x, sensitive)
                 self.jogs.append(jogs)
             # nets that must stay away from other quiet tracks take the slots nearest their row
-            quiet = self.near_row(quiet)
+            quiet.sort(key=lambda shared: any(key in NEAR_ROW.get(self.block, ()) for *_, key in shared))
             for number_, shared in enumerate(quiet):
                 for low, high, key in shared:
                     chosen[key] = (2 * number_ + 1, low, high)
