@@ -17,6 +17,16 @@ XMNA out a vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMNB out b vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends residue_amp_nor
 
+* out = not(a or (b and c))
+.subckt residue_amp_aoi a b c out vdd vss
+XMPA mid a vdd vdd sg13_lv_pmos w=2u l=0.13u ; two in series, as in residue_amp_nor
+XMPB out b mid vdd sg13_lv_pmos w=2u l=0.13u
+XMPC out c mid vdd sg13_lv_pmos w=2u l=0.13u
+XMNA out a vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMNB out b stack vss sg13_lv_nmos w=1u l=0.13u ; two in series, as strong as XMNA
+XMNC stack c vss vss sg13_lv_nmos w=1u l=0.13u
+.ends residue_amp_aoi
+
 * The common-mode loop comes out (CMSENSE to CMC): the channel joins them, and the cmfb
 * bench opens the loop there.
 .subckt residue_amp INP INN OUTP OUTN WIN PHI VBN VBNC VBP VBPC VCM2 VDD VSS CMSENSE CMC
@@ -42,7 +52,7 @@ XNOR WIN CONNECT COREB VDD VSS residue_amp_nor
 XION COREB ON VDD VSS residue_amp_inv wn=2u wp=4u
 XIONB ON ONB VDD VSS residue_amp_inv wn=2u wp=4u
 
-* refresh driver
+* PHI: the common-mode refresh and the inner hold
 XIPHI1 PHI PHIB VDD VSS residue_amp_inv wn=0.3u wp=0.6u
 XIPHI2 PHIB REFRESH VDD VSS residue_amp_inv wn=0.3u wp=0.6u
 
@@ -79,11 +89,13 @@ XSOUTPN INNERP CONNECT OUTP VSS sg13_lv_nmos w=3u l=0.3u ; L=0.3u passes 0.55 V 
 XSOUTPP INNERP CONNECTB OUTP VDD sg13_lv_pmos w=3u l=0.13u
 XSOUTNN INNERN CONNECT OUTN VSS sg13_lv_nmos w=3u l=0.3u
 XSOUTNP INNERN CONNECTB OUTN VDD sg13_lv_pmos w=3u l=0.13u
-* The inner nodes sit on VCM2 only while the core runs unconnected, so the amplifier
-* leaks nothing into VCM2 in power-down. The signal current through these switches before
-* CONNECT leaves i R on the inner nodes, which CONNECT adds to the integration, so they are
-* wide: at 3 um they added 4% of gain at slow -40 C and 2% at typical.
-XNINNER CONNECT COREB HOLDINNER VDD VSS residue_amp_nor
+* The inner nodes sit on VCM2 while the core runs unconnected, and while PHI resets stage two,
+* so each integration starts from VCM2 whatever the one before left, and the return moves no
+* floating top plate. PHI is low in power-down, so the amplifier leaks nothing into VCM2 there.
+* The signal current through these switches before CONNECT leaves i R on the inner nodes,
+* which CONNECT adds to the integration, so they are wide: at 3 um they added 4% of gain at
+* slow -40 C and 2% at typical.
+XNINNER CONNECT COREB PHIB HOLDINNER VDD VSS residue_amp_aoi
 XSINNERP INNERP HOLDINNER VCM2 VSS sg13_lv_nmos w=12u l=0.5u ng=4 ; 1.5 kohm at 0.55 V, ss -40 C
 XSINNERN INNERN HOLDINNER VCM2 VSS sg13_lv_nmos w=12u l=0.5u ng=4
 
