@@ -433,8 +433,6 @@ Xbias IREF HOLD PD VBN VBNC VBP VBPC VBW VCM1 VCM2 VREFP VDD VSS bias
 .control
 set num_threads=1
 option reltol={RESIDUE_RELTOL:g}
-* KLU runs these decks 10 to 16% faster; the channel's operating point at slow fails with it.
-option klu
 save v(STROBE) v(RESIDUE) v(COMMON) v(TOP2P) v(TOP2N)
 tran 200p {stop:.1f}n
 let output = v(TOP2P) - v(TOP2N)
