@@ -91,6 +91,11 @@ Simulation time
    deck 10 to 16% faster with its gain within 0.003. But with KLU the channel's operating point
    at slow -40 C failed in three of the four ramp segments: gmin and source stepping both
    failed, where source stepping completes without KLU (op of ramp segment 0, scratch runs).
+   The residue decks and the trim search ran with KLU from 89ab8cc until the inner hold during
+   RST2 came back (attempt 3, under Residue memory on the drawn core): the residue deck's
+   operating point at slow -40 C then failed with KLU and mismatch sample 13 stopped at
+   12.5 ns, and both ran through without it (scratch runs of the CI's decks, 119 and 127
+   CPU-s). No deck uses KLU now.
 
    Not taken either: a largest step of 400 ps cut the accepted points of the two inputs by 13%
    but the Newton iterations by 4%, because the quiet stretches then need more iterations a
@@ -102,6 +107,15 @@ CPU per run
    typical (3e-4) gave 909 s beside up to eleven other runs and 2267 s in the CI run below,
    where seventeen ngspice runs shared the 8 cores and each had about 47% of a core (ps). The
    ramp bench prints its segments' CPU time from rusage, as the scratch runs count theirs.
+
+   The whole ``.ci/run`` of ea6da19 on a clean clone took 60 minutes on 8 cores (sign-off's
+   spec group 3597 s), with the residue decks without KLU. ngspice's analysis time a run: convert
+   748 to 961 s at the seven points and 1444 s at fast 1.08 V 85 C, wake 1404 to 1435 s, power
+   1825 s, sleep 172 s; the ramp's segments 660 to 744 CPU-s (2728 to 2948 a corner, from
+   rusage); the 57 residue, residue_alternating and residue_cm runs 105 to 191 s and the trim's
+   three 242 to 255 s of wall time each (their files' times). Against the run below every
+   channel deck took about half the analysis time and each ramp segment about two thirds of its
+   CPU time, with the same channel decks apart from the inner hold; why was not looked into.
 
    The whole ``.ci/run`` of 89ab8cc on a clean clone took 90 minutes on 8 cores (sign-off's
    spec group 5344 s): the ramp as four segments with one warm-up each and the trapezoidal
@@ -802,6 +816,9 @@ Crossed corners
    (make crossed on the netlists of this repair, 850 CPU-s) the gain is 7.927, 7.868, 8.201 and
    8.047, inside at all four, within 0.67 to 4.85 mV of the line, with 90.8 to 96.9 degrees
    and under 0.08 mV of droop in 20 us; the convert set at fast 1.08 V 85 C is 0.7 LSB off.
+   With the inner hold during RST2 (make crossed on the netlists of ea6da19, twelve runs in
+   about 4 minutes of wall time on the 8 cores) the gain is 7.931, 7.846, 8.205 and 8.051,
+   within 0.49 to 4.53 mV, with 90.5 to 96.9 degrees and under 0.08 mV of droop.
 
 Rebuilt amplifier and window
    The amplifier and window were rebuilt to the degeneration rule: a 40u/0.5u pair at 150 uA a
@@ -1232,15 +1249,16 @@ Outputs after release
 
 Residue memory on the drawn core
    With the residues in alternating full-scale steps (+62.5, -62.5, +37.5, -37.5, +12.5 and
-   -12.5 mV, warm-up at +62.5 mV) the residue deck reads 10.71 mV from the end-point line at
+   -12.5 mV, warm-up at +62.5 mV) the residue deck read 10.71 mV from the end-point line at
    fast -40 C, 9.24 and 7.71 mV at fast 27 and 85 C, and 0.94 to 4.79 mV at typical and slow
    (signoff sim of the residue_alternating bench at the nine points, extracted core, code 21,
-   about 390 CPU-s a run beside seven others). The residue bench steps its residues upward by
-   25 mV, so what one integration leaves to the next reads there as gain. After release the
-   inner nodes keep the residue's level until the core turns on for the next window, when the
-   inner hold returns them to VCM2. RST2 has released stage two's top plates at GO by then, and
-   each output's drawn track couples 2.6 fF to its inner node, so the floating top plates
-   follow the return and the integration keeps that step. This stands in the pending list.
+   about 390 CPU-s a run beside seven others, reltol 1e-4). The residue bench steps its
+   residues upward by 25 mV, so what one integration leaves to the next read there as gain.
+   After release the inner nodes kept the residue's level until the core turned on for the
+   next window, when the inner hold returned them to VCM2. RST2 had released stage two's top
+   plates at GO by then, and each output's drawn track couples 2.6 fF to its inner node, so
+   the floating top plates followed the return and the integration kept that step. Three
+   attempts followed; the third is the design.
 
    Inner hold during PHI (attempt 1). The hold's gate became an AOI of CONNECT, COREB and PHIB,
    so that the inner nodes also return to VCM2 while PHI, which is RST2, holds stage two; PHI
@@ -1274,9 +1292,74 @@ Residue memory on the drawn core
    degeneration resistor far past its vmax. With the design's amplifier the same deck reaches
    its operating point only by source stepping, after both gmin methods fail (signoff sim of
    both, stopped after the operating point), so the channel's operating point at slow -40 C is
-   marginal in both and attempt 1 tipped it. Attempt 1 is not kept; its blocks are in commit
-   ff73432. The channel deck wants an operating point that does not rest on the amplifier's
-   floating nodes before the inner hold can change again.
+   marginal in both and attempt 1 tipped it. Attempt 1 was taken out (cac28d0); its blocks are
+   in commit ff73432.
+
+   Inner nodes nearest the row (attempt 2). The layout took the coupling out instead: in each
+   amplifier channel the inner node's track lay nearest the row, the longest bias line below
+   it and the output below that, so that no inner-node drop crossed an output track; both
+   output switches sat in one row, so each output reached one channel and needed no trunk;
+   and those switches took their two sides down 2 um outside their strips. Magic's extraction
+   gave 0.78 fF from OUTP to INNERP (2.61 fF in the design) and 0.09 fF to HOLDINNER (2.63
+   fF); DRC clean, LVS match. The memory went: the alternating order read 0.37 to 3.21 mV at
+   the nine points. The gain did not stay: the trim search at typical 27 C picked code 24
+   (codes 20 to 25 gave 7.891, 7.940, 7.972, 8.014, 8.010 and 8.062), and with it the residue
+   bench read 7.906 to 8.301, slow -40 C at 8.301 above 8.24. Against typical, slow rose 0.8 to
+   1.1% and fast fell up to 0.3%. On the design's netlist with the two OUTP-to-INNERP couplings
+   deleted, fast -40 C read 8.009 and 5.59 mV in the alternating order where the design read
+   8.097 and 10.71 mV, and with the two couplings to HOLDINNER deleted instead 8.082 and
+   10.53 mV. So the coupling also carries the inner nodes' drift between release and the read
+   into the read value, more at slow, and the gain's spread over the corners counts on it.
+   Attempt 2 is in commit cf946dc, reverted by the next.
+
+   =====================================================  ===============================  ======
+   Run (attempt 2, signoff sim, extracted core)           Result                           s each
+   =====================================================  ===============================  ======
+   residue_alternating at fast -40 C, code 21             7.950, 2.88 mV                   143
+   trim at typical 27 C, codes 20 to 25                   code 24                          88-99
+   residue and residue_alternating, nine points, code 24  7.906 to 8.301; 0.37 to 3.21 mV  93-131
+   design's netlist less one coupling, fast -40 C (two)   8.009, 5.59 mV; 8.082, 10.53 mV  94-95
+   =====================================================  ===============================  ======
+
+   The seconds are the wall time of each one-thread ngspice run, up to eight at a time on the
+   8 cores, taken from its files' times. The residue bench at fast -40 C ran its 30 samples as
+   well in that session (5.619 to 11.668 at code 21).
+
+   Inner hold during PHI on the present decks (attempt 3, the design). The inner hold is the
+   AOI of attempt 1 again. Since 0dc87e4 the channel decks run at reltol 3e-4, and with them
+   every channel deck of the sign-off reaches its operating point with the AOI: the convert set
+   at its eight points, the ramp's four segments at typical, slow and fast, power and sleep
+   (signoff sim of each, stopped once the operating point was printed; the wake deck starts
+   from its initial conditions). The convert set at typical 27 C, slow -40 C and fast -40 C and
+   three ramp segments reach it only by source stepping, after both gmin methods fail, as the
+   design's convert set at slow -40 C did. The first CI run of the attempt (3aa846c, stopped
+   after 35 minutes) showed that the residue decks' KLU did not serve it (Simulation time);
+   without KLU, the CI run of ea6da19 on a clean clone gave, on the extracted core with
+   code 21:
+
+   ============  =======================  =======================  =====================
+   Point         Alternating, attempt 3   Ascending, attempt 3     Ascending, the design
+                                                                   before (89ab8cc)
+   ============  =======================  =======================  =====================
+   typical -40   8.027, 0.73 mV           8.025, 0.35 mV           8.029
+   typical 27    8.009, 0.60 mV           8.007, 0.50 mV           8.014
+   typical 85    7.942, 0.61 mV           7.940, 0.81 mV           7.952
+   slow -40      8.144, 5.13 mV           8.213, 4.27 mV           8.211
+   slow 27       8.016, 1.86 mV           8.021, 2.10 mV           8.028
+   slow 85       7.840, 1.15 mV           7.841, 1.02 mV           7.845
+   fast -40      8.074, 2.06 mV           8.071, 2.09 mV           8.025
+   fast 27       8.110, 1.95 mV           8.110, 1.85 mV           8.083
+   fast 85       8.079, 1.91 mV           8.079, 1.88 mV           8.071
+   ============  =======================  =======================  =====================
+
+   The trim search still picks code 21 (7.959, 8.007 and 8.038 at codes 20, 21 and 22). The
+   mismatch samples give 5.874 to 10.898 with 0.35 to 2.52 mV, 5 of 30 inside (5.481 to
+   12.196, 4 inside, before); sample 29 reached its operating point only by ngspice's
+   transient fallback after both gmin methods and source stepping failed, which signoff notes.
+   The convert set is 0.3 to 1.3 LSB off at the seven points and 0.7 LSB at fast 1.08 V 85 C,
+   with 5.20 ns of margin at slow 85 C (5.30 ns before) and 10.81 ns at slow -40 C; the ramp is
+   0.50 LSB at each corner, wake 162.9 to 181.4 ns, power 0.671 mW and sleep 4.04 uA. What is
+   left at slow -40 C is stage two's own reset, below.
 
    At slow -40 C a second, smaller step comes from stage two. Its top-plate reset (7.8 kohm a
    side there) settles with about 2.5 ns, so at GO, after 14 ns of RST2, stage two still holds

@@ -145,7 +145,7 @@ is still open, the case stands in signoff/pending.
    * - R22
      - Counted run by run, a whole sign-off needed about 1,070 CPU-minutes.
      - serious
-     - Tolerance by what a bench prints: the channel benches run at reltol 3e-4 (codes equal to a 1e-5 ramp segment at slow and fast, one code on a transition at typical), the ramp with the trapezoidal method, the residue benches at 3e-4 with KLU (gain within 0.011 of a 1e-5 run); faults aimed at short benches.
+     - Tolerance by what a bench prints: the channel benches run at reltol 3e-4 (codes equal to a 1e-5 ramp segment at slow and fast, one code on a transition at typical), the ramp with the trapezoidal method, the residue benches at 3e-4 (gain within 0.011 of a 1e-5 run); faults aimed at short benches.
      - ``make reltol`` (one segment at 1e-5 and 3e-4 at typical, slow and fast, code by code); CPU table in the design notes.
    * - R23
      - TIMED1 carries 12.9 to 18.5 fF of MOS capacitance beside 84.7 fF of MIM, so C_D moves 8.4% at the capacitor corners.
@@ -163,7 +163,7 @@ is still open, the case stands in signoff/pending.
      - Replica with the amplifier's fold; steered ramps; code 21.
      - function_corners, function_fast_low_supply.
    * - F2
-     - Inner nodes returned to VCM2 after RST2 released stage two: 10.7 mV off the line at fast -40 C, residues alternating.
+     - Inner nodes returned to VCM2 after RST2 released stage two: 10.7 mV at fast -40 C, alternating residues.
      - minor
-     - Hold during RST2 tried; it broke the channel's operating point at slow -40 C. Pending.
-     - residue_linearity_alternating, nine points.
+     - Inner hold also during RST2: each integration starts from VCM2.
+     - residue_linearity_alternating: 0.60 to 5.13 mV (CI run of ea6da19).

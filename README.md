@@ -42,9 +42,9 @@ its held bias voltages have been refreshed, for up to six CLK periods after EN f
 Every channel figure below simulates the extracted residue amplifier and window generator with
 the other blocks from their schematics (kit devices, estimated wire loads between blocks), on
 the netlists of this commit (33 C_D units a ramp, trim code 21), with the channel benches at
-reltol 3e-4 (the ramp with the trapezoidal method) and the residue benches at 3e-4 with KLU.
-They come from the whole `.ci/run` of commit 89ab8cc on a clean clone on 2026-12-23 (8 cores,
-90 minutes); that run differs from this commit only in signoff/pending and the documents.
+reltol 3e-4 (the ramp with the trapezoidal method) and the residue benches at 3e-4.
+They come from the whole `.ci/run` of commit ea6da19 on a clean clone on 2026-12-23 (8 cores,
+60 minutes); that run differs from this commit only in signoff/pending and the documents.
 Every row that is not met stands in signoff/pending with its reason.
 The model, the logic bench and the flow come later.
 
@@ -53,24 +53,24 @@ The model, the logic bench and the flow come later.
 | function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
 | function_corners: code error, convert set | 2 LSB at -40 and 85 C | 0.3 to 1.3 LSB, the largest at slow -40 C | met |
 | function_fast_low_supply (own row): convert set | 2 LSB at fast 1.08 V 85 C | 0.7 LSB | met |
-| conversion_timing: margin to the next sampling edge | 5 ns at slow | 5.30 ns at 85 C, 11.03 ns at -40 C | met |
-| residue_gain: end-point gain, trim code 21 | 7.76 to 8.24 | 7.846 to 8.220 over the nine points | met |
-| residue_linearity: deviation from the end-point line | 10 mV | 0.50 to 3.92 mV for residues in ascending order, as the residue bench runs them; with residues in alternating full-scale steps the row fails at fast -40 C (10.80 mV, next row) | not met |
-| residue_linearity_alternating (own row): the same, residues in alternating full-scale steps (+62.5, -62.5, +37.5, -37.5, +12.5, -12.5 mV) | 10 mV | 0.90 to 10.80 mV over the nine points, 10.80 mV at fast -40 C | not met |
-| residue_trim: committed code against the best at typical | 0 codes | 0 (20, 21 and 22 give 7.965, 8.014 and 8.047) | met |
-| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 5.481 to 12.196 over the 30 samples, 4 inside | open |
-| residue_linearity_mismatch, 30 samples | 10 mV | 0.10 to 4.16 mV | met |
-| residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.868 to 8.236 (low) and 7.806 to 8.146 (high) | met |
-| cmfb_stability: common-mode loop phase margin | 60 deg | 90.9 to 112.4 deg | met |
+| conversion_timing: margin to the next sampling edge | 5 ns at slow | 5.20 ns at 85 C, 10.81 ns at -40 C | met |
+| residue_gain: end-point gain, trim code 21 | 7.76 to 8.24 | 7.841 to 8.213 over the nine points | met |
+| residue_linearity: deviation from the end-point line | 10 mV | 0.35 to 4.27 mV for residues in ascending order, as the residue bench runs them; in alternating full-scale steps see the next row | met |
+| residue_linearity_alternating (own row): the same, residues in alternating full-scale steps (+62.5, -62.5, +37.5, -37.5, +12.5, -12.5 mV) | 10 mV | 0.60 to 5.13 mV over the nine points, the largest at slow -40 C; 2.06 mV at fast -40 C | met |
+| residue_trim: committed code against the best at typical | 0 codes | 0 (20, 21 and 22 give 7.959, 8.007 and 8.038) | met |
+| residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 5.874 to 10.898 over the 30 samples, 5 inside | open |
+| residue_linearity_mismatch, 30 samples | 10 mV | 0.35 to 2.52 mV | met |
+| residue_gain_common_mode_low and _high | 7.76 to 8.24 | 7.868 to 8.215 (low) and 7.811 to 8.089 (high) | met |
+| cmfb_stability: common-mode loop phase margin | 60 deg | 90.9 to 112.2 deg | met |
 | ramp_typical: 64-step ramp | 1 LSB at typical | 0.50 LSB | met |
 | ramp_corners: 64-step ramp | 2 LSB | 0.50 LSB at typical, slow and fast | met |
-| power at 16 MS/s | 0.7 mW at typical | 0.669 mW | met |
-| sleep_current | 5 uA at fast 85 C | 4.03 uA | met |
-| wake_up: enable to the first code within 2 LSB | 250 ns | 162.8 to 181.4 ns | met |
+| power at 16 MS/s | 0.7 mW at typical | 0.671 mW | met |
+| sleep_current | 5 uA at fast 85 C | 4.04 uA | met |
+| wake_up: enable to the first code within 2 LSB | 250 ns | 162.9 to 181.4 ns | met |
 | model, logic and flow rows | | not built yet | open |
 
 The 64-step ramp, run once at slow 1.08 V 85 C and at fast 1.08 V 85 C, is 0.50 LSB off at
-both. The crossed corners (make crossed) give a residue gain of 7.927, 7.868, 8.201 and 8.047.
+both. The crossed corners (make crossed) give a residue gain of 7.931, 7.846, 8.205 and 8.051.
 
 Drawn core, extracted (signoff run of signoff/core.toml on this commit's layout, SIGNOFF PASS):
 
@@ -83,13 +83,13 @@ Drawn core, extracted (signoff run of signoff/core.toml on this commit's layout,
 
 Residue gain at the nine points. The first column is the CI run of 937cfb3 (first cut,
 extracted, 20 C_D units, code 24). The second is the design (extracted, 33 units, code 21,
-signoff sim of the residue bench on this commit's netlists).
+residue bench in the CI run of ea6da19).
 
 | Point | Extracted, first cut | Extracted, the design |
 |---|---|---|
-| typical -40, 27, 85 C | 8.346, 7.973, 7.557 | 8.029, 8.014, 7.952 |
-| slow -40, 27, 85 C | 8.143, 7.648, 7.209 | 8.211, 8.028, 7.845 |
-| fast -40, 27, 85 C | 8.419, 8.100, 7.681 | 8.025, 8.083, 8.071 |
+| typical -40, 27, 85 C | 8.346, 7.973, 7.557 | 8.025, 8.007, 7.940 |
+| slow -40, 27, 85 C | 8.143, 7.648, 7.209 | 8.213, 8.021, 7.841 |
+| fast -40, 27, 85 C | 8.419, 8.100, 7.681 | 8.071, 8.110, 8.079 |
 
 Runs for the design review that no row needs are `make review` and `make crossed` (results in
 build/review). The crossed corners are from this commit's netlists on the extracted core, the others from
@@ -102,8 +102,8 @@ the schematics before the channel moved to the extracted core (runs between comm
 | last stage-one step up and down to one residue (codes 8 and 9) | within 0.006 LSB at typical, 0.15 LSB at slow -40 C |
 | trim plates at TRIM 0, 16 and 31, slow -40 C and fast 85 C | -0.099 V to VDD + 0.069 V |
 | 7.75 MHz sine, whole channel at slow -40 C | 3.20 LSB at the fitted aperture delay (-210 ps), as the static error there |
-| crossed corners, residue bench with code 21 | 7.927 (ss 1.32 V -40 C), 7.868 (ff 1.08 V 85 C), 8.201 (ss, bcs passives), 8.047 (ff, wcs passives) |
-| crossed corners, cmfb and hold droop | 90.8 to 96.9 deg, under 0.08 mV in 20 us |
+| crossed corners, residue bench with code 21 | 7.931 (ss 1.32 V -40 C), 7.846 (ff 1.08 V 85 C), 8.205 (ss, bcs passives), 8.051 (ff, wcs passives) |
+| crossed corners, cmfb and hold droop | 90.5 to 96.9 deg, under 0.08 mV in 20 us |
 
 ## Drawn core
 
@@ -127,7 +127,7 @@ sections Drawn core to Put back with the outputs apart, tells what the extractio
 
 | Block | Area | Wiring capacitance | DRC, LVS |
 |---|---|---|---|
-| residue_amp | 22,439 um2 | 1,179 fF | clean, match |
+| residue_amp | 22,439 um2 | 1,188 fF | clean, match |
 | window_gen | 128,280 um2 | 4,029 fF | clean, match |
 
 Areas are the drawn outlines and the wiring capacitance is the sum of the capacitors in each
