@@ -148,7 +148,7 @@ make test
 
 | Target | Runs |
 |---|---|
-| `make signoff` | the whole sign-off, every row at every corner (about 90 minutes on 8 cores) |
+| `make signoff` | the whole sign-off, every row at every corner (60 minutes on 8 cores in the CI run of ea6da19) |
 | `make layout` | the drawn core into build/layout, its pictures into doc, and the extracted netlists |
 | `make tables` | gm/ID, off-current, delay, gm-ratio and mismatch tables into build/tables |
 | `make blocks` | block runs of the gain's shares at the nine points, and the window over 30 samples |
