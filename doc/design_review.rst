@@ -145,7 +145,7 @@ is still open, the case stands in signoff/pending.
    * - R22
      - Counted run by run, a whole sign-off needed about 1,070 CPU-minutes.
      - serious
-     - Tolerance by what a bench prints: the channel benches run at reltol 3e-4 (codes equal to a 1e-5 ramp segment at slow and fast, one code on a transition at typical), the ramp with the trapezoidal method, the residue benches at 3e-4 (gain within 0.011 of a 1e-5 run); faults aimed at short benches.
+     - Tolerance by what a bench prints: the channel benches run at reltol 3e-4 (codes equal to a 1e-5 ramp segment at slow and fast, one code on a transition at typical), the ramp with the trapezoidal method, the residue benches at 3e-4 (gain within 0.011 of a 1e-5 run, both measured with KLU, which the decks no longer use); faults aimed at short benches.
      - ``make reltol`` (one segment at 1e-5 and 3e-4 at typical, slow and fast, code by code); CPU table in the design notes.
    * - R23
      - TIMED1 carries 12.9 to 18.5 fF of MOS capacitance beside 84.7 fF of MIM, so C_D moves 8.4% at the capacitor corners.
