@@ -80,8 +80,8 @@ crossed: all
 CONVERT_OUT ?= build/convert
 
 convert: cosim layout
-	signoff sim signoff/akipipe.toml convert --corner typical --at temp=27 --out $(CONVERT_OUT) -j 1
-	$(PYTHON) tools/measure.py convert $(CONVERT_OUT)/spec/convert/typical_temp_27*/conversions.txt \
+	signoff sim signoff/akipipe.toml convert --corner typical --at temp=27 --at vdd=1.2 --out $(CONVERT_OUT) -j 1
+	$(PYTHON) tools/measure.py convert $(CONVERT_OUT)/spec/convert/typical_temp_27.0_vdd_1.2/conversions.txt \
 		--skip 2 --vdd 1.2 --plot $(CONVERT_OUT)/codes.png
 
 # one ramp segment at reltol 1e-5 with gear and at the ramp bench's 3e-4 with trap at each corner

@@ -69,6 +69,13 @@ A late code and its sample
    hundreds of LSB. A code now belongs to the last edge at least 20 ns before it, and the margin
    is taken to the edge after its own sample, so it goes negative.
 
+make convert and the supply row
+   Since the row function_fast_low_supply sets vdd = 1.08 V, ``signoff sim`` of the convert
+   bench at typical 27 C ran a second set at 1.08 V, and make convert handed both sets to the
+   measurement, which refused the second file (make convert in a clean clone of c4c5476, 35
+   minutes of one core for both sets). make convert now sets vdd = 1.2 V as well and reads
+   that one run.
+
 Simulation time
    ngspice cuts trtol to 1 whenever XSPICE devices are present, and it takes the tran step as
    its largest step: ``set xtrtol=7`` restores the default step control and took a 45 ns
