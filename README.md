@@ -44,7 +44,8 @@ the other blocks from their schematics (kit devices, estimated wire loads betwee
 the netlists of this commit (33 C_D units a ramp, trim code 21), with the channel benches at
 reltol 3e-4 (the ramp with the trapezoidal method) and the residue benches at 3e-4.
 They come from the whole `.ci/run` of commit ea6da19 on a clean clone on 2026-12-23 (8 cores,
-60 minutes); that run differs from this commit only in signoff/pending and the documents.
+60 minutes); that run differs from this commit only in signoff/pending, the documents and the
+Makefile's convert target, which .ci/run does not call.
 Every row that is not met stands in signoff/pending with its reason.
 The model, the logic bench and the flow come later.
 
