@@ -1382,6 +1382,21 @@ Residue memory on the drawn core
    typical 27 C with the design, and 8.012 and 8.007 with attempt 1 (scratch runs, 612 and
    646 CPU-s for eleven).
 
+Stage two's reset in a burst
+   The control raised RST2 only from the sampling edge to GO, 10.4 to 11.1 ns at slow -40 C.
+   At RST2's rise it clears stage two's code, and the bottom plates returning put about the
+   last residue back on the top plates (about 250 mV of differential 2 ns after the edge),
+   which the reset switches, 7.8 kohm a side there, had not taken down by GO. Read in place in
+   the whole channel (residue_channel bench: one input at 0 V, then 0.3725, 0.3765, 0.3775 and
+   0.3735 V four times, the last eight integrations judged; stage one's residue on cdac1's top
+   plates 0.2 ns before WIN, stage two's on cdac2's at its first decision, scaled by its bit-6
+   step), the design read 22.04 mV from the end-point line at slow -40 C, and stage two's top
+   plates held 2.8 to 9.8 mV of the last residue's sign 0.1 ns before WIN, growing through the
+   burst as VCM2 crept (signoff sim, extracted core, code 21, 1119 s of ngspice time beside one
+   other run). The residue benches hold RST2 for 14 ns before each GO and clear the same bit-6
+   step every cycle, so what they carry over is an offset that the end-point line takes out,
+   and the channel benches judge codes, which the redundancy keeps within 1 to 2 LSB.
+
 Residue cycle for the drawn core
    The residue deck's cycle is now 47 ns: it reads stage two 41 ns into the cycle, which leaves
    the drawn core at slow its 4.0 ns from GO to WIN, a window of up to 12.7 ns and about 3 ns

@@ -5,7 +5,7 @@ The plan was reviewed before design work. Each finding below
 keeps its failing case, its severity, the fix that went into the design and the run or test that
 covers it. Findings R1 to R14 came from the first review of the architecture; C1 to C4 from a
 second reading of the plan and the specification; R15 to R24 from the review of the first
-transistor cut and of the revised plan; F1 and F2 from failures of the channel found after them. Where the covering part is not built yet, or a finding
+transistor cut and of the revised plan; F1 to F3 from failures of the channel found after them. Where the covering part is not built yet, or a finding
 is still open, the case stands in signoff/pending.
 
 .. list-table::
@@ -167,3 +167,8 @@ is still open, the case stands in signoff/pending.
      - minor
      - Inner hold also during RST2: each integration starts from VCM2.
      - residue_linearity_alternating: 0.60 to 5.13 mV (CI run of ea6da19).
+   * - F3
+     - RST2 only from the sampling edge to GO left 2.8 to 9.8 mV on stage two's plates at slow -40 C: 22.04 mV, read in place.
+     - serious
+     - Open.
+     - residue_linearity_channel (residue_channel bench). Open in signoff/pending.

@@ -311,3 +311,86 @@ def test_missing_code_in_warm_up_keeps_the_rest():
                                              ready[1:], time_end=330e-9), samples, inputs)
     _, rows = measure.convert_figures(columns, VDD, skip=2)
     assert [row[3] for row in rows] == codes[2:]
+
+
+# residues read in place
+
+def in_place_columns(points, step=0.36, period=62.5e-9):
+    """WIN, CLKC2 and the two plate differentials of a channel run.
+
+    points: (stage-one residue V, stage-two value in stage-two units, start V) per integration.
+    WIN is high from 20 to 30 ns of each period, CLKC2 toggles at 33, 35 and 39 ns, and bit 6
+    moves the plates by -step from 35.2 to 36 ns, after the second edge.
+    """
+    time = np.arange(0, period * len(points), 0.02e-9)
+    win, clkc2, first, second = (np.zeros_like(time) for _ in range(4))
+    level = 0.0
+    for index, (residue, value, start) in enumerate(points):
+        t0 = period * index
+        win[(time >= t0 + 20e-9) & (time < t0 + 30e-9)] = VDD
+        for edge in (33e-9, 35e-9, 39e-9):
+            level = VDD - level
+            clkc2[time >= t0 + edge] = level
+        inside = (time >= t0) & (time < t0 + period)
+        first[inside] = residue
+        plates = -value * step / measure.STAGE_TWO_MSB
+        knots = [t0, t0 + 20e-9, t0 + 31e-9, t0 + 35.2e-9, t0 + 36e-9, t0 + period]
+        second[inside] = np.interp(time[inside], knots,
+                                   [start, start, plates, plates, plates - step, plates - step])
+    return {"time": time, "win": win, "clkc2": clkc2, "first": first, "second": second}
+
+
+def in_place(points, skip=0, step=0.36):
+    rows = measure.in_place_samples(in_place_columns(points, step), VDD)
+    return measure.in_place_figures(rows, skip, len(points))
+
+
+def test_in_place_deviation_start_and_scale():
+    residues = [-0.06, -0.03, 0.0, 0.03, 0.06]
+    bends = [0, 0, 0.004, 0, 0]
+    starts = [0.001, -0.003, 0.002, 0, 0]
+    figures = in_place([(r, 8 * r + b, s) for r, b, s in zip(residues, bends, starts)])
+    assert figures["deviation_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["start_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["stage_two_step_mv"] == pytest.approx(360.0, rel=1e-3)
+
+
+def test_in_place_scale_cancels_with_the_step():
+    points = [(r, 8 * r + b, 0) for r, b in zip([-0.06, 0.0, 0.06], [0, 0.004, 0])]
+    assert in_place(points, step=0.18)["deviation_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_in_place_worst_in_either_order():
+    points = [(r, 8 * r + b, s) for r, b, s in
+              zip([-0.06, -0.03, 0.0, 0.03, 0.06], [0, 0.002, 0, -0.005, 0], [0, 0.004, 0, -0.002, 0])]
+    for order in (points, points[::-1]):
+        figures = in_place(order)
+        assert figures["deviation_mv"] == pytest.approx(5.0, rel=1e-3)
+        assert figures["start_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_in_place_skips_the_warm_up():
+    points = [(0.0, 0.3, 0.05)] + [(r, 8 * r, 0.001) for r in (-0.06, 0.0, 0.06)]
+    figures = in_place(points, skip=1)
+    assert figures["deviation_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["start_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_in_place_count_must_match():
+    points = [(r, 8 * r, 0) for r in (-0.06, 0.0, 0.06)]
+    rows = measure.in_place_samples(in_place_columns(points), VDD)
+    with pytest.raises(measure.MeasureError, match="3 integrations, expected 4"):
+        measure.in_place_figures(rows, 0, 4)
+
+
+def test_in_place_needs_stage_two_decisions():
+    columns = in_place_columns([(r, 8 * r, 0) for r in (-0.06, 0.0, 0.06)])
+    columns["clkc2"][columns["time"] > 150e-9] = columns["clkc2"][-1]
+    with pytest.raises(measure.MeasureError, match="fewer than two decisions"):
+        measure.in_place_samples(columns, VDD)
+
+
+def test_in_place_garbled_file_fails(capsys):
+    assert measure.main(["residue-channel", str(CASES / "garbled_wrdata.txt"), "--skip", "0",
+                         "--expect", "3", "--vdd", "1.2"]) == 1
+    assert "cannot read" in capsys.readouterr().err

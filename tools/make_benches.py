@@ -182,6 +182,34 @@ rusage time"""
                         reltol=reltol, method=method)
 
 
+# residues read in place: a burst whose residues lie near full scale with both signs, each end
+# point after a residue of the other sign, as an ordinary signal can order them
+IN_PLACE_INPUTS = (0.3725, 0.3765, 0.3775, 0.3735)   # V, 2.5 and 1.5 mV either side of 0.375 V
+IN_PLACE_REPEATS = 4
+IN_PLACE_JUDGED = 8                                   # the last two repeats
+
+
+def in_place_inputs():
+    """Inputs of the in-place run after one at 0 V, and the integrations it makes."""
+    inputs = [(0.0, 0.5)] + [(value, 0.5) for value in IN_PLACE_INPUTS] * IN_PLACE_REPEATS
+    return inputs, len(inputs) + 1
+
+
+def in_place_deck():
+    inputs, _ = in_place_inputs()
+    positive, negative, edge = input_pwl(inputs)
+    stop = edge[-1] + PERIOD_NS + 2
+    control = f"""save v(xdut.win) v(xdut.clkc2) v(xdut.topp) v(xdut.topn) v(xdut.top2p) v(xdut.top2n)
+tran 100p {stop:.1f}n
+let first = v(xdut.topp) - v(xdut.topn)
+let second = v(xdut.top2p) - v(xdut.top2n)
+wrdata residue_channel.txt v(xdut.win) v(xdut.clkc2) first second
+rusage time"""
+    note = ("* Residues read in place: stage one's on cdac1's top plates before WIN rises, stage two's\n"
+            "* on cdac2's top plates at its first decision and, for its scale, after bit 6 has moved.\n")
+    return channel_deck("akipipe residue_channel bench", positive, negative, control, note=note)
+
+
 # wake: cold start, a run, 20 us down, a burst shorter than the settle count, 20 us down, wake
 WAKE_START_EDGES = 8         # clock edges that let the control wake from the cold start
 WAKE_CHARGE_NS = 16000       # CLK held low while the mirror charges the holds from 0 V
@@ -477,6 +505,7 @@ def main(argv=None):
         return 1
     inputs, _ = convert_inputs()
     (out / "convert.sp").write_text(conversion_deck("akipipe convert bench", inputs))
+    (out / "residue_channel.sp").write_text(in_place_deck())
     (out / "wake.sp").write_text(wake_deck())
     (out / "power.sp").write_text(power_deck())
     (out / "sleep.sp").write_text(sleep_deck())

@@ -5,6 +5,7 @@
   measure.py ramp DATA [--skip N] [--plot PNG]     error_lsb of a ramp
   measure.py residue DATA                          gain and deviation_mv in stage-two units
   measure.py residue-cm DATA                       gain_cm_low and gain_cm_high
+  measure.py residue-channel DATA --skip N --expect M   deviation_mv and start_mv, read in place
   measure.py loop DATA                             phase_margin_deg of an AC loop gain
   measure.py wake DATA                             first_valid_ns after the last enable edge
 """
@@ -283,6 +284,67 @@ def common_mode_figures(rows, common_mode=0.5):
     return figures
 
 
+# residues read in place in the whole channel
+
+STAGE_ONE_READ = 0.2e-9   # before WIN rises
+START_READ = 0.1e-9       # stage two's top plates before WIN rises
+
+
+def in_place_samples(columns, vdd):
+    """Each integration of a channel run, read on the plates.
+
+    Stage one's residue is read STAGE_ONE_READ before WIN rises; stage two's value just before
+    its first decision (the first CLKC2 edge after WIN falls), and its scale from bit 6: the
+    plates at the third CLKC2 edge, once bit 6 has moved and before bit 5 moves, differ from the
+    first read by the step that is 0.5 stage-two units.
+    Returns [(t_win, stage one V, start V, stage-two value before scaling V, step V)].
+    """
+    time = columns["time"]
+    rises = rising_edges(time, columns["win"], vdd / 2)
+    falls = falling_edges(time, columns["win"], vdd / 2)
+    clkc2 = np.sort(np.concatenate([rising_edges(time, columns["clkc2"], vdd / 2),
+                                    falling_edges(time, columns["clkc2"], vdd / 2)]))
+    rows = []
+    for index, rise in enumerate(rises):
+        fall = falls[falls > rise]
+        if fall.size == 0:
+            raise MeasureError(f"WIN rising at {rise * 1e9:.2f} ns never falls")
+        if index + 1 < rises.size and fall[0] > rises[index + 1]:
+            raise MeasureError(f"WIN rising at {rise * 1e9:.2f} ns rises again before it falls")
+        later = clkc2[clkc2 > fall[0]]
+        if index + 1 < rises.size:
+            later = later[later < rises[index + 1]]
+        if later.size < 3:
+            raise MeasureError(f"stage two takes fewer than two decisions after the window at "
+                               f"{rise * 1e9:.2f} ns")
+        first = sample(time, columns["first"], [rise - STAGE_ONE_READ])[0]
+        start = sample(time, columns["second"], [rise - START_READ])[0]
+        before, moved = sample(time, columns["second"], later[[0, 2]])
+        rows.append((rise, first, start, before, abs(moved - before)))
+    return rows
+
+
+def in_place_figures(rows, skip, expect):
+    """Deviation from the end-point line of stage two's value against stage one's residue over
+    the integrations after skip, in stage-two units, and the largest start on stage two's plates.
+
+    The scale is the median bit-6 step of the judged integrations; the line runs through the
+    integrations with the smallest and largest stage-one residue.
+    """
+    if len(rows) != expect:
+        raise MeasureError(f"{len(rows)} integrations, expected {expect}")
+    judged = rows[skip:]
+    if len(judged) < 3:
+        raise MeasureError("fewer than three integrations after the warm-up")
+    step = float(np.median([row[4] for row in judged]))
+    if step <= 0:
+        raise MeasureError("stage two's bit 6 does not move its plates")
+    values = [-STAGE_TWO_MSB * before / step for *_, before, _ in judged]
+    deviation = residue_figures([row[1] for row in judged], values)["deviation_mv"]
+    start = max(abs(row[2]) for row in judged)
+    return {"deviation_mv": deviation, "start_mv": start * 1e3, "stage_two_step_mv": step * 1e3}
+
+
 def phase_margin(frequency, gain_real, gain_imag):
     """Phase margin and unity-gain frequency of a loop gain T, degrees and Hz.
 
@@ -348,6 +410,11 @@ def main(argv=None):
         command = sub.add_parser(name)
         command.add_argument("data")
         command.add_argument("--vdd", type=float, required=True)
+    command = sub.add_parser("residue-channel")
+    command.add_argument("data")
+    command.add_argument("--skip", type=int, required=True, help="integrations not judged")
+    command.add_argument("--expect", type=int, required=True, help="integrations in the run")
+    command.add_argument("--vdd", type=float, required=True)
     command = sub.add_parser("loop")
     command.add_argument("data")
     command = sub.add_parser("wake")
@@ -377,6 +444,15 @@ def main(argv=None):
                       f"step {step * 1e3:.3f} mV")
             print_figures(residue_bench_figures(rows) if args.command == "residue"
                           else common_mode_figures(rows))
+        elif args.command == "residue-channel":
+            rows = in_place_samples(
+                read_wrdata(args.data, ["win", "clkc2", "first", "second"]), args.vdd)
+            for index, (rise, first, start, before, step) in enumerate(rows):
+                mark = "warm-up" if index < args.skip else "judged "
+                print(f"* {mark} window {rise * 1e9:8.2f} ns  stage one {first * 1e3:+8.2f} mV  "
+                      f"start {start * 1e3:+7.3f} mV  stage two {before * 1e3:+8.2f} mV  "
+                      f"step {step * 1e3:.2f} mV")
+            print_figures(in_place_figures(rows, args.skip, args.expect))
         elif args.command == "loop":
             columns = read_wrdata(args.data, ["real", "imag"])
             margin, crossing = phase_margin(columns["time"], columns["real"], columns["imag"])
