@@ -849,7 +849,7 @@ Memory of the rebuilt amplifier
    input (+2.57 mV), so each sample carried a few millivolts of the conversion before it. The
    first cut's amplifier gives +10.82, +10.81 and +10.81 mV in the same run. The residue bench
    had missed it because it holds RST2 high from the end of each integration to the next GO,
-   which resets the amplifier's inner nodes before every sample, while the control raises RST2
+   which resets the amplifier's inner nodes before every sample, while the control raised RST2
    only at the sampling edge. A tie between the two inner nodes while the core is off and
    released cut the error only to 6.7 mV, and the input pair's floating source and drain nodes
    (5.5 times the first cut's gate area) were the next suspects. The cause and the fix are under
@@ -939,13 +939,15 @@ Inner tie of the rebuilt amplifier
    continuous-integration runs sharing the machine.
 
 Residue bench timing
-   Driving the residue bench's RST2 only from the sampling edge to GO, as the control does,
+   Driving the residue bench's RST2 only from the sampling edge to GO, as the control then did,
    gave the first cut 9.90 with 69 mV of deviation at slow -40 C and 8.68 with 25 mV at slow
    27 C (signoff sim of the residue bench at the nine points, schematic), where the bench as it
    stands reads 8.93 and under 5 mV. The bench's GO comes 4 ns after the sample, against about
    14 ns of stage-one search in the channel at slow, so RST2 then lasts only 4 ns and that
-   version was harsher than the channel, not closer to it. The bench keeps its RST2 until its
-   stage-one time follows the channel's, which stands in the pending list.
+   version was harsher than the channel, not closer to it. Since the control raises RST2 at
+   stage two's last decision (Stage two's reset in a burst), the bench's RST2, from its read to
+   GO with stage two's code cleared as it rises, has the control's form, and its 14 ns are
+   shorter than the channel's 17.9 to 22.3 ns at slow.
 
 Fold loss over temperature
    The fold sources first sat at 0.13 to 0.2 V of Vds, so 11% of the signal current was lost
@@ -1366,7 +1368,7 @@ Residue memory on the drawn core
    The convert set is 0.3 to 1.3 LSB off at the seven points and 0.7 LSB at fast 1.08 V 85 C,
    with 5.20 ns of margin at slow 85 C (5.30 ns before) and 10.81 ns at slow -40 C; the ramp is
    0.50 LSB at each corner, wake 162.9 to 181.4 ns, power 0.671 mW and sleep 4.04 uA. What is
-   left at slow -40 C is stage two's own reset, below.
+   left at slow -40 C is stage two's own reset in the residue deck, below.
 
    At slow -40 C a second, smaller step comes from stage two. Its top-plate reset (7.8 kohm a
    side there) settles with about 2.5 ns, so at GO, after 14 ns of RST2, stage two still holds
@@ -1376,7 +1378,8 @@ Residue memory on the drawn core
    alternating from -62.5 mV the deck read 7.82 mV from the line at slow -40 C (scratch run,
    362 CPU-s); a 3u/0.13u PMOS between stage two's top plates during RST2, tried in a copy of
    cdac2, cut the differential left at GO about three times and that figure to 5.01 mV
-   (339 CPU-s). It is not built.
+   (339 CPU-s). It is not built: in the channel RST2 now lasts from stage two's last decision
+   to GO (Stage two's reset in a burst).
 
    Six residues of the residue bench and eleven in 12.5 mV steps read 8.014 and 8.010 at
    typical 27 C with the design, and 8.012 and 8.007 with attempt 1 (scratch runs, 612 and
@@ -1396,6 +1399,22 @@ Stage two's reset in a burst
    other run). The residue benches hold RST2 for 14 ns before each GO and clear the same bit-6
    step every cycle, so what they carry over is an offset that the end-point line takes out,
    and the channel benches judge codes, which the redundancy keeps within 1 to 2 LSB.
+
+   The control now raises RST2 at stage two's last decision, with DVALID, and holds it to GO:
+   the code is cleared there, so the residue returns to the top plates while stage one samples
+   and searches, and the reset has 22.3 ns at slow -40 C and 17.9 ns at slow 85 C where it had
+   11.0 and 11.8 ns (probes of RST2 in the residue_channel deck, four conversions, 279 and
+   220 s). DVALID keeps its own clear at the sampling edge. After a wake the first conversion
+   has RST2 from its sampling edge only, as before. The residue_channel bench then reads
+   0.50 mV at slow -40 C, with at most 0.11 mV left on stage two's top plates before WIN,
+   and 0.15, 0.27 and 0.82 mV at typical 27 C, fast -40 C and fast 85 C, each under 0.006 mV
+   before WIN (signoff sim, extracted core, code 21, 1134 s at slow -40 C). The residue
+   benches drive RST2 themselves, from their read to GO, and are unchanged. Wider reset
+   switches with a driver of their own were the other way; they add capacitance to stage two's
+   top plates, which lowers the gain, and slow 85 C sits nearest the lower limit (7.841
+   against 7.76), where the longer RST2 costs only time that stage two already leaves. The
+   convert set at slow 85 C gave 1.0 LSB with 5.14 ns of margin, against 5.20 ns in the CI run
+   of ea6da19 (signoff sim, 1065 s).
 
 Residue cycle for the drawn core
    The residue deck's cycle is now 47 ns: it reads stage two 41 ns into the cycle, which leaves

@@ -168,7 +168,7 @@ is still open, the case stands in signoff/pending.
      - Inner hold also during RST2: each integration starts from VCM2.
      - residue_linearity_alternating: 0.60 to 5.13 mV (CI run of ea6da19).
    * - F3
-     - RST2 only from the sampling edge to GO left 2.8 to 9.8 mV on stage two's plates at slow -40 C: 22.04 mV, read in place.
+     - RST2 from the sampling edge to GO left up to 9.8 mV on stage two's plates at slow -40 C: 22.04 mV in place.
      - serious
-     - Open.
-     - residue_linearity_channel (residue_channel bench). Open in signoff/pending.
+     - RST2 from stage two's last decision to GO (22.3 ns there).
+     - residue_linearity_channel: 0.50 mV.

@@ -1,9 +1,10 @@
 // Conversion control of the akipipe channel.
 // Stage one runs a 4-bit search clocked by its comparator's ready pulses, then GO starts the
-// residue window once stage two has been reset, and DONE starts stage two's 7-bit search. Each
-// comparator decision is requested by one edge of CLKC (two-phase handshake); the comparator times
-// its own DAC settling and forces a late decision. EN low powers down at once, and only the
-// release is synchronised, through a CLK-rise then CLK-fall pair and a settle count before HOLD.
+// residue window once stage two has been reset, and DONE starts stage two's 7-bit search; stage
+// two is cleared and reset from its last decision to the next GO. Each comparator decision is
+// requested by one edge of CLKC (two-phase handshake); the comparator times its own DAC settling
+// and forces a late decision. EN low powers down at once, and only the release is synchronised,
+// through a CLK-rise then CLK-fall pair and a settle count before HOLD.
 `timescale 1ns/1ps
 
 module akipipe_ctrl #(
@@ -124,15 +125,26 @@ module akipipe_ctrl #(
     assign clkc1 = p1 ^ t1;
 
     // handshake
-    assign go   = s1_done && reset_seen;
-    assign rst2 = s && !go;
+    // RST2 runs from stage two's last decision to GO, or from the sampling edge after a wake.
+    // Clearing the code returns the last residue to stage two's top plates, and the reset takes
+    // it down through the sample and stage one's search, so every window starts on VCM2.
+    logic r2, clear_r2;
+
+    assign go       = s1_done && reset_seen;
+    assign rst2     = (s || r2) && !go;
+    assign clear_r2 = go || pd;
 
     // stage two
-    logic       p2, t2, clear2;
+    logic       p2, t2, clear2, clear_valid;
     logic [2:0] step2;
     logic [6:0] d2;
 
-    assign clear2 = rst2 || pd;
+    assign clear2      = rst2 || pd;
+    assign clear_valid = s || pd;
+
+    always_ff @(posedge rdy2 or posedge clear_r2)
+        if (clear_r2)           r2 <= 1'b0;
+        else if (step2 == 3'd6) r2 <= 1'b1;
 
     always_ff @(posedge done or posedge pd)
         if (pd) p2 <= 1'b0;
@@ -140,11 +152,10 @@ module akipipe_ctrl #(
 
     always_ff @(posedge rdy2 or posedge clear2)
         if (clear2) begin
-            step2  <= '0;
-            up2    <= '0;
-            dn2    <= '0;
-            d2     <= '0;
-            dvalid <= 1'b0;
+            step2 <= '0;
+            up2   <= '0;
+            dn2   <= '0;
+            d2    <= '0;
         end else if (step2 < 3'd7) begin
             d2[6 - step2] <= cmp2;
             if (step2 < 3'd6) begin
@@ -152,8 +163,12 @@ module akipipe_ctrl #(
                 dn2[6 - step2] <= !cmp2;
             end
             step2 <= step2 + 1'b1;
-            if (step2 == 3'd6) dvalid <= 1'b1;
         end
+
+    // DVALID stays high from the last decision to the next sampling edge.
+    always_ff @(posedge rdy2 or posedge clear_valid)
+        if (clear_valid)                dvalid <= 1'b0;
+        else if (!rst2 && step2 == 3'd6) dvalid <= 1'b1;
 
     always_ff @(posedge rdy2 or posedge pd)
         if (pd)                      t2 <= 1'b0;

@@ -44,8 +44,9 @@ the other blocks from their schematics (kit devices, estimated wire loads betwee
 the netlists of this commit (33 C_D units a ramp, trim code 21), with the channel benches at
 reltol 3e-4 (the ramp with the trapezoidal method) and the residue benches at 3e-4.
 They come from the whole `.ci/run` of commit ea6da19 on a clean clone on 2026-12-23 (8 cores,
-60 minutes); that run differs from this commit only in signoff/pending, the documents and the
-Makefile's convert target, which .ci/run does not call.
+60 minutes), where the control raised RST2 only from the sampling edge to GO; the channel rows
+with this commit's control are not yet run whole, and residue_linearity_channel comes from
+signoff sim of this commit at each point it names.
 Every row that is not met stands in signoff/pending with its reason.
 The model, the logic bench and the flow come later.
 
@@ -56,8 +57,8 @@ The model, the logic bench and the flow come later.
 | function_fast_low_supply (own row): convert set | 2 LSB at fast 1.08 V 85 C | 0.7 LSB | met |
 | conversion_timing: margin to the next sampling edge | 5 ns at slow | 5.20 ns at 85 C, 10.81 ns at -40 C | met |
 | residue_gain: end-point gain, trim code 21 | 7.76 to 8.24 | 7.841 to 8.213 over the nine points | met |
-| residue_linearity: deviation from the end-point line | 10 mV | fails in the whole channel at slow -40 C: 22.04 mV read in place (residue_linearity_channel below); 0.35 to 4.27 mV in the residue bench, residues in ascending order | not met |
-| residue_linearity_channel (own row): the same, read in place in the whole channel over a burst around stage one's 0.375 V threshold | 10 mV at slow -40 C | 22.04 mV (signoff sim of this commit) | not met |
+| residue_linearity: deviation from the end-point line | 10 mV | 0.35 to 4.27 mV in the residue bench, residues in ascending order; read in place in the whole channel see residue_linearity_channel | met |
+| residue_linearity_channel (own row): the same, read in place in the whole channel over a burst around stage one's 0.375 V threshold | 10 mV at slow -40 C | 0.50 mV (signoff sim); 0.15, 0.27 and 0.82 mV at typical 27 C, fast -40 C and fast 85 C | met |
 | residue_linearity_alternating (own row): the same, residues in alternating full-scale steps (+62.5, -62.5, +37.5, -37.5, +12.5, -12.5 mV) | 10 mV | 0.60 to 5.13 mV over the nine points, the largest at slow -40 C; 2.06 mV at fast -40 C | met |
 | residue_trim: committed code against the best at typical | 0 codes | 0 (20, 21 and 22 give 7.959, 8.007 and 8.038) | met |
 | residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 5.874 to 10.898 over the 30 samples, 5 inside | open |
