@@ -115,6 +115,18 @@ CPU per run
    where seventeen ngspice runs shared the 8 cores and each had about 47% of a core (ps). The
    ramp bench prints its segments' CPU time from rusage, as the scratch runs count theirs.
 
+   The whole ``.ci/run`` of 7f06bca on a clean clone took 100 minutes on 8 cores (sign-off's
+   spec group 5924 s), over the 90 that the run is kept to. ngspice's analysis time a run:
+   convert 1405 to 1751 s at the seven points and 2064 s at fast 1.08 V 85 C, wake 2062 to
+   2125 s, power 2614 s, sleep 257 s, residue_channel 1362 s; the ramp's segments 954 to
+   1072 CPU-s (3958 to 4162 a corner, from rusage). The same channel decks took 1.5 to 1.9
+   times their analysis time in the run of ea6da19 below, and the ramp's segments 1.4 times
+   their CPU time, with only the control's RST2 and the one residue_channel run added, so each
+   run got less from the machine than then. The spec group started the convert runs at once
+   and the ramp, wake and power only 40 minutes in, behind the locked rows' residue, mismatch,
+   trim and cmfb runs; the two own-row channel runs, convert at fast 1.08 V and
+   residue_channel, started at 60 and 76 minutes and ended last, at 95 and 99 minutes.
+
    The whole ``.ci/run`` of ea6da19 on a clean clone took 60 minutes on 8 cores (sign-off's
    spec group 3597 s), with the residue decks without KLU. ngspice's analysis time a run: convert
    748 to 961 s at the seven points and 1444 s at fast 1.08 V 85 C, wake 1404 to 1435 s, power
@@ -1386,10 +1398,10 @@ Residue memory on the drawn core
    646 CPU-s for eleven).
 
 Stage two's reset in a burst
-   The control raised RST2 only from the sampling edge to GO, 10.4 to 11.1 ns at slow -40 C.
-   At RST2's rise it clears stage two's code, and the bottom plates returning put about the
-   last residue back on the top plates (about 250 mV of differential 2 ns after the edge),
-   which the reset switches, 7.8 kohm a side there, had not taken down by GO. Read in place in
+   The control raised RST2 only from the sampling edge to GO, 11.0 ns at slow -40 C. At
+   RST2's rise it clears stage two's code, and the bottom plates returning put about the last
+   residue back on the top plates, which the reset switches, 7.8 kohm a side there, had not
+   taken down by GO. Read in place in
    the whole channel (residue_channel bench: one input at 0 V, then 0.3725, 0.3765, 0.3775 and
    0.3735 V four times, the last eight integrations judged; stage one's residue on cdac1's top
    plates 0.2 ns before WIN, stage two's on cdac2's at its first decision, scaled by its bit-6
@@ -1408,13 +1420,18 @@ Stage two's reset in a burst
    has RST2 from its sampling edge only, as before. The residue_channel bench then reads
    0.50 mV at slow -40 C, with at most 0.11 mV left on stage two's top plates before WIN,
    and 0.15, 0.27 and 0.82 mV at typical 27 C, fast -40 C and fast 85 C, each under 0.006 mV
-   before WIN (signoff sim, extracted core, code 21, 1134 s at slow -40 C). The residue
+   before WIN (signoff sim, extracted core, code 21, 1134 s at slow -40 C). Through a burst of
+   81 conversions at slow -40 C (the four inputs 20 times, scratch copy of the deck, 6386 s)
+   VCM2 at the sampling edges went from 0.550 to 0.579 V and levelled off, what stage two kept before WIN grew to
+   0.66 mV and levelled off with it, and the last eight integrations read 1.81 mV. The residue
    benches drive RST2 themselves, from their read to GO, and are unchanged. Wider reset
    switches with a driver of their own were the other way; they add capacitance to stage two's
    top plates, which lowers the gain, and slow 85 C sits nearest the lower limit (7.841
-   against 7.76), where the longer RST2 costs only time that stage two already leaves. The
-   convert set at slow 85 C gave 1.0 LSB with 5.14 ns of margin, against 5.20 ns in the CI run
-   of ea6da19 (signoff sim, 1065 s).
+   against 7.76), where the longer RST2 costs only time that stage two already leaves. In the
+   CI run of 7f06bca the convert set is 0.3 to 1.0 LSB off at the seven points (0.3 to 1.3
+   before) and 1.0 LSB at fast 1.08 V 85 C (0.7), with 5.14 ns of margin at slow 85 C (5.20)
+   and 10.82 ns at slow -40 C; the ramp is 0.50 LSB at each corner, wake 162.9 to 181.6 ns,
+   power 0.663 mW and sleep 4.09 uA, and the residue rows are unchanged.
 
 Residue cycle for the drawn core
    The residue deck's cycle is now 47 ns: it reads stage two 41 ns into the cycle, which leaves

@@ -171,4 +171,4 @@ is still open, the case stands in signoff/pending.
      - RST2 from the sampling edge to GO left up to 9.8 mV on stage two's plates at slow -40 C: 22.04 mV in place.
      - serious
      - RST2 from stage two's last decision to GO (22.3 ns there).
-     - residue_linearity_channel: 0.50 mV.
+     - residue_linearity_channel: 0.50 mV (CI run of 7f06bca).

@@ -43,22 +43,21 @@ Every channel figure below simulates the extracted residue amplifier and window 
 the other blocks from their schematics (kit devices, estimated wire loads between blocks), on
 the netlists of this commit (33 C_D units a ramp, trim code 21), with the channel benches at
 reltol 3e-4 (the ramp with the trapezoidal method) and the residue benches at 3e-4.
-They come from the whole `.ci/run` of commit ea6da19 on a clean clone on 2026-12-23 (8 cores,
-60 minutes), where the control raised RST2 only from the sampling edge to GO; the channel rows
-with this commit's control are not yet run whole, and residue_linearity_channel comes from
-signoff sim of this commit at each point it names.
+They come from the whole `.ci/run` of commit 7f06bca on a clean clone on 2026-12-26 (8 cores,
+100 minutes); that run differs from this commit only in the documents. The figures of
+residue_linearity_channel at typical and fast come from signoff sim of the same netlists.
 Every row that is not met stands in signoff/pending with its reason.
 The model, the logic bench and the flow come later.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | function_typical: code error, convert set | 1 LSB at typical | 0.3 LSB | met |
-| function_corners: code error, convert set | 2 LSB at -40 and 85 C | 0.3 to 1.3 LSB, the largest at slow -40 C | met |
-| function_fast_low_supply (own row): convert set | 2 LSB at fast 1.08 V 85 C | 0.7 LSB | met |
-| conversion_timing: margin to the next sampling edge | 5 ns at slow | 5.20 ns at 85 C, 10.81 ns at -40 C | met |
+| function_corners: code error, convert set | 2 LSB at -40 and 85 C | 0.3 to 1.0 LSB, the largest at slow -40 and 85 C and fast 85 C | met |
+| function_fast_low_supply (own row): convert set | 2 LSB at fast 1.08 V 85 C | 1.0 LSB | met |
+| conversion_timing: margin to the next sampling edge | 5 ns at slow | 5.14 ns at 85 C, 10.82 ns at -40 C | met |
 | residue_gain: end-point gain, trim code 21 | 7.76 to 8.24 | 7.841 to 8.213 over the nine points | met |
 | residue_linearity: deviation from the end-point line | 10 mV | 0.35 to 4.27 mV in the residue bench, residues in ascending order; read in place in the whole channel see residue_linearity_channel | met |
-| residue_linearity_channel (own row): the same, read in place in the whole channel over a burst around stage one's 0.375 V threshold | 10 mV at slow -40 C | 0.50 mV (signoff sim); 0.15, 0.27 and 0.82 mV at typical 27 C, fast -40 C and fast 85 C | met |
+| residue_linearity_channel (own row): the same, read in place in the whole channel over a burst around stage one's 0.375 V threshold | 10 mV at slow -40 C | 0.50 mV; 0.15, 0.27 and 0.82 mV at typical 27 C, fast -40 C and fast 85 C | met |
 | residue_linearity_alternating (own row): the same, residues in alternating full-scale steps (+62.5, -62.5, +37.5, -37.5, +12.5, -12.5 mV) | 10 mV | 0.60 to 5.13 mV over the nine points, the largest at slow -40 C; 2.06 mV at fast -40 C | met |
 | residue_trim: committed code against the best at typical | 0 codes | 0 (20, 21 and 22 give 7.959, 8.007 and 8.038) | met |
 | residue_gain_mismatch, 30 samples | 7.76 to 8.24 | 5.874 to 10.898 over the 30 samples, 5 inside | open |
@@ -67,13 +66,14 @@ The model, the logic bench and the flow come later.
 | cmfb_stability: common-mode loop phase margin | 60 deg | 90.9 to 112.2 deg | met |
 | ramp_typical: 64-step ramp | 1 LSB at typical | 0.50 LSB | met |
 | ramp_corners: 64-step ramp | 2 LSB | 0.50 LSB at typical, slow and fast | met |
-| power at 16 MS/s | 0.7 mW at typical | 0.671 mW | met |
-| sleep_current | 5 uA at fast 85 C | 4.04 uA | met |
-| wake_up: enable to the first code within 2 LSB | 250 ns | 162.9 to 181.4 ns | met |
+| power at 16 MS/s | 0.7 mW at typical | 0.663 mW | met |
+| sleep_current | 5 uA at fast 85 C | 4.09 uA | met |
+| wake_up: enable to the first code within 2 LSB | 250 ns | 162.9 to 181.6 ns | met |
 | model, logic and flow rows | | not built yet | open |
 
-The 64-step ramp, run once at slow 1.08 V 85 C and at fast 1.08 V 85 C, is 0.50 LSB off at
-both. The crossed corners (make crossed) give a residue gain of 7.931, 7.846, 8.205 and 8.051.
+The 64-step ramp, run once at slow 1.08 V 85 C and at fast 1.08 V 85 C before the control
+raised RST2 at stage two's last decision, was 0.50 LSB off at both. The crossed corners (make
+crossed) give a residue gain of 7.931, 7.846, 8.205 and 8.051.
 
 Drawn core, extracted (signoff run of signoff/core.toml on this commit's layout, SIGNOFF PASS):
 
@@ -86,7 +86,7 @@ Drawn core, extracted (signoff run of signoff/core.toml on this commit's layout,
 
 Residue gain at the nine points. The first column is the CI run of 937cfb3 (first cut,
 extracted, 20 C_D units, code 24). The second is the design (extracted, 33 units, code 21,
-residue bench in the CI run of ea6da19).
+residue bench in the CI run of 7f06bca).
 
 | Point | Extracted, first cut | Extracted, the design |
 |---|---|---|
@@ -151,7 +151,7 @@ make test
 
 | Target | Runs |
 |---|---|
-| `make signoff` | the whole sign-off, every row at every corner (60 minutes on 8 cores in the CI run of ea6da19) |
+| `make signoff` | the whole sign-off, every row at every corner (100 minutes on 8 cores in the CI run of 7f06bca, 60 in that of ea6da19) |
 | `make layout` | the drawn core into build/layout, its pictures into doc, and the extracted netlists |
 | `make tables` | gm/ID, off-current, delay, gm-ratio and mismatch tables into build/tables |
 | `make blocks` | block runs of the gain's shares at the nine points, and the window over 30 samples |
