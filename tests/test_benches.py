@@ -1,4 +1,6 @@
+import pathlib
 import re
+import tomllib
 
 import numpy as np
 import pytest
@@ -150,3 +152,20 @@ def test_convert_inputs_follow_the_offset_sigma(monkeypatch):
     values = [value for value, _ in inputs]
     assert any(abs(value - 0.26) < 1e-9 for value in values)
     assert not any(abs(value - 0.2684) < 1e-9 for value in values)
+
+
+# residue_channel deck
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def test_in_place_post_judges_the_last_repeats():
+    config = tomllib.loads((ROOT / "signoff/akipipe.toml").read_text())
+    post = next(bench["post"] for bench in config["bench"] if bench["name"] == "residue_channel")
+    _, count = make_benches.in_place_inputs()
+    assert int(re.search(r"--expect (\d+)", post).group(1)) == count
+    assert int(re.search(r"--skip (\d+)", post).group(1)) == count - make_benches.IN_PLACE_JUDGED
+
+
+def test_in_place_deck_is_the_generators():
+    assert (ROOT / "benches/residue_channel.sp").read_text() == make_benches.in_place_deck()
