@@ -44,7 +44,7 @@ the other blocks from their schematics (kit devices, estimated wire loads betwee
 the netlists of this commit (33 C_D units a ramp, trim code 21), with the channel benches at
 reltol 3e-4 (the ramp with the trapezoidal method) and the residue benches at 3e-4.
 They come from the whole `.ci/run` of commit 7f06bca on a clean clone on 2026-12-26 (8 cores,
-100 minutes); that run differs from this commit only in the documents. The figures of
+100 minutes); that run differs from this commit only in the documents and two tests. The figures of
 residue_linearity_channel at typical and fast come from signoff sim of the same netlists.
 Every row that is not met stands in signoff/pending with its reason.
 The model, the logic bench and the flow come later.
